@@ -1,0 +1,12 @@
+* SPAD pixel front end
+.subckt pixel ANODE IBIAS FIRE OUT VQ VDD VSS
+Xcore ANODE OUT BUSY VBN VBQ VBP VQ VDD VSS quench_core
+Xbias IBIAS VBN VBQ VBP VDD VSS bias_mirror
+Xinjector ANODE FIRE BUSY VQ VDD VSS test_injector
+
+* estimated wire loads, replaced by extraction
+CwBUSY BUSY VSS 1f
+CwVBN VBN VSS 1f
+CwVBQ VBQ VSS 1f
+CwVBP VBP VSS 1f
+.ends pixel
