@@ -55,12 +55,17 @@ end
 
 * judge each condition
 let armed = 1
+* OUT may pulse while VDD itself ramps, because VS rises with the cascode's
+* gate before the bias exists. A readout on the same supply cannot count then,
+* so only edges from the start of the VHV ramp are judged.
 if out_early >= half
   meas tran tearly when v(out)=$&half rise=1
   meas tran vdd_early find v(xbench.vdd) when v(out)=$&half rise=1
   let early = tearly * 1e9
-  echo "startup: OUT rose before the photon at $&early ns with VDD at $&vdd_early V, peak $&out_early V"
-  echo "startup: peak OUT from the start of the VHV ramp to the photon $&out_biased V"
+  echo "startup: OUT pulsed during the VDD ramp at $&early ns with VDD at $&vdd_early V, peak $&out_early V"
+end
+if out_biased >= half
+  echo "startup: OUT rose after the start of the VHV ramp, peak $&out_biased V"
   let armed = 0
 end
 if abs(anode_armed - vq_armed) > 0.1 * excess

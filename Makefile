@@ -1,0 +1,32 @@
+# SPAD pixel front end
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl test typical signoff clean
+
+all: rtl
+
+# Icarus image for the self-test co-simulation
+rtl: build/rtl/self_test.vvp
+
+build/rtl/self_test.vvp: rtl/self_test.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Measurement scripts and logic co-simulation
+test: rtl
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+
+# One optical event and the photon train at the typical corner
+typical: rtl
+	$(SIGNOFF) sim signoff/pixel.toml event --corner tt --samples 0
+	$(SIGNOFF) sim signoff/pixel.toml train --corner tt --samples 0
+
+# Every bench at every corner, mismatch and planted faults
+signoff: rtl
+	$(SIGNOFF) run signoff/pixel.toml
+
+clean:
+	rm -rf build

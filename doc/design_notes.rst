@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was brought up, with its
+cause and the fix that went in. Figures are from development runs of an
+optical-event deck at the corner named, with the cells as they stood at that
+step. No make target reproduces them, since the cells have moved on.
+
+Discriminator trip against the VS plateau
+-----------------------------------------
+
+A standard-Vt inverter on VS tripped at about 0.7 V at ss_cold, while Mc,
+with its body on the substrate, let VS rise only to about 0.82 V there. The
+input nfet had almost no overdrive, and the trigger delay was 1.06 ns. An
+nfet_01v8_lvt input brought it to 0.75 ns. Tying Mc's body to VS, in its own
+p-well over deep n-well, removed the body effect and raised the plateau to
+about 0.92 V at ss_cold (0.42 ns). Widening Mc to W = 4 um brought it to
+0.32 ns. The deep n-well junctions are in the schematic as the kit's
+parasitic diodes, sized by estimate until the core is drawn.
+
+Keeper capacitance on VS
+------------------------
+
+A single keeper of W = 0.42 um and L = 20 um has about 70 fF of channel, half
+of which loaded VS while the keeper was on, so VS lagged the anode by 0.3 V
+during the avalanche edge. A stack of four L = 5 um devices keeps the same
+current and hides most of that capacitance behind the stack.
+
+Kick of DETN above VDD
+----------------------
+
+A long weak pfet (L = 4 um) gated by VS coupled its channel charge onto DETN
+when VS jumped, and lifted DETN 0.3 V above VDD. The pull-up is now a short
+switching pfet in series with a limiting pfet whose gate is at VSS.
+
+Slow recovery of DETN
+---------------------
+
+With an L = 6 um limiter, DETN rose at about 0.2 V/ns after VS fell, so DET
+was still high when RCH ended. The busy latch then restarted the hold-off,
+and OUT stayed high through the next photon, which was lost. The limiter is
+now L = 0.5 um. The trip moved from 0.54 V to 0.58 V at tt, and DETN
+recovers in about 0.5 ns.
+
+Charge sharing on the hold-off node
+-----------------------------------
+
+The first hold-off had the BUSY switch between HOLD and a large copy of the
+bias diode. With the switch open, the copy's drain sat at ground with its
+whole channel under it, and closing the switch dumped HOLD into that
+capacitance. The hold-off collapsed to about 0.4 ns, RCH began before the
+avalanche had quenched, and the SPAD held the anode near 2 V through RCH.
+The switch is now below the copy, the copy is small (W = 1.26 um,
+L = 1.4 um, about 9 uA) and VBN carries a 0.5 pF MOS capacitor.
+
+Push of HOLD above VDD
+----------------------
+
+When the copy turns on, the model's channel-charge partition takes part of
+its channel charge from the drain, and HOLD rose by 0.1 V above VDD. A
+smaller copy, a stronger latch pull-up and a precharge pfet released by the
+buffered BUSY, after the switch is on, cut this to about 30 mV. The residue
+still counts against the 1.98 V rows at the fast corners.
+
+Hold-off receiver trip
+----------------------
+
+The pfet_01v8 threshold is near 1 V in magnitude, so the receiver on HOLD
+trips near 0.6 V and not at mid-rail, and HOLD must fall further than
+planned. The copy current was raised from 6 uA to 9 uA to bring the hold-off
+at tt back to about 3.9 ns.
+
+Simulation time step
+--------------------
+
+With a 20 ps step argument, ngspice limits its largest step to 20 ps and
+spends most of its time on microvolt chatter of the kit's body-resistance
+nodes. A 45 ns event took several minutes. A 100 ps step with Gear
+integration gives the same figures within 2 ps and takes a few seconds.
+
+Anode dip during the plate's return
+-----------------------------------
+
+After an injected event the plate returns over about 25 ns, and only Mq and
+the keeper, conducting in reverse, can hold the anode up. The anode settles
+about 130 mV below VQ (near -0.03 V) during the return at tt. This costs the
+rest margin of R3 during test mode and is open.
