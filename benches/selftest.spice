@@ -3,7 +3,7 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/pixel.spice
 
-* optical photon, VHV ramp below breakdown, then the self-test start
+* Time the photon, the VHV ramp below breakdown and the start
 .param tphoton=30n
 .param tramp=100n
 .param tlowered={tramp + 3 / 5e6}
@@ -14,14 +14,14 @@
 .csparam excess={vex}
 .csparam tfirst={tstart}
 
-* pixel supplies and stimuli
+* Feed the pixel
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 pwl(0 {hvfull} {tramp} {hvfull} {tlowered} {hvtest})
 Vib ibset 0 1
 Vphoton photon 0 pwl(0 0 {tphoton} 0 {tphoton + 20p} 1 {tphoton + 220p} 1 {tphoton + 240p} 0)
 Xbench photon firesrc vddsrc hvsrc ibset out anode fixture
 
-* 100 MHz clock, reset and start for the logic
+* Clock, reset and start the logic
 Vclk clk_a 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vrst rst_a 0 pwl(0 0 20n 0 20.1n {vdd})
 Vstart start_a 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 50n} {vdd} {tstart + 50.1n} 0)

@@ -7,10 +7,12 @@
 Cj CATHODE ANODE 80f
 
 * latch the avalanche state
-Blatch set 0 V = (v(PHOTON) > 0.5 || (v(state) > 0.5 && v(CATHODE, ANODE) > vbd + 0.05)) ? 1 : 0
+* Smooth switching keeps Newton iterations from toggling the latch when the
+* anode sits at the latching level, which stalled the time step.
+Blatch set 0 V = max(v(PHOTON), v(state) * 0.5 * (1 + tanh((v(CATHODE, ANODE) - vbd - 0.05) / 2m)))
 Rstate set state 1k
 Cstate state 0 5f
 
 * conduct above breakdown only
-Bavalanche CATHODE ANODE I = v(state) > 0.5 ? max(v(CATHODE, ANODE) - vbd, 0) / 1k : 0
+Bavalanche CATHODE ANODE I = v(state) * max(v(CATHODE, ANODE) - vbd, 0) / 1k
 .ends spad

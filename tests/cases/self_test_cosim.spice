@@ -8,8 +8,8 @@ Vstart start_a 0 PWL(0 0 42n 0 42.1n 1.8 100n 1.8 100.1n 0 9002n 0 9002.1n 1.8 9
 * Add a dark-count pulse in window 40 of the second run
 Vextra extra_a 0 PWL(0 0 12240n 0 12240.1n 1.8 12241n 1.8 12241.1n 0)
 
-* Convert to digital
-.model to_digital adc_bridge in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p
+* Convert to digital, one threshold so that no time point reads as unknown
+.model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 Ain [clk_a rst_a start_a det_a] [clk rst_n start det] to_digital
 
 * Run the RTL in Icarus

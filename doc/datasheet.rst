@@ -1,0 +1,117 @@
+SPAD pixel front end datasheet
+==============================
+
+The pixel front end biases one SPAD at its anode and turns each avalanche
+into a digital pulse on OUT. The SPAD cathode sits on the high-voltage rail
+VHV. Armed, the anode and the cascode source VS rest at the quench return
+rail VQ (0.1 V), and the SPAD sees VHV - VQ, which is its breakdown plus the
+2.5 V excess bias. An avalanche lifts the anode by the excess bias. The
+cascode Mc, with its gate at VDD and its body tied to VS, lets VS follow only
+up to VDD - Vth and takes the rest of the swing, so no device sees more than
+its 1.8 V rating in normal operation.
+
+The discriminator trips on VS, and OUT rises about 170 ps after the
+avalanche starts (typical). DET sets the busy latch, BUSY rises and a
+hold-off starts, timed by a copy of the bias current discharging a MIM
+capacitor. At the end of the hold-off, RCH turns the recharge nfet Mr on for
+a time set by an nfet at full gate drive, and Mr pulls the anode back to VQ
+through Mc. When RCH ends the latch is reset. If DET is still high then, as
+it is after a photon that arrived during RCH, the latch sets again and a new
+hold-off starts.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ANODE
+     - analog
+     - SPAD anode, swings from VQ to VQ + vex
+   * - OUT
+     - output
+     - detection pulse, high from the trip until the anode is recharged
+   * - FIRE
+     - input
+     - test strobe, one injected event per rising edge
+   * - IBIAS
+     - input
+     - reference current, 500 nA into the pin
+   * - VQ
+     - supply
+     - quench return rail, 0.1 V, shared by the array
+   * - VDD
+     - supply
+     - core supply, 1.62 V to 1.98 V
+   * - VSS
+     - supply
+     - ground
+
+Power-up and power-down
+-----------------------
+
+You must bring up VDD and IBIAS before VHV leaves 0 V, and ramp VHV no
+faster than 5 V/us, so that the sink holds the anode at VQ while the SPAD
+capacitance couples the ramp. Power down in the reverse order. OUT may pulse
+once while VDD itself ramps, because VS rises with the cascode's gate before
+the bias exists; ignore OUT until VDD has settled. The keeper stack holds VS
+at VQ if IBIAS is missing.
+
+Test mode
+---------
+
+A rising edge of FIRE while BUSY is low lifts the injector plate from VQ to
+VDD, and the 125 fF MIM lifts the anode by about 1 V. The pixel detects this
+as an avalanche and runs the same hold-off and recharge. The plate stays high
+until BUSY falls, so the recharge must restore the anode against the lifted
+plate, and it then returns to VQ over 25 ns to 45 ns. A FIRE edge while BUSY
+is high is refused, and FIRE held high gives one event only. FIRE low with
+BUSY low clears the injector.
+
+You must lower VHV below breakdown before using FIRE, for example by 3 V at
+5 V/us. An injection accepted just after a dark count started, before BUSY
+can rise, would lift an anode that is already near VQ + vex and overstress Mc.
+
+The self-test logic fires 100 injections 80 ns apart from a 100 MHz clock and
+opens a window for each. Edges of OUT are counted in the OUT domain by a
+2-bit Gray counter and synchronized into the clock domain. A window with one
+edge is a hit, with more an extra.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 100 MHz test clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a run of 100 windows
+   * - det
+     - input
+     - the pixel's OUT
+   * - fire
+     - output
+     - to the pixel's FIRE, high for 20 ns every 80 ns
+   * - count[6:0]
+     - output
+     - windows with exactly one edge
+   * - done
+     - output
+     - high after the 100th window
+   * - pass
+     - output
+     - high when count is 100 and no window had an extra edge
+
+Results
+-------
+
+RESULTS_TABLE

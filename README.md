@@ -1,0 +1,66 @@
+# valve-quench: SPAD pixel front end for SKY130
+
+valve-quench is a hard IP block that interfaces one single-photon avalanche
+diode (SPAD) to a 1.8 V readout on SKY130. A cascoded nfet_01v8 pair on the
+SPAD anode quenches the avalanche, so the 2.5 V excess bias can exceed the
+core supply while every device stays within its 1.98 V rating. A recharge
+nfet, timed by a current-starved delay, restores the anode, and an inverter
+discriminator turns the cascode source into a digital pulse. A bias mirror
+takes a 500 nA reference, and a MIM charge injector with a SystemVerilog
+self-test lets a production tester fire electrical avalanches in the dark.
+
+```
+              VHV = vbd + vex + VQ
+                 |
+              [SPAD]  (bench model: 80 fF, 1 kOhm, vbd 20 V)
+                 |
+  ANODE ---------+------------------------------------+
+                 |                                    | top plate
+        +--------+--------- quench_core ---------+    |
+        |  Mc cascode, gate VDD, body on VS      | [test_injector] <-- FIRE
+        |        | VS                            |  125 fF MIM, plate VQ..VDD,
+        |  Mq sink (VBQ), keeper stack, Mr (RCH) |  held until BUSY falls
+        |        | VQ rail (0.1 V)               |
+        |  discriminator -> DET -> busy latch,   |
+        |  hold-off (VBN, Chold), RCH timer      |
+        +-----------------+----------------------+
+                          OUT          BUSY ------------> test_injector
+  IBIAS 500 nA -> [bias_mirror] -> VBN, VBQ, VBP
+  clk, rst_n, start, OUT -> [self_test] -> FIRE, count[6:0], done, pass
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need ngspice 45 with XSPICE and Icarus co-simulation (ivlng), Icarus
+Verilog, Python 3 with numpy and pytest, the SKY130 process kit under
+`PDK_ROOT`, and the project's sign-off tool `signoff`. Only a `signoff run`
+that ends in SIGNOFF PASS is signed off. Open items are listed in
+`signoff/pending` and printed by every run.
+
+Simulate the pixel at typical and print its main figures:
+
+    make typical
+
+Run the tests:
+
+    make test
+
+`make signoff` runs every bench at every corner, the mismatch samples and the
+planted faults, as CI does. The datasheet is in `doc/datasheet.rst`, the
+review of the plan in `doc/design_review.rst` and the design failures met on
+the way in `doc/design_notes.rst`.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `cells/` | SPICE subcircuits, one block a file; `pixel.spice` is the top level |
+| `benches/` | ngspice testbenches, the SPAD model, the bench fixture and post scripts |
+| `rtl/` | the self-test logic |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | tests of the measurement scripts and the logic co-simulation; `tests/faults/` holds planted faults |
+| `doc/` | datasheet, design review and design notes |
