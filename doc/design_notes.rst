@@ -85,3 +85,45 @@ After an injected event the plate returns over about 25 ns, and only Mq and
 the keeper, conducting in reverse, can hold the anode up. The anode settles
 about 130 mV below VQ (near -0.03 V) during the return at tt. This costs the
 rest margin of R3 during test mode and is open.
+
+SPAD latch stalling the simulator
+---------------------------------
+
+The bench SPAD first used a hard latch (a conditional on the state and on the
+overbias). When the anode rose to the latching level, Newton iterations
+toggled it, and some mismatch samples spent minutes on one time point. A
+latch built with max() behaved in the plain ngspice mode but stalled in the
+HSPICE-compatible mode the sign-off runs use. The model now uses tanh
+transitions only, and its state is bistable, so a quenched avalanche stays
+off when the anode falls again during RCH.
+
+OUT pulse while VDD ramps
+-------------------------
+
+While VDD ramps from zero, the cascode's gate rises with it and lifts VS
+before the bias exists, so OUT pulses once at about half the supply. The
+readout on the same supply cannot count then. The startup bench judges OUT
+only from the start of the VHV ramp, and the datasheet tells you to ignore
+OUT until VDD has settled.
+
+Device stress at the fast corners
+---------------------------------
+
+The stress bench finds peaks above 1.98 V at tt, ff_cold and ff_hot. The
+worst is the hold-off receiver output HX, pumped about 0.3 V above VDD at ff
+when HOLD is precharged quickly while the receiver's pull-up is starved from
+VBP. Next are the RCH timer node, kicked by the gate of its long nfet, stack
+nodes in the injector left floating and dragged below ground, the plate
+driver's bias node, and the anode dipping below ground at the end of the
+plate's return. About 40 more devices reach 1.98 V to 2.09 V through
+ordinary Miller overshoot of logic nodes at a 1.98 V supply, the open risk
+of R4. These rows are open.
+
+Hold-off after recent events
+----------------------------
+
+The stress bench's calibration runs at ss_hot showed the hold-off of a
+primary photon at 2.8 ns after a long idle and at 4.0 ns half a microsecond
+after another event. The bias line recovers from each event's kick over
+hundreds of nanoseconds. The event bench measures the first event after a
+settled start, which is the shorter case. This is open.
