@@ -40,7 +40,7 @@ XMp23 HXC HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 * weak (slow process, low VDD, hot).
 XMpk KRAMP HXC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnk KRAMP HXC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCrch KRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCrch KRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XMn30 KX KRAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp30 KX KRAMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn31 KN KX VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
