@@ -114,4 +114,114 @@ edge is a hit, with more an extra.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from one ``signoff run signoff/pixel.toml`` of this
+revision (the run CI makes, which also writes ``build/signoff/pixel/spec/table.md``).
+All are simulated on the schematic with estimated wire loads, since the core
+is not drawn yet. Worst is over the five corners unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Typical
+     - Status
+   * - Dead time at 2.5 V excess bias
+     - 10 ns
+     - 7.85 ns
+     - ss_cold
+     - 6.02 ns
+     - met
+   * - Dead time, stretch goal at typical
+     - 8 ns
+     -  
+     -  
+     - 6.02 ns
+     - met
+   * - Dead-time mismatch, sigma/mean, 30 samples
+     - 4%
+     - 1.43%
+     - tt
+     -  
+     - met
+   * - Trigger delay
+     - 400 ps
+     - 291 ps
+     - ss_cold
+     - 169 ps
+     - met
+   * - Trigger-delay mismatch, sigma, 30 samples
+     - 30 ps
+     - 2.4 ps
+     - tt
+     -  
+     - met
+   * - Energy per event from VDD
+     - 2 pJ
+     - 1.07 pJ
+     - ff_hot
+     - 0.72 pJ
+     - met
+   * - Quiescent current, bias included
+     - 2 uA
+     -  
+     -  
+     - 1.28 uA
+     - met
+   * - Peak Vgs, Vgd, Vds of every MOS device
+     - 1.98 V
+     - 2.29 V
+     - ff_cold
+     - 2.09 V
+     - open
+   * - Self-test detected, of 100
+     - 100
+     - 100
+     - every corner
+     - 100
+     - met
+   * - Self-test pass flag
+     - 1
+     - 1
+     - every corner
+     - 1
+     - met
+   * - Injected against optical dead time
+     - 5%
+     - 1.08%
+     - ff_cold
+     - 0.53%
+     - met
+   * - Photon train count errors
+     - 0
+     - 0
+     - every corner
+     - 0
+     - met
+   * - Power-up sequence arms the pixel
+     - 1
+     - 1
+     - every corner
+     - 1
+     - met
+   * - Trigger jitter, estimate from .noise
+     - none
+     - 19 ps
+     - ss_cold
+     - 0.16 ps
+     - printed
+   * - Array model against transistors
+     - 5%
+     -  
+     -  
+     -  
+     - not built
+   * - Self-test logic bench, reset test and flow
+     -  
+     -  
+     -  
+     -  
+     - not built

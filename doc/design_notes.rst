@@ -127,3 +127,12 @@ primary photon at 2.8 ns after a long idle and at 4.0 ns half a microsecond
 after another event. The bias line recovers from each event's kick over
 hundreds of nanoseconds. The event bench measures the first event after a
 settled start, which is the shorter case. This is open.
+
+Photon in RCH's last 0.2 ns at ss_cold
+--------------------------------------
+
+At ss_cold OUT fell 35 ps after RCH ended, so a photon 0.15 ns before the end
+of RCH found OUT still high, gave no new edge and was counted as a miss by the
+photon train. The RCH capacitor was widened from 2 um to 2.4 um, which
+lengthens RCH by about 0.45 ns there, and OUT is now low before RCH ends at
+every corner. The dead time at ss_cold rose from 7.41 ns to 7.85 ns.
