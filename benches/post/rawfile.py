@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # ngspice ASCII raw reader
 
+import os
 import re
 import sys
 
@@ -15,6 +16,19 @@ REQUIRED = ("plotname", "flags", "no. variables", "no. points")
 
 class RawFileError(Exception):
     pass
+
+
+class PostError(Exception):
+    pass
+
+
+def run_folder(option):
+    folder = option or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("no run folder, set SIGNOFF_DIR or pass --dir")
+    if not os.path.isdir(folder):
+        raise PostError(f"run folder {folder} does not exist")
+    return folder
 
 
 class Plot:

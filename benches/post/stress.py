@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import rawfile
+from rawfile import PostError, run_folder
 
 
 DEVICE = re.compile(r"^\s*\d+\s*:\s*(m\S*)(.*)$", re.IGNORECASE)
@@ -16,21 +17,8 @@ NUMBERED = re.compile(r"^\s*\d+\s*:")
 TERMINALS = ("d", "g", "s", "b")
 
 
-class PostError(Exception):
-    pass
-
-
 def progress(message):
     print(f"stress: {message}", file=sys.stderr)
-
-
-def run_folder(option):
-    folder = option or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("no run folder, set SIGNOFF_DIR or pass --dir")
-    if not os.path.isdir(folder):
-        raise PostError(f"run folder {folder} does not exist")
-    return folder
 
 
 def read_devices(path):

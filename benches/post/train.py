@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 import rawfile
+from rawfile import PostError, run_folder
 
 
 LOW = 0.4
@@ -15,21 +16,8 @@ HIGH = 0.6
 MID = 0.5
 
 
-class PostError(Exception):
-    pass
-
-
 def progress(message):
     print(f"train: {message}", file=sys.stderr)
-
-
-def run_folder(option):
-    folder = option or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("no run folder, set SIGNOFF_DIR or pass --dir")
-    if not os.path.isdir(folder):
-        raise PostError(f"run folder {folder} does not exist")
-    return folder
 
 
 def format_time(seconds):
