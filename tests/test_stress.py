@@ -4,10 +4,11 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import postrun
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "stress.py"
@@ -32,27 +33,11 @@ KIT_FILES = [
 
 
 def run_post(folder, *options):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    environment.setdefault("OPENBLAS_NUM_THREADS", "1")
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *options],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(result.stderr, end="")
-    print(result.stdout, end="")
-    return result
+    return postrun.run_post(SCRIPT, folder, *options)
 
 
 def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            assert re.fullmatch(r"[a-z0-9_]+", name), line
-            values[name] = float(value)
-    return values
+    return postrun.figures(result, float)
 
 
 def worst_line(result, kind):

@@ -1,14 +1,13 @@
 # Photon train count tests
 
-import os
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import postrun
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "train.py"
@@ -17,28 +16,11 @@ NS = 1e-9
 
 
 def run_post(folder, *options):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    # Keep BLAS to one thread, its start-up costs more than the script itself
-    environment.setdefault("OPENBLAS_NUM_THREADS", "1")
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *options],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(result.stderr, end="")
-    print(result.stdout, end="")
-    return result
+    return postrun.run_post(SCRIPT, folder, *options)
 
 
 def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            assert re.fullmatch(r"[a-z0-9_]+", name), line
-            values[name] = int(value)
-    return values
+    return postrun.figures(result, int)
 
 
 def assert_fails(result, message):
