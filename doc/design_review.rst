@@ -121,8 +121,11 @@ Second review
      - Test mode is defined with VHV below breakdown, so no avalanche can
        coincide with an injection. The datasheet states the rule, and the
        self-test bench lowers VHV after its optical reference.
-     - ``selftest`` and ``stress`` follow the rule. The rule itself is not
-       enforced by the circuit.
+     - ``selftest`` and ``stress`` follow the rule. A development run of a
+       scratch deck, not kept in the project, at ss_cold
+       with VHV at full bias and FIRE 0.25 ns after the onset lifted the
+       anode to 3.26 V, so the case holds when the rule is broken. The
+       circuit does not enforce the rule.
    * - S2
      - The injected charge leaves with the plate's return, so a pixel with an
        open Mr still passes the self-test.
