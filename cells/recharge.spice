@@ -18,9 +18,9 @@ XMp13 HELDN HELD n12 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * receiver's gates. The switch sits below it, so the copy's drain stays at
 * HOLD and no charge is shared when BUSY rises. Its channel is kept small
 * because the charge it takes on turn-on comes from VBN. The precharge pfet
-* is released by the buffered BUSY, after the switch is on, so it absorbs the
+* is released by the buffered latch, after the switch is on, so it absorbs the
 * charge that the copy's channel pushes onto HOLD.
-XMph HOLD BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMph HOLD HELDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=1.26 L=1.4 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 XMns nstarve HELD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XChold HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
@@ -58,11 +58,22 @@ XMp42 RCH RCHN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 * Sized against Mc so that VS never falls more than 1.9 V below the anode
 XMr VS RCH VQ VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* busy output
+* buffered latch for the precharge
 XMn50 BUSYN HELD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp50 BUSYN HELD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn51 BUSY BUSYN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMp51 BUSY BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn51 HELDB BUSYN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* busy port, also high while DET is
+* A restart drops the latch for a few hundred ps while DET stays high. Holding
+* BUSY on DET keeps that gap from releasing the injector's plate, so a pixel
+* whose recharge fails stays busy.
+XMn52 BUSYO HELD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn53 BUSYO DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp52 n52 HELD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp53 BUSYO DET n52 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn54 BUSY BUSYO VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp54 BUSY BUSYO VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, replaced by extraction
 CwHELD HELD VSS 1f
@@ -82,4 +93,7 @@ CwRCHN RCHN VSS 1f
 Cwn40 n40 VSS 1f
 CwRCH RCH VSS 1f
 CwBUSYN BUSYN VSS 1f
+CwHELDB HELDB VSS 1f
+CwBUSYO BUSYO VSS 1f
+Cwn52 n52 VSS 1f
 .ends recharge
