@@ -19,7 +19,7 @@ Xbench photon firesrc vddsrc hvsrc ibset out anode fixture
 set num_threads=1
 save v(out) v(anode) v(xbench.xpix.busy) v(xbench.xspad.state)
 + v(xbench.xpix.xcore.xrecharge.rch) i(vvdd)
-tran 100p 45n
+tran 50p 45n
 
 * onset and armed level
 let half = supply / 2
@@ -51,7 +51,7 @@ let tnext = onset + dead * 1e-9 + 0.2e-9
 let tstop = tnext + 6e-9
 alterparam tsecond = $&tnext
 reset
-tran 100p $&tstop
+tran 50p $&tstop
 meas tran onset2 when v(xbench.xspad.state)=0.5 rise=2
 meas tran tout2 when v(out)=$half rise=1 from=$&onset2
 let fired = (tout2 - onset2) * 1e12

@@ -11,7 +11,7 @@ Cj CATHODE ANODE 80f
 * from toggling the latch when the anode sits at the latching level, which
 * stalled the time step in some mismatch samples. The state is bistable, so
 * a quenched avalanche stays off when the anode falls again.
-Blatch set 0 V = v(PHOTON) + (1 - v(PHOTON)) * 0.5 * (1 + tanh((v(state) - 0.5) / 0.1)) * 0.5 * (1 + tanh((v(CATHODE, ANODE) - vbd - 0.05) / 10m))
+Blatch set 0 V = v(PHOTON) + (1 - v(PHOTON)) * 0.5 * (1 + tanh((v(state) - 0.5) / 0.1)) * 0.5 * (1 + tanh((v(CATHODE, ANODE) - vbd - 0.05) / 20m))
 Rstate set state 1k
 Cstate state 0 5f
 

@@ -136,3 +136,14 @@ of RCH found OUT still high, gave no new edge and was counted as a miss by the
 photon train. The RCH capacitor was widened from 2 um to 2.4 um, which
 lengthens RCH by about 0.45 ns there, and OUT is now low before RCH ends at
 every corner. The dead time at ss_cold rose from 7.41 ns to 7.85 ns.
+
+Restart releasing the injector's plate
+--------------------------------------
+
+With Mr removed from a copy of the pixel, the self-test still counted 100 of
+100 and raised its pass flag at tt. The plate is held until BUSY falls, but
+each restart of the hold-off drops the busy latch for a few hundred ps while
+DET stays high, and that gap released the plate. The plate's return then
+brought the anode back to VQ without Mr. BUSY is now the OR of the latch and
+DET, and the hold-off precharge takes the buffered latch alone. The dead time
+at tt rose from 6.02 ns to 6.15 ns, because BUSY now also waits for DET.
