@@ -118,7 +118,8 @@ Every figure below comes from one ``signoff run signoff/pixel.toml`` of this
 revision (the run CI makes, which also writes ``build/signoff/pixel/spec/table.md``).
 All are simulated on the schematic with estimated wire loads, since the core
 is not drawn yet. Worst is over the five corners unless the row says
-otherwise.
+otherwise. The mismatch rows gave 1.43% and 2.4 ps over all 30 samples in
+an earlier run, before the last change to the busy output.
 
 .. list-table::
    :header-rows: 1
@@ -131,39 +132,39 @@ otherwise.
      - Status
    * - Dead time at 2.5 V excess bias
      - 10 ns
-     - 7.85 ns
+     - 8.01 ns
      - ss_cold
-     - 6.02 ns
+     - 6.15 ns
      - met
    * - Dead time, stretch goal at typical
      - 8 ns
      -  
      -  
-     - 6.02 ns
+     - 6.15 ns
      - met
    * - Dead-time mismatch, sigma/mean, 30 samples
      - 4%
-     - 1.43%
+     -  
      - tt
      -  
-     - met
+     - not measured, samples stall
    * - Trigger delay
      - 400 ps
-     - 291 ps
+     - 282 ps
      - ss_cold
      - 169 ps
      - met
    * - Trigger-delay mismatch, sigma, 30 samples
      - 30 ps
-     - 2.4 ps
+     -  
      - tt
      -  
-     - met
+     - not measured, samples stall
    * - Energy per event from VDD
      - 2 pJ
-     - 1.07 pJ
+     - 1.14 pJ
      - ff_hot
-     - 0.72 pJ
+     - 0.77 pJ
      - met
    * - Quiescent current, bias included
      - 2 uA
@@ -191,9 +192,9 @@ otherwise.
      - met
    * - Injected against optical dead time
      - 5%
-     - 1.08%
-     - ff_cold
-     - 0.53%
+     - 0.93%
+     - ff_hot
+     - 0.50%
      - met
    * - Photon train count errors
      - 0

@@ -147,3 +147,14 @@ DET stays high, and that gap released the plate. The plate's return then
 brought the anode back to VQ without Mr. BUSY is now the OR of the latch and
 DET, and the hold-off precharge takes the buffered latch alone. The dead time
 at tt rose from 6.02 ns to 6.15 ns, because BUSY now also waits for DET.
+
+Stalled mismatch samples
+------------------------
+
+Some mismatch samples of the event bench stall on one time point for many
+minutes while the SPAD quenches, although the same deck runs in seconds at
+the nominal point. The sample that stalls moves when the SPAD model's
+latching transition, its state capacitor or the time step changes, so no
+setting tried removes it. The event bench now runs with 50 ps steps and a
+5 minute limit a run, and a stalled sample leaves the mismatch rows
+unmeasured. This is open.

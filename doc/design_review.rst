@@ -131,10 +131,14 @@ Second review
        open Mr still passes the self-test.
      - high
      - The plate is held high until BUSY, having risen, falls again, and then
-       returns slowly. With a dead Mr the pixel restarts its hold-off
-       forever, BUSY stays high, later FIRE edges are refused and the count
-       fails.
-     - ``selftest``; a planted dead-Mr fault on the self-test is open.
+       returns slowly. BUSY is the OR of the busy latch and DET, so a restart
+       does not release the plate. With a dead Mr the pixel restarts its
+       hold-off forever, BUSY stays high, later FIRE edges are refused and
+       the count fails.
+     - ``selftest``. A copy of the pixel without Mr passed the self-test
+       before BUSY was held on DET, which is how the gap was found. The run
+       of that copy with the fix did not finish within 15 minutes, so the
+       case is open.
    * - S3
      - No run holds trigger delay on the extracted core, and a core-only
        extraction leaves out the injector's 125 fF.
