@@ -3,6 +3,8 @@
 import re
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -27,22 +29,45 @@ def image():
     return ROOT / IMAGE
 
 
+def run_ngspice(folder, deck_name, limit):
+    # Stop ngspice at the shim's first error, because a co-simulation
+    # without its image can hang in the transient instead of ending
+    print(f"self_test: running {deck_name}")
+    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL, text=True)
+    timer = threading.Timer(limit, process.kill)
+    timer.start()
+    lines = []
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            if "Unable to open input file" in line:
+                process.kill()
+                break
+    finally:
+        process.stdout.close()
+        process.wait()
+        timer.cancel()
+    output = "".join(lines)
+    if process.returncode < 0 and "Unable to open input file" not in output:
+        raise RuntimeError(f"ngspice stopped after {limit} s without an answer")
+    return output
+
+
 def run_deck(tmp_path, image_path, source=DECK):
     # ngspice lowercases the netlist, so the image is named relative to the run folder
     shutil.copy(image_path, tmp_path / "self_test.vvp")
     deck = source.read_text().replace("$ROOT/build/rtl/self_test.vvp", "self_test.vvp")
     (tmp_path / "deck.spice").write_text(deck)
-    print("self_test: running the co-simulation deck")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300,
-                            stdin=subprocess.DEVNULL)
-    return result.stdout + result.stderr
+    output = run_ngspice(tmp_path, "deck.spice", 300)
+    assert "Unable to open input file" not in output
+    return output
 
 
 def test_hundred_pulses_and_a_dark_count(image, tmp_path):
     output = run_deck(tmp_path, image)
     values = figures(output)
-    assert "Unable to open" not in output
     assert values["detected"] == 100
     assert values["pass"] == 1
     assert values["done"] == 1
@@ -51,19 +76,25 @@ def test_hundred_pulses_and_a_dark_count(image, tmp_path):
     assert values["done_extra"] == 1
 
 
-# Listed miss: with an empty HOME and no terminal, ngspice did not finish this
-# deck within the time limit; it passes in an interactive shell.
-@pytest.mark.xfail(reason="ngspice does not finish without its logic image under CI", strict=False)
-def test_missing_image_gives_no_pass(tmp_path):
-    # A deck without its logic image must not report a pass
+def test_missing_image_fails_fast(tmp_path):
+    # Read ngspice's error on a deck without its logic image
     deck = DECK.read_text().replace("$ROOT/build/rtl/self_test.vvp", "absent.vvp")
+    assert "absent.vvp" in deck
     (tmp_path / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60,
-                            stdin=subprocess.DEVNULL)
-    values = figures(result.stdout + result.stderr)
+    start = time.monotonic()
+    output = run_ngspice(tmp_path, "deck.spice", 60)
+    values = figures(output)
+    assert "absent.vvp: Unable to open input file" in output
+    assert time.monotonic() - start < 30
     assert values.get("pass", 0) != 1
     assert values.get("detected", 0) != 100
+
+
+def test_silent_run_is_an_error(tmp_path):
+    # A deck that never ends must stop at the limit and fail
+    (tmp_path / "wait.spice").write_text("* Endless wait\n.control\nshell sleep 30\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        run_ngspice(tmp_path, "wait.spice", 2)
 
 
 def test_late_rearm_fails(image, tmp_path):
