@@ -29,6 +29,7 @@ let half = supply / 2
 save v(out) v(anode) v(busy) v(xspad.state)
 + v(xcore.xrecharge.rch) i(vvdd) i(vvq) i(vhv)
 tran 50p 45n
+write event.raw
 echo "event: single event done"
 
 * onset and armed level
