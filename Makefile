@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots
 
 all: rtl layout
 
@@ -85,3 +85,18 @@ dead-recharge:
 	else \
 		echo "dead-recharge: MISS, the bench printed no verdict"; exit 1; \
 	fi
+
+# Plots for the datasheet
+# The target needs matplotlib, which CI does not install. The event run writes
+# its raw file in ASCII only when SPICE_ASCIIRAWFILE is set, because the deck
+# leaves ngspice's file type alone. The corner plot reads the last sign-off run.
+PLOTS_EVENT = build/plots/event
+PLOTS_VALUES = build/signoff/pixel/spec/values.csv
+
+plots: layout
+	@test -f $(PLOTS_VALUES) || { echo "plots: $(PLOTS_VALUES) is missing, run make signoff first"; exit 1; }
+	@echo "plots: running the event bench at tt into $(PLOTS_EVENT)"
+	rm -rf $(PLOTS_EVENT)
+	SPICE_ASCIIRAWFILE=1 $(SIGNOFF) sim signoff/pixel.toml event --corner tt --samples 0 --out $(PLOTS_EVENT)
+	$(PYTHON) doc/plots.py event $(PLOTS_EVENT)/spec/event/tt/event.raw doc/event_waveforms.png
+	$(PYTHON) doc/plots.py corners $(PLOTS_VALUES) signoff/pixel.limits.toml doc/corner_timing.png
