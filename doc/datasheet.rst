@@ -2,30 +2,68 @@ SPAD pixel front end datasheet
 ==============================
 
 The pixel front end biases one SPAD at its anode and turns each avalanche
-into a digital pulse on OUT. The SPAD cathode sits on the high-voltage rail
-VHV. Armed, the anode and the cascode source VS rest at the quench return
-rail VQ (0.1 V), and the SPAD sees VHV - VQ, which is its breakdown plus the
-2.5 V excess bias. An avalanche lifts the anode by the excess bias. The
-cascode Mc, a low-Vt nfet with its gate at VDD and its body tied to VS in an
-isolated p-well, lets VS follow only up to VDD - Vth and takes the rest of
-the swing, so no device sees more than its 1.8 V rating in normal operation.
-Every logic stage of the pixel returns to VQ rather than to ground, so its
-nodes swing from VQ to VDD and a small overshoot past a rail stays within
-the rating.
+into a digital pulse on OUT. You connect the SPAD cathode to the
+high-voltage rail VHV and its anode to ANODE. Armed, the anode and the
+cascode source VS rest at the quench return rail VQ (0.1 V), and the SPAD
+sees VHV - VQ, which is its breakdown plus the 2.5 V excess bias. An
+avalanche lifts the anode by the excess bias. The cascode Mc, a low-Vt nfet
+with its gate at VDD and its body tied to VS in an isolated p-well, lets VS
+follow only up to VDD - Vth and takes the rest of the swing. No device sees
+more than its 1.8 V rating in normal operation. Every logic stage of the
+pixel returns to VQ rather than to ground, so its nodes swing from VQ to VDD
+and a small overshoot past a rail stays within the rating.
 
-The discriminator trips on VS about 0.55 V above VQ, and OUT rises about
-0.2 ns after the avalanche starts (typical). DET sets the busy latch, BUSY
-rises and a hold-off starts, timed by a copy of the bias current discharging
-a MIM capacitor into a receiver that regenerates once it trips. At the end
-of the hold-off, RCH turns the recharge nfet Mr on for a time set by an nfet
-at full gate drive, and Mr pulls the anode back to VQ through Mc. When RCH
-ends the latch is reset. If DET is still high then, as it is after a photon
-that arrived during RCH, the latch sets again and a new full hold-off
-starts. The hold-off moves by less than 1% with the history of earlier
-events.
+A bias mirror takes a 500 nA reference on IBIAS and feeds the sink, the
+hold-off and the recharge timer. A MIM charge injector on the anode, driven
+by FIRE, lets a tester fire electrical avalanches in the dark, and the
+self-test logic counts them.
 
-Ports
------
+How an event runs
+-----------------
+
+The discriminator trips on VS about 0.55 V above VQ, and OUT rises. DET sets
+the busy latch, BUSY rises and a hold-off starts. The hold-off is timed by a
+copy of the bias current discharging a MIM capacitor into a receiver that
+regenerates once it trips. At the end of the hold-off, RCH turns the
+recharge nfet Mr on for a time set by an nfet at full gate drive, and Mr
+pulls the anode back to VQ through Mc. When RCH ends the latch is reset and
+BUSY falls, and the pixel can fire again.
+
+If DET is still high when RCH ends, as it is after a photon that arrived
+during RCH, the latch sets again and a new full hold-off starts. A photon
+during the hold-off is lost without a restart. The hold-off moves by less
+than 1% with the history of earlier events.
+
+The dead time runs from the avalanche onset until the anode is back within
+10% of the excess bias of its armed level and BUSY has fallen. At tt the
+anode is restored before RCH ends, so BUSY sets the dead time.
+
+.. list-table:: Event at tt, extracted core, from the run of ``make plots``
+   :header-rows: 1
+
+   * - Edge
+     - Time from onset
+   * - OUT rises
+     - 0.20 ns
+   * - RCH rises, end of hold-off
+     - 3.89 ns
+   * - Anode restored
+     - 4.85 ns
+   * - RCH falls
+     - 6.27 ns
+   * - BUSY falls, end of dead time
+     - 6.47 ns
+
+.. figure:: event_waveforms.png
+   :width: 560
+
+   Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
+   from the raw file of ``make plots``, which runs
+   ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
+   design of revision c09c553.
+
+Ports and supplies
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +89,70 @@ Ports
      - quench return rail, 0.1 V, shared by the array
    * - VDD
      - supply
-     - core supply, 1.62 V to 1.98 V
+     - core supply
    * - VSS
      - supply
      - ground
+
+The pixel is specified over the following conditions. The figures in the
+results were taken with every supply and signal fed through a source
+impedance and with OUT loaded by 20 fF, as in ``benches/fixture.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - VDD
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -20 C to 85 C
+   * - VQ
+     - 0.1 V
+   * - IBIAS
+     - 500 nA
+   * - Excess bias
+     - 2.5 V
+   * - VHV
+     - SPAD breakdown + excess bias + VQ (22.6 V with the bench SPAD)
+   * - Bench SPAD
+     - 20 V breakdown, 80 fF, 1 kOhm in series
+
+The results use five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -20 C
+     - high
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - -20 C
+     - low
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
 
 Power-up and power-down
 -----------------------
@@ -63,7 +161,7 @@ You must bring up VDD and IBIAS before VHV leaves 0 V, and ramp VHV no
 faster than 5 V/us, so that the sink holds the anode at VQ while the SPAD
 capacitance couples the ramp. Power down in the reverse order. OUT may pulse
 once while VDD itself ramps, because VS rises with the cascode's gate before
-the bias exists; ignore OUT until VDD has settled. The keeper stack holds VS
+the bias exists. Ignore OUT until VDD has settled. The keeper stack holds VS
 at VQ if IBIAS is missing.
 
 Test mode
@@ -80,19 +178,20 @@ refused, and FIRE held high gives one event only. FIRE low with BUSY low
 clears the injector. FIRE and BUSY are received through cascodes, which draw
 a few uA while their input is high.
 
-You must lower VHV below breakdown before using FIRE, for example by 3 V at
+You must lower VHV below breakdown before you use FIRE, for example by 3 V at
 5 V/us. An injection accepted just after a dark count started, before BUSY
-can rise, would lift an anode that is already near VQ + vex and overstress Mc.
+can rise, would lift an anode that is already near VQ + vex and overstress
+Mc.
 
 The self-test logic fires 100 injections 80 ns apart from a 100 MHz clock and
 opens a window for each. Edges of OUT are counted in the OUT domain by a
 2-bit Gray counter and synchronized into the clock domain. A window with one
-edge is a hit, with more an extra. The level of OUT is also sampled on the
-falling clock edge 15 ns after each FIRE rises, and a window whose OUT is
-still high there is late, because the pixel has not re-armed. A pixel whose
-recharge switch is open is restored by the sink alone, and its OUT stayed
-high for 21 ns to 33 ns after an injection in development runs of such a
-copy at the five corners, so it fails this way (``make dead-recharge``).
+edge is a hit, and a window with more is an extra. The level of OUT is also
+sampled on the falling clock edge 15 ns after each FIRE rises, and a window
+whose OUT is still high there is late, because the pixel has not re-armed.
+A pixel whose recharge switch is open is restored by the sink alone. Its OUT
+stayed high for 21 ns to 33 ns after an injection in development runs of
+such a copy at the five corners, so it fails as late (``make dead-recharge``).
 
 .. list-table::
    :header-rows: 1
@@ -130,39 +229,55 @@ Layout
 
 The quench core (cascode, sink, keeper, recharge and discriminator) is drawn
 by ``layout/quench_core.tcl`` from the kit's device generators and measures
-37.2 um by 30.5 um. Mc sits alone in its isolated p-well over deep n-well,
-with its body tied to VS and the deep n-well to VDD through its n-well ring.
-The other devices stand in two pairs of rows, nfets below and pfets above,
-with shared tap strips. The hold-off copy Mst, the receiver pair on HOLD and
-Chold stand side by side with their gates in one direction, and so do Crch,
-its receiver and the timing nfet, because their gradients set the hold-off
-and RCH times. Every port is labelled on metal2. The bias mirror and the
-injector are not drawn.
+37.2 um by 30.5 um. It has zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, and it matches its schematic in LVS. Mc sits alone in
+its isolated p-well over deep n-well, with its body tied to VS and the deep
+n-well to VDD through its n-well ring. The other devices stand in two pairs
+of rows, nfets below and pfets above, with shared tap strips. The hold-off
+copy Mst, the receiver pair on HOLD and Chold stand side by side with their
+gates in one direction, and so do Crch, its receiver and the timing nfet,
+because their gradients set the hold-off and RCH times. Every port is
+labelled on metal2. The bias mirror and the injector are not drawn.
 
-.. image:: quench_core_layout.png
+.. figure:: quench_core_layout.png
    :width: 500
+
+   The drawn quench core, pictured by ``make layout-png``.
 
 Results
 -------
 
-The extracted figures come from ``signoff run signoff/pixel.toml`` and
-``signoff run signoff/core.toml`` of this revision, the runs CI makes. They
-simulate the whole pixel with the drawn core extracted (capacitance only)
-and the bias mirror and injector as schematics. The schematic figures come
-from ``make schematic``, which simulates the same benches with the core's
-schematic, which has no wire loads. Worst is over the five corners, and the
-mismatch rows take 30 fixed-seed samples at tt. The jitter row is an
-estimate from .noise, since ngspice's devices are silent in a transient.
+Every figure names the run that made it and the netlist it was taken on.
+Worst is over the five corners, and the mismatch rows take 30 fixed-seed
+samples at tt. The jitter row is an estimate from .noise, because ngspice's
+devices are silent in a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlist
+   * - pixel
+     - ``signoff run signoff/pixel.toml`` at revision c09c553
+     - extracted core (capacitance only), bias mirror and injector as
+       schematics
+   * - core
+     - ``signoff run signoff/core.toml`` at revision c09c553
+     - the same, with the core's DRC and LVS
+   * - schematic
+     - ``make schematic`` at revision c09c553
+     - every block as a schematic, with no wire loads in the core
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted, worst
-     - Extracted, tt
-     - Schematic, worst
-     - Schematic, tt
+     - Extracted worst, pixel run
+     - Extracted tt, pixel run
+     - Schematic worst, schematic run
+     - Schematic tt, schematic run
      - Status
    * - Dead time at 2.5 V excess bias
      - 10 ns
@@ -178,14 +293,14 @@ estimate from .noise, since ngspice's devices are silent in a transient.
      -
      - 4.58 ns
      - met
-   * - Dead time of the drawn core alone (core.toml)
+   * - Dead time of the drawn core alone
      - 10 ns
-     - 9.02 ns (ss_cold)
-     - 6.47 ns
+     - 9.02 ns (ss_cold, core run)
+     - 6.47 ns (core run)
      -
      -
      - met
-   * - Dead-time mismatch, sigma/mean, 30 samples
+   * - Dead-time mismatch, sigma/mean
      - 4%
      -
      - 0.88%
@@ -199,7 +314,7 @@ estimate from .noise, since ngspice's devices are silent in a transient.
      - 287 ps (ss_cold)
      - 168 ps
      - met
-   * - Trigger-delay mismatch, sigma, 30 samples
+   * - Trigger-delay mismatch, sigma
      - 30 ps
      -
      - 2.2 ps
@@ -283,29 +398,26 @@ estimate from .noise, since ngspice's devices are silent in a transient.
      - 0.23 ps (ss_cold)
      - 0.024 ps
      - printed
-   * - Array model against transistors
-     - 5%
-     -
-     -
-     -
-     -
-     - not built
-   * - Self-test logic bench, reset test and flow
-     -
-     -
-     -
-     -
-     -
-     - not built
+
+The rows of the array model, the self-test logic bench, its reset test and
+its flow were not measured in these runs.
+
+.. figure:: corner_timing.png
+   :width: 560
+
+   Dead time and trigger delay at the five corners against their limits,
+   extracted core. Drawn by ``doc/plots.py`` through ``make plots`` from
+   ``build/signoff/pixel/spec/values.csv`` of the pixel run.
 
 The stress rows miss only at the fast corners, by kicks of 30 mV to 80 mV
-past a rail at a 1.98 V supply: the injector's set stack at two FIRE edges
-2 ns apart, HOLD as the hold-off copy forms its channel, and the precharge
-pfet while HELDB overshoots. At tt and at both slow corners every device
-stays within its rating, and the anode and VS stay above 0.07 V in test
-mode. On the schematic the stress figures are not comparable, because the
-keeper stack's inner nodes, with junction capacitance only, jump during the
-supply ramp.
+past a rail at a 1.98 V supply. The kicks come from the injector's set stack
+at two FIRE edges 2 ns apart, from HOLD as the hold-off copy forms its
+channel, and from the precharge pfet while HELDB overshoots. At tt and at
+both slow corners every device stays within its rating, and the anode and VS
+stay above 0.07 V in test mode. The three attempts on the stress rows are
+recorded in ``doc/design_notes.rst``. On the schematic the stress figures
+are not comparable, because the keeper stack's inner nodes, with junction
+capacitance only, jump during the supply ramp (2.37 V at tt).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
 transistors at 1.62 V, the passives against the transistors and the skewed
@@ -313,3 +425,11 @@ processes) are recorded in the design notes. At three cold, low-supply
 crossings a photon in the last 0.15 ns of RCH is missed, and with the MIM
 low at ss the injected dead time differs from the optical one by up to 21%.
 
+Plots
+-----
+
+You can redraw the plots of this datasheet with ``make plots``, which needs
+matplotlib. The target runs the event bench at tt into
+``build/plots/event`` and reads the figures of the last pixel sign-off run
+from ``build/signoff/pixel/spec/values.csv``. It fails when that file is
+missing, so you must run ``make signoff`` first.
