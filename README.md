@@ -32,36 +32,39 @@ self-test lets a production tester fire electrical avalanches in the dark.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/pixel.toml` and
-`signoff run signoff/core.toml` of this revision, the runs CI makes (they
-also write `build/signoff/NAME/spec/table.md`). They simulate the whole pixel
-with the drawn core extracted (capacitance only) and the bias mirror and
-injector as schematics. The schematic figures come from `make schematic`,
-which simulates the same benches with the core's schematic, which carries
-no wire loads. Worst is over the five corners, and mismatch is 30 fixed-seed
-samples at tt.
+Every figure names the run that made it and the netlist it was taken on.
+Worst is over the five corners of `signoff/pixel.limits.toml`, and the
+mismatch rows take 30 fixed-seed samples at tt. The jitter row is an
+estimate from .noise, because ngspice's devices are silent in a transient.
 
-| Row | Limit | Extracted worst | Extracted tt | Schematic worst | Schematic tt | Status |
+| Run | Command | Netlist |
+|---|---|---|
+| pixel | `signoff run signoff/pixel.toml` at revision c09c553 | extracted core (capacitance only), bias mirror and injector as schematics |
+| core | `signoff run signoff/core.toml` at revision c09c553 | the same, with the core's DRC and LVS |
+| schematic | `make schematic` at revision c09c553 | every block as a schematic, with no wire loads in the core |
+
+| Row | Limit | Extracted worst, pixel run | Extracted tt, pixel run | Schematic worst, schematic run | Schematic tt, schematic run | Status |
 |---|---|---|---|---|---|---|
 | Dead time at 2.5 V excess bias | 10 ns | 9.02 ns (ss_cold) | 6.47 ns | 6.47 ns (ss_hot) | 4.58 ns | met |
 | Dead time, stretch goal at typical | 8 ns | | 6.47 ns | | 4.58 ns | met |
-| Dead time of the drawn core (core.toml) | 10 ns | 9.02 ns (ss_cold) | 6.47 ns | | | met |
+| Dead time of the drawn core alone | 10 ns | 9.02 ns (ss_cold, core run) | 6.47 ns (core run) | | | met |
 | Dead-time mismatch, sigma/mean | 4% | | 0.88% | | 1.07% | met |
 | Trigger delay | 400 ps | 367 ps (ss_cold) | 201 ps | 287 ps (ss_cold) | 168 ps | met |
 | Trigger-delay mismatch, sigma | 30 ps | | 2.2 ps | | 1.9 ps | met |
 | Energy per event from VDD | 2 pJ | 1.68 pJ (ff_hot) | 1.19 pJ | 1.23 pJ (ff_hot) | 0.85 pJ | met |
 | Quiescent current, bias included | 2 uA | | 1.25 uA | | 1.25 uA | met |
-| Peak Vgs of every MOS device | 1.98 V | 2.061 V (ff_cold) | 1.84 V | see below | | open |
-| Peak Vgd of every MOS device | 1.98 V | 2.012 V (ff_cold) | 1.88 V | see below | | open |
-| Peak Vds of every MOS device | 1.98 V | 2.036 V (ff_hot) | 1.85 V | see below | | open |
+| Peak Vgs of every MOS device | 1.98 V | 2.061 V (ff_cold) | 1.84 V | | | open |
+| Peak Vgd of every MOS device | 1.98 V | 2.012 V (ff_cold) | 1.88 V | | | open |
+| Peak Vds of every MOS device | 1.98 V | 2.036 V (ff_hot) | 1.85 V | | | open |
 | Self-test detected, of 100 | 100 | 100 (every corner) | 100 | 100 (every corner) | 100 | met |
 | Self-test pass flag | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
 | Injected against optical dead time | 5% | 3.1% (ss_cold) | 0.60% | 2.1% (ss_cold) | 0.34% | met |
 | Photon train count errors | 0 | 0 (every corner) | 0 | 0 (every corner) | 0 | met |
 | Power-up sequence arms the pixel | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
 | Trigger jitter, estimate from .noise | none | 0.22 ps (ss_cold) | 0.030 ps | 0.23 ps (ss_cold) | 0.024 ps | printed |
-| Array model against transistors | 5% | | | | | not built |
-| Self-test logic bench, reset test and flow | | | | | | not built |
+
+The rows of the array model, the self-test logic bench, its reset test and
+its flow were not measured in these runs.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, matches its schematic in LVS, and measures 37.2 um by 30.5 um.
@@ -69,7 +72,9 @@ The stress rows miss only at the fast corners, by kicks of 30 mV to 80 mV
 past a rail at a 1.98 V supply, and stay open with the record of three
 attempts in `doc/design_notes.rst`. On the schematic the stress figures are
 not comparable, because the keeper stack's inner nodes, with junction
-capacitance only, jump during the supply ramp (2.37 V at tt).
+capacitance only, jump during the supply ramp (2.37 V at tt). The datasheet
+shows an optical event at tt and the dead time and trigger delay at each
+corner as plots, which `make plots` redraws.
 
 ## Use
 
