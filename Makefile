@@ -87,7 +87,7 @@ dead-recharge:
 	fi
 
 # Plots for the datasheet
-# The target needs matplotlib, which CI does not install. The event run writes
+# The target needs matplotlib, which CI does not use. The event run writes
 # its raw file in ASCII only when SPICE_ASCIIRAWFILE is set, because the deck
 # leaves ngspice's file type alone. The corner plot reads the last sign-off run.
 PLOTS_EVENT = build/plots/event
