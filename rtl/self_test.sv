@@ -107,10 +107,13 @@ module self_test #(
     phase_next  = phase;
     window_next = window;
 
+    // Open a run with one cycle of FIRE low before window 0. A restart
+    // during a FIRE pulse would otherwise hold FIRE high into window 0,
+    // which then gets no injection of its own.
     if (launch) begin
       active_next = 1'b1;
-      phase_next  = '0;
-      window_next = '0;
+      phase_next  = PHASE_BITS'(PERIOD - 1);
+      window_next = '1;
     end else if (last) begin
       active_next = 1'b0;
     end else if (active) begin
