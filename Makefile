@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean logic flow
 
 all: rtl layout
 
@@ -85,3 +85,12 @@ dead-recharge:
 	else \
 		echo "dead-recharge: MISS, the bench printed no verdict"; exit 1; \
 	fi
+
+# Self-test bench around the pixel model, and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic/run.py logic
+	$(PYTHON) benches/logic/run.py reset
+
+# Self-test through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
