@@ -2,17 +2,22 @@
 `timescale 1ns/1ps
 
 module pixel_model #(
-  parameter real TRIGGER_DELAY   = 0.20,
-  parameter real DEAD_TIME       = 6.5,
-  parameter real RECHARGE        = 1.0,
-  parameter real INJECTION_DELAY = 0.1,
-  parameter int  MISS_INJECTION  = 0,
+  // Extracted pixel at tt
+  parameter real TRIGGER_DELAY    = 0.20,
+  parameter real DEAD_TIME        = 6.5,
+  parameter real RECHARGE         = 1.0,
+  parameter real INJECTION_DELAY  = 0.1,
+
+  // Faults for test, by number of the accepted injection, 0 for none
+  parameter int  MISS_INJECTION   = 0,
   parameter int  DOUBLE_INJECTION = 0,
-  parameter real DOUBLE_DELAY    = 1.0,
-  parameter int  DARK_INJECTION  = 0,
-  parameter real DARK_DELAY      = 40.0,
-  parameter real DARK_RATE       = 0.0,
-  parameter int  SEED            = 1
+  parameter real DOUBLE_DELAY     = 1.0,
+  parameter int  DARK_INJECTION   = 0,
+  parameter real DARK_DELAY       = 40.0,
+
+  // Random dark counts in Hz
+  parameter real DARK_RATE        = 0.0,
+  parameter int  SEED             = 1
 ) (
   input  logic photon,
   input  logic fire,
@@ -29,7 +34,6 @@ module pixel_model #(
 
   realtime rearm_at;
   int      injections;
-  int      events;
   int      double_due;
   int      random_state;
   event    onset;
@@ -39,7 +43,6 @@ module pixel_model #(
     busy         = 1'b0;
     rearm_at     = 0.0;
     injections   = 0;
-    events       = 0;
     double_due   = 0;
   end
 
@@ -48,7 +51,6 @@ module pixel_model #(
     if (!busy) begin
       busy     = 1'b1;
       rearm_at = $realtime + DEAD_TIME;
-      events   = events + 1;
       -> onset;
     end else if ($realtime >= rearm_at - RECHARGE) begin
       rearm_at = $realtime + DEAD_TIME;
