@@ -17,6 +17,7 @@ module self_test_tb;
   logic [CASES-1:0] pass;
   logic [6:0]       count [CASES];
   int               failures = 0;
+  int               cycles;
 
   always #5 clk = ~clk;
 
@@ -131,8 +132,10 @@ module self_test_tb;
     $display("logic: running restart");
     pulse_start(8);
     repeat (50 * WINDOW_CYCLES + 2) @(negedge clk);
-    if (fire[8] !== 1'b0) begin
-      $display("logic: restart found FIRE high at the restart MISMATCH");
+    // Fifty windows are closed by now, one of them empty
+    if (fire[8] !== 1'b0 || count[8] !== 7'd49) begin
+      $display("logic: restart found FIRE %b and count %0d before the restart (expected 0, 49) MISMATCH",
+               fire[8], count[8]);
       failures++;
     end
     pulse_start(8);
@@ -148,8 +151,18 @@ module self_test_tb;
     $display("logic: running restart_in_fire");
     pulse_start(9);
     repeat (50 * WINDOW_CYCLES) @(negedge clk);
-    @(posedge fire[9]);
-    pulse_start(9);
+    cycles = 0;
+    while (fire[9] !== 1'b1 && cycles < WINDOW_CYCLES) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (fire[9] !== 1'b1) begin
+      $display("logic: restart_in_fire found no FIRE pulse to restart in MISMATCH");
+      failures++;
+    end
+    start[9] = 1'b1;
+    repeat (2) @(negedge clk);
+    start[9] = 1'b0;
     wait_done(9);
     check("restart_in_fire", 9, 100, 1'b1);
 
