@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots logic flow
 
 all: rtl layout
 
@@ -100,3 +100,12 @@ plots: layout
 	SPICE_ASCIIRAWFILE=1 $(SIGNOFF) sim signoff/pixel.toml event --corner tt --samples 0 --out $(PLOTS_EVENT)
 	$(PYTHON) doc/plots.py event $(PLOTS_EVENT)/spec/event/tt/event.raw doc/event_waveforms.png
 	$(PYTHON) doc/plots.py corners $(PLOTS_VALUES) signoff/pixel.limits.toml doc/corner_timing.png
+
+# Self-test bench around the pixel model, and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic/run.py logic
+	$(PYTHON) benches/logic/run.py reset
+
+# Self-test through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
