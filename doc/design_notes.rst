@@ -968,3 +968,86 @@ HELDB), which the dead time at ss_cold (9.0 ns against 10 ns) cannot spare,
 or the injector's set stack redrawn once more. The rows stay open with these
 best figures.
 
+
+Logic, model and benches
+========================
+
+Noise run of the jitter bench at the wrong bias
+-----------------------------------------------
+
+The jitter estimate spread from 0.016 ps at ff_cold to 18.9 ps at ss_cold in
+the first circuit and from 0.014 ps to 0.22 ps on the drawn core, with no
+mechanism behind the spread. Two faults in the bench caused it. The noise
+run moved its bias with ``alter`` on a current source that also carried the
+slow ramp as a PWL, and ngspice kept the source's DC value at zero, so the
+noise and the gain were taken with VS at VQ and the discriminator off, in a
+state that a failed operating point left to a transient start. The slope was
+taken when DETN crossed half the supply, about 0.2 ns after the avalanche,
+when VS was already flattening onto its plateau (0.26 V/ns at ss_cold against
+5.6 V/ns at ff_cold).
+
+The bench now finds the discriminator's input trip on a slow ramp of the
+anode current, holds the anode through 1 kOhm (the SPAD's series resistance
+in avalanche) where DETN sits at 3/4 of the supply, checks where DETN lands
+in the operating point, takes the VS slope where VS crosses the trip in the
+optical event, and refers DETN's noise to VS through the small-signal gain.
+The band runs from 1/(2 pi 10 ns) to 0.35 over the VS rise time. The
+integration was checked on an RC node, where it gave 64.27 uV against
+kT/C = 64.37 uV for 1 pF. Runs of ``signoff sim signoff/pixel.toml jitter``
+on the extracted core:
+
+==========  ===========  ============  ===========  ==========  ==========
+Corner      Trip on VS   VS slope      Band         VS-referred  Jitter
+            (V)          (V/ns)        (MHz)        noise (uV)   (ps rms)
+==========  ===========  ============  ===========  ==========  ==========
+tt          0.690        7.41          16 to 1869   637         0.086
+ss_cold     0.715        5.88          16 to 2170   1112        0.189
+ss_hot      0.678        6.93          16 to 1686   879         0.127
+ff_cold     0.674        7.97          16 to 2007   500         0.063
+ff_hot      0.618        8.60          16 to 1836   640         0.074
+==========  ===========  ============  ===========  ==========  ==========
+
+The slope now agrees within 1.5 times over the corners. The referred noise
+follows the discriminator's small-signal bandwidth at its bias (14 MHz at
+ss_cold, 44 MHz at ss_hot, 139 MHz at tt, 458 MHz at both fast corners),
+because DETN's own noise above that bandwidth is referred back through a
+falling gain. The estimate leaves out the SPAD's avalanche build-up, which
+the bench model does not have and which dominates a real pixel's jitter.
+
+Co-simulation without its logic image
+-------------------------------------
+
+The co-simulation test with a missing logic image passed in one clean-clone
+CI run and did not finish in another. ngspice with d_cosim prints that the
+image cannot be opened and goes on; with the full 17.2 us transient it ended
+in 7 s, while a copy with a 0.2 us transient hung in the transient with no
+CPU time for the 100 s of its limit. The test now reads ngspice's output as
+it runs and stops it at the shim's error, and a run that ends at its time
+limit without an answer raises an error. Five runs in a row each took 30 s
+for both cases.
+
+Self-test restarted during a FIRE pulse
+---------------------------------------
+
+A start edge that arrived while FIRE was high opened the new run's window 0
+with FIRE still high, so FIRE had no rising edge there and the pixel got no
+injection in that window. A good pixel then read count 99 and pass 0. The
+logic bench's case restart_in_fire (``python3 benches/logic/run.py logic``,
+start raised on the clock after FIRE rose in window 50) showed it against
+the pixel model. The sequencer now opens every run with one clock cycle of
+FIRE low before window 0, so that each window gets its own FIRE edge. The
+first FIRE of a run comes 10 ns later than before, and the 100 windows keep
+their 80 ns spacing. The same case then read count 100, pass 1 and done 1,
+and the logic bench reported ``failures = 0``. The co-simulation test passed
+unchanged with the new image.
+
+Raw file of the event bench
+---------------------------
+
+The datasheet's event plot reads the first optical event from a raw file
+that the event bench writes after its first transient. ngspice writes raw
+files in binary unless told otherwise, and the project's raw reader refuses
+binary files, so ``make plots`` runs the bench with ``SPICE_ASCIIRAWFILE=1``.
+Sign-off runs still write a binary file that nothing reads. The event
+figures with the added write are unchanged (dead time 6.47259 ns, trigger
+delay 201 ps, energy 1.1865 pJ at tt).

@@ -270,6 +270,31 @@ made for the review. Each finding was fixed at its cause.
        not re-armed.
      - ``make dead-recharge`` (recorded in the design notes); the
        co-simulation test with a stand-in that stays high for 23 ns.
+   * - C7
+     - The jitter estimate ran from 0.016 ps at ff_cold to 18.9 ps at
+       ss_cold, with DETN noise from 0.6 mV to 66 mV rms, and no mechanism
+       explained it.
+     - low
+     - Two faults in the bench. Its noise run was biased by an ``alter`` of
+       a current source that also had a PWL, which ngspice ignored, so the
+       noise was taken at zero anode current with the discriminator off. Its
+       slope was taken at DETN's crossing, when VS was already flattening
+       (0.26 V/ns at ss_cold, 5.6 V/ns at ff). The bench now holds the anode
+       through 1 kOhm where DETN sits near its trip, takes the VS slope at
+       the input trip (5.9 V/ns to 8.6 V/ns), and integrates the VS-referred
+       noise from 16 MHz to 0.35 over the VS rise time, both printed.
+     - ``jitter`` at every corner: 0.063 ps (ff_cold) to 0.19 ps
+       (ss_cold), in the order of the discriminator's bandwidth at its bias.
+   * - C8
+     - The co-simulation test with a missing logic image passed in one
+       clean-clone CI run and did not finish in another.
+     - medium
+     - ngspice with d_cosim prints that it cannot open the image and then
+       can hang in the transient. The test now reads ngspice's output as it
+       runs, stops it at that error, and fails any run that gives no answer
+       within its limit.
+     - ``test_missing_image_fails_fast`` and ``test_silent_run_is_an_error``
+       in tests/test_self_test_cosim.py, five runs of 30 s each in a row.
 
 Crossed corners
 ---------------
