@@ -996,16 +996,16 @@ integration was checked on an RC node, where it gave 64.27 uV against
 kT/C = 64.37 uV for 1 pF. Runs of ``signoff sim signoff/pixel.toml jitter``
 on the extracted core:
 
-==========  ===========  ============  ===========  ==========  ==========
-Corner      Trip on VS   VS slope      Band         VS-referred  Jitter
-            (V)          (V/ns)        (MHz)        noise (uV)   (ps rms)
-==========  ===========  ============  ===========  ==========  ==========
-tt          0.690        7.41          16 to 1869   637         0.086
-ss_cold     0.715        5.88          16 to 2170   1112        0.189
-ss_hot      0.678        6.93          16 to 1686   879         0.127
-ff_cold     0.674        7.97          16 to 2007   500         0.063
-ff_hot      0.618        8.60          16 to 1836   640         0.074
-==========  ===========  ============  ===========  ==========  ==========
+============  ============  ============  ============  ============  ============
+Corner        Trip on VS    VS slope      Band          VS-referred   Jitter
+              (V)           (V/ns)        (MHz)         noise (uV)    (ps rms)
+============  ============  ============  ============  ============  ============
+tt            0.690         7.41          16 to 1869    637           0.086
+ss_cold       0.715         5.88          16 to 2170    1112          0.189
+ss_hot        0.678         6.93          16 to 1686    879           0.127
+ff_cold       0.674         7.97          16 to 2007    500           0.063
+ff_hot        0.618         8.60          16 to 1836    640           0.074
+============  ============  ============  ============  ============  ============
 
 The slope now agrees within 1.5 times over the corners. The referred noise
 follows the discriminator's small-signal bandwidth at its bias (14 MHz at
