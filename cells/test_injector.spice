@@ -154,7 +154,7 @@ XMhs_t1 HSP P HS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 * Drive the plate
 XMup PLATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; plate edge within 0.2 ns
 * Return the plate slowly through a long channel with its gate at VDD, because the cell has no bias input.
-* About 9 uA at tt gives a 25 ns return into 125 fF.
+* About 9 uA at tt gives a 28 ns return into 150 fF.
 XMramp PLATE RG VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsoft PLATE HOLD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMhold PLATE HS VQ VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 150 ohm, keeps the plate at VQ through an avalanche
@@ -174,7 +174,7 @@ XMsource RETN RET VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XMsourcecas ANODE VDD RETN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Inject into the anode
-XCinj ANODE PLATE sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 ; 7.9 um effective side, 125 fF
+XCinj ANODE PLATE sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 8.6 um effective side, 150 fF, 1.45 times the trip at ss with the MIM low
 
 * Load each net with its wire, replaced by extraction
 CwFIREC FIREC VSS 1f

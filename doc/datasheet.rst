@@ -168,7 +168,7 @@ Test mode
 ---------
 
 A rising edge of FIRE while BUSY is low lifts the injector plate from VQ to
-VDD, and the 125 fF MIM lifts the anode by about 1 V. The pixel detects this
+VDD, and the 150 fF MIM lifts the anode by about 1 V. The pixel detects this
 as an avalanche and runs the same hold-off and recharge. The plate stays high
 until BUSY falls, so the recharge must restore the anode against the lifted
 plate. The plate then returns to VQ, and a cascoded path in the injector

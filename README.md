@@ -18,7 +18,7 @@ self-test lets a production tester fire electrical avalanches in the dark.
                  |                                    | top plate
         +--------+--------- quench_core ---------+    |
         |  Mc low-Vt cascode, gate VDD, body VS  | [test_injector] <-- FIRE
-        |        | VS                            |  125 fF MIM, plate VQ..VDD,
+        |        | VS                            |  150 fF MIM, plate VQ..VDD,
         |  Mq sink (VBQ), keeper stack, Mr (RCH) |  held until BUSY falls,
         |        | VQ rail (0.1 V)               |  return path into ANODE
         |  logic pull-downs on VQ                |
