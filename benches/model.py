@@ -25,7 +25,7 @@ SPAD_CAPACITANCE = 80e-15
 
 # forced ramps for the charge runs
 RAMP_SLOPE = 0.5e9
-STEP = "10p"
+AVALANCHE_EDGE = 250e-12
 
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
@@ -205,7 +205,7 @@ def measure_rest(corner):
     return measures
 
 
-def ramp_pair(corner, name, node, forcing, start, stop, output=None, rising=True, spad=True):
+def ramp_pair(corner, name, node, forcing, start, stop, output=None, rising=True, spad=True, fast=RAMP_SLOPE):
     """Capacitance and DC current of a node from two forced ramps, and where output crosses half.
 
     A DC sweep of the core loses the latches' state, so both come from transient
@@ -214,12 +214,13 @@ def ramp_pair(corner, name, node, forcing, start, stop, output=None, rising=True
     """
     force = f"vforce_{name}"
     runs = []
-    for speed, slope in (("fast", RAMP_SLOPE), ("slow", RAMP_SLOPE / 10)):
+    for speed, slope in (("fast", fast), ("slow", RAMP_SLOPE / 10)):
         ramp, finish = forced_ramp(start, stop, slope)
+        step = min(20e-12, abs(stop - start) / slope / 200)
         body = "\n".join(forcing + [f"{force} {node} 0 {ramp}", "Vphoton photon 0 0"])
         control = "\n".join([
             f"save v({node}) i({force})" + (f" v({output})" if output else ""),
-            f"tran {STEP if speed == 'fast' else '20p'} {finish + 0.2e-9:.6g}",
+            f"tran {step:.3g} {finish + 0.2e-9:.6g}",
             f"write {name}_{speed}.raw",
         ])
         corner.run(f"{name}_{speed}", corner.deck(f"Forced ramp of {node}, {speed}", body, control, spad=spad))
@@ -272,8 +273,11 @@ def measure_quench(corner, armed):
     top = armed + corner.vex
 
     # RCH held low: the trip, and the anode and VS charged up to it
+    # The fast ramp has the avalanche's own slope, about vex over 250 ps, at
+    # which VS lags the anode and less of its capacitance is charged.
     levels, capacitance, _, trip = ramp_pair(
-        corner, "anode", "anode", [f"vforce_rch {rch} 0 0.1"], armed, armed + 1.0, "out", spad=False)
+        corner, "anode", "anode", [f"vforce_rch {rch} 0 0.1"], armed, armed + 1.0, "out", spad=False,
+        fast=corner.vex / AVALANCHE_EDGE)
     span, charge_per_volt = between(levels, capacitance, armed, trip)
     mean_capacitance = np.trapezoid(charge_per_volt, span) / (span[-1] - span[0])
 

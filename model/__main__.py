@@ -1,0 +1,127 @@
+# Array model tables and curves
+
+import argparse
+import csv
+import math
+import sys
+
+import numpy as np
+
+from . import countloss, pileup, skew
+from .deadtime import ParameterError
+from .runlog import read_pixel
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+ARRAYS = (64, 1024, 16384)
+RATES = (1e6, 10e6, 30e6, 50e6, 100e6)
+SHARES = (0.01, 0.05, 0.1, 0.2)
+
+
+def read_values(path):
+    """{row: {where: value}} of a sign-off values.csv."""
+    try:
+        with open(path, newline="", encoding="utf-8") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise ParameterError(f"{path}: expected the columns row, where and value")
+    values = {}
+    for number, row in enumerate(rows, 2):
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise ParameterError(f"{path}:{number}: {row['row']} has no number ({row['value']!r})") from None
+        if not math.isfinite(value):
+            raise ParameterError(f"{path}:{number}: {row['row']} is not finite")
+        values.setdefault(row["row"], {})[row["where"]] = value
+    return values
+
+
+def corner_values(values, row, path):
+    found = values.get(row, {})
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ParameterError(f"{path}: row {row} lacks {', '.join(missing)}")
+    return {corner: found[corner] for corner in CORNERS}
+
+
+def sigma_value(values, row, path):
+    found = [value for where, value in values.get(row, {}).items() if "sigma" in where]
+    if len(found) != 1:
+        raise ParameterError(f"{path}: row {row} needs exactly one sigma, found {len(found)}")
+    return found[0]
+
+
+def report(path):
+    values = read_values(path)
+    delays = corner_values(values, "trigger_delay", path)
+    dead = corner_values(values, "dead_time", path)
+    sigma = sigma_value(values, "trigger_delay_mismatch", path)
+
+    # trigger skew
+    spread, slowest, fastest = skew.die_to_die(delays)
+    print(f"Trigger skew (model, from {path})")
+    print(f"within-die sigma {sigma:.2f} ps; corner spread {spread:.1f} ps ({fastest} {delays[fastest]:.1f} ps "
+          f"to {slowest} {delays[slowest]:.1f} ps)")
+    print("pixels,expected_range_ps")
+    for pixels in ARRAYS:
+        print(f"{pixels},{skew.within_die(sigma, pixels):.2f}")
+
+    # count loss between the two textbook bounds
+    print()
+    print("Count loss (model), percent of photons, with the worst dead time of each corner")
+    print("corner,dead_time_ns," + ",".join(f"non_paralyzable_{rate / 1e6:g}mhz,paralyzable_{rate / 1e6:g}mhz"
+                                           for rate in RATES))
+    for corner in CORNERS:
+        tau = dead[corner] * 1e-9
+        cells = []
+        for rate in RATES:
+            low = 100 * (1 - countloss.non_paralyzable(rate, tau) / rate)
+            high = 100 * (1 - countloss.paralyzable(rate, tau) / rate)
+            cells.append(f"{low:.2f},{high:.2f}")
+        print(f"{corner},{dead[corner]:.3f}," + ",".join(cells))
+
+    # pile-up
+    print()
+    times = np.arange(0, 12e-9, 2e-12)
+    profile = pileup.diffuse_profile(times, 100e-12, 1e-9)
+    print("Pile-up (model), 100 ps sigma response with a 1 ns decay")
+    print("pulses_with_a_count_pct,mean_photons,mean_shift_ps,peak_error_pct")
+    for share in SHARES:
+        mu = pileup.mean_photons(share)
+        shift = pileup.mean_shift(times, profile, mu) * 1e12
+        peak = pileup.peak_error(times, profile, mu) * 100
+        print(f"{share * 100:g},{mu:.4f},{shift:.2f},{peak:.2f}")
+
+
+def curve(path, points=61):
+    pixel = read_pixel(path)
+    rates = np.logspace(5, 10, points)
+    counts = countloss.pixel_count_rate(rates, pixel)
+    print("photon_rate_hz,count_rate_hz")
+    for rate, count in zip(rates, counts):
+        print(f"{rate:.6g},{count:.6g}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model", description="Array model of the pixel.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("report", help="skew, count-loss and pile-up tables from a values.csv")
+    command.add_argument("values")
+    command = commands.add_parser("curve", help="count rate against photon rate from the model bench's log")
+    command.add_argument("runlog")
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "report":
+            report(options.values)
+        else:
+            curve(options.runlog)
+    except (ParameterError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
