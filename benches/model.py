@@ -160,13 +160,13 @@ class Corner:
             "",
         ])
 
-    def run(self, name, text):
+    def run(self, name, text, limit=900):
         deck = self.folder / f"{name}.spice"
         deck.write_text(text)
         progress(f"{self.name}: running {deck.name}")
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=900)
+                                    text=True, timeout=limit)
         except (OSError, subprocess.TimeoutExpired) as error:
             raise BenchError(f"{name}: ngspice did not run ({error})") from None
         log = result.stdout + result.stderr

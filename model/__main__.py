@@ -53,7 +53,7 @@ def sigma_value(values, row, path):
     return found[0]
 
 
-def report(path):
+def report(path, runlog=None):
     values = read_values(path)
     delays = corner_values(values, "trigger_delay", path)
     dead = corner_values(values, "dead_time", path)
@@ -82,6 +82,16 @@ def report(path):
             cells.append(f"{low:.2f},{high:.2f}")
         print(f"{corner},{dead[corner]:.3f}," + ",".join(cells))
 
+    # the pixel's own count loss, restarts included
+    if runlog is not None:
+        pixel = read_pixel(runlog)
+        print()
+        print(f"Count loss (model) of the pixel's own intervals, from {runlog}")
+        print("photon_rate_mhz,count_rate_mhz,count_loss_pct")
+        for rate in RATES:
+            counted = float(countloss.pixel_count_rate(rate, pixel))
+            print(f"{rate / 1e6:g},{counted / 1e6:.3f},{100 * (1 - counted / rate):.2f}")
+
     # pile-up
     print()
     times = np.arange(0, 12e-9, 2e-12)
@@ -109,12 +119,13 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("report", help="skew, count-loss and pile-up tables from a values.csv")
     command.add_argument("values")
+    command.add_argument("--runlog", help="the model bench's log, for the pixel's own count loss")
     command = commands.add_parser("curve", help="count rate against photon rate from the model bench's log")
     command.add_argument("runlog")
     options = parser.parse_args(arguments)
     try:
         if options.command == "report":
-            report(options.values)
+            report(options.values, options.runlog)
         else:
             curve(options.runlog)
     except (ParameterError, ValueError) as error:

@@ -364,6 +364,14 @@ def test_report_prints_the_tables():
     assert "Pile-up" in result.stdout
 
 
+def test_report_adds_the_pixel_count_loss():
+    result = run_model("report", str(CASES / "model_values.csv"), "--runlog", str(CASES / "model_runlog.log"))
+    assert result.returncode == 0
+    pixel = read_pixel(CASES / "model_runlog.log")
+    counted = float(countloss.pixel_count_rate(50e6, pixel))
+    assert f"50,{counted / 1e6:.3f},{100 * (1 - counted / 50e6):.2f}" in result.stdout
+
+
 @pytest.mark.parametrize("text, message", [
     ("row,where,value\ndead_time,tt,6.5\n", "trigger_delay lacks tt, ss_cold"),
     ("row,where,value\ndead_time,tt,six\n", "has no number"),
@@ -491,6 +499,14 @@ def test_reference_without_recharge_fails(tmp_path):
     (tmp_path / "reference.raw").write_text(text.replace("xcore.xrecharge_rch", "xcore.xrecharge_other"))
     with pytest.raises(Exception):
         BENCH.measure_reference(FakeCorner(tmp_path))
+
+
+def test_bench_exits_with_an_error_without_signoff(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60, env={"PATH": "/usr/bin:/bin", "OPENBLAS_NUM_THREADS": "1"})
+    assert result.returncode == 1
+    assert "dead_time_error_pct" not in result.stdout
+    assert "environment lacks" in result.stderr
 
 
 def test_bench_needs_its_environment(tmp_path):
