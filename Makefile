@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean count-loss
 
 all: rtl layout
 
@@ -85,3 +85,12 @@ dead-recharge:
 	else \
 		echo "dead-recharge: MISS, the bench printed no verdict"; exit 1; \
 	fi
+
+# Count rate under random photons, on transistors and from the model
+# The model bench at tt gives the model's parameters and the netlist for the
+# photon trains, so both sides see the same extracted core.
+COUNT_LOSS = build/count_loss
+
+count-loss: layout
+	$(SIGNOFF) sim signoff/pixel.toml model --corner tt --samples 0 --out $(COUNT_LOSS)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/model/count_loss.py $(COUNT_LOSS)/spec/model/tt doc/count_loss_points.csv

@@ -272,7 +272,7 @@ def measure_quench(corner, armed):
     rch = corner.net("recharge", "rch")
     top = armed + corner.vex
 
-    # RCH held low: the trip, and the anode and VS charged up to it
+    # trip and anode capacitance with RCH held low
     # The fast ramp has the avalanche's own slope, about vex over 250 ps, at
     # which VS lags the anode and less of its capacitance is charged.
     levels, capacitance, _, trip = ramp_pair(
@@ -281,7 +281,7 @@ def measure_quench(corner, armed):
     span, charge_per_volt = between(levels, capacitance, armed, trip)
     mean_capacitance = np.trapezoid(charge_per_volt, span) / (span[-1] - span[0])
 
-    # RCH high: the current that restores the anode
+    # recharge current with RCH high
     # RCH rises only after the operating point, which does not converge with
     # the recharge path on and took minutes in the transient op.
     low = armed + RESTORED * corner.vex
@@ -393,6 +393,8 @@ def measure_release(corner, blind, recharge):
     corner.run("release", corner.deck("OUT release under a forced RCH", body, control))
     wave = corner.plots("release", "time")
     released = crossing(wave["time"].real, wave["v(out)"].real, corner.half, False, after=rise)
+
+    # time from the middle of the forced edge
     return released - rise - 10e-12
 
 

@@ -74,7 +74,7 @@ class Pixel:
         if self.timer_trip >= self.timer_precharge:
             raise ParameterError("timer_trip: must lie below timer_precharge")
 
-    # trigger: avalanche onset to OUT
+    # trigger, from avalanche onset to OUT
     @property
     def anode_time_constant(self):
         return self.spad_resistance * (self.spad_capacitance + self.anode_capacitance)
@@ -86,7 +86,7 @@ class Pixel:
         return (self.anode_time_constant * math.log(self.excess_bias / (self.excess_bias - rise))
                 + self.discriminator_delay)
 
-    # hold-off: OUT to RCH rising
+    # hold-off, from OUT to RCH rising
     @property
     def hold_ramp(self):
         """Chold (1 - 0.05) (Vpre - Vtrip) / Ist"""
@@ -97,7 +97,7 @@ class Pixel:
     def holdoff(self):
         return self.latch_delay + self.hold_ramp + self.receiver_delay
 
-    # recharge: RCH width
+    # recharge, the width of RCH
     @property
     def timer_ramp(self):
         """Crch (1 - 0.05) (Vpre - Vtrip) / Ink"""
@@ -108,7 +108,7 @@ class Pixel:
     def recharge(self):
         return self.timer_start_delay + self.timer_ramp + self.timer_stop_delay
 
-    # re-arm: RCH falling to the anode restored and BUSY low
+    # re-arm, from RCH falling to a restored anode and BUSY low
     @property
     def restore(self):
         """Anode back within 10% of vex from RCH rising, Ron (Cj + Ca) ln(1 / 0.1)"""

@@ -213,7 +213,7 @@ DEAD = 100e-9         # dead time, Table 2.1
 
 
 def test_clock_driven_readout_saturates_at_the_frame_rate():
-    # equations 2.5 and 2.7: at most one count per readout period
+    # Equations 2.5 and 2.7 allow at most one count per readout period.
     assert 1 / READOUT == pytest.approx(FRAMES)
     assert countloss.clock_driven(1e9, READOUT) == pytest.approx(FRAMES, rel=1e-9)
     assert countloss.clock_driven(1e2, READOUT) == pytest.approx(1e2, rel=1e-3)
@@ -223,7 +223,7 @@ def test_clock_driven_readout_saturates_at_the_frame_rate():
 
 
 def test_event_driven_readout_is_the_non_paralyzable_law():
-    # equation 2.8: N pixels share one line with a dead time per signal
+    # In equation 2.8, N pixels share one line with a dead time per signal.
     rate = 1e7
     assert countloss.event_driven(rate, DEAD) == pytest.approx(rate / 2, rel=1e-12)
     for pixels in (1, 8, 128):
