@@ -516,6 +516,9 @@ def main():
     except (BenchError, ParameterError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
+    except KeyError as error:
+        print(f"model: error: no vector {error} in a run", file=sys.stderr)
+        return 1
     return 0
 
 
