@@ -40,6 +40,11 @@ class BenchError(Exception):
     pass
 
 
+class Vectors(dict):
+    def __missing__(self, name):
+        raise BenchError(f"no vector {name} in the run")
+
+
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
@@ -179,7 +184,7 @@ class Corner:
     def plots(self, name, vector):
         """The plot of name.raw that holds vector."""
         try:
-            return rawfile.read(str(self.folder / f"{name}.raw"), vector=vector)
+            return Vectors(rawfile.read(str(self.folder / f"{name}.raw"), vector=vector))
         except rawfile.RawFileError as error:
             raise BenchError(str(error)) from None
 
@@ -515,9 +520,6 @@ def main():
         report(pixel, reference)
     except (BenchError, ParameterError) as error:
         print(f"model: error: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"model: error: no vector {error} in a run", file=sys.stderr)
         return 1
     return 0
 

@@ -461,10 +461,10 @@ class FakeCorner:
         return ""
 
     def plots(self, name, vector):
-        return BENCH.rawfile.read(str(self.folder / f"{name}.raw"), vector=vector)
+        return BENCH.Vectors(BENCH.rawfile.read(str(self.folder / f"{name}.raw"), vector=vector))
 
 
-def write_event(folder, restored, busy):
+def write_event(folder, restored, busy, rch="v(xcore.xrecharge_rch)"):
     """An optical event with its edges at known times, in ns after t = 0."""
     time = np.arange(0, 30, 0.01) * NS
 
@@ -475,15 +475,13 @@ def write_event(folder, restored, busy):
     anode = np.interp(time, np.array([0, 10, 10.2, 14, restored, 40]) * NS, [0.1, 0.1, 2.6, 2.6, 0.3, 0.1])
     write_raw(folder / "reference.raw", {
         "time": time, "v(out)": pulse(10.19, 15.8), "v(anode)": anode, "v(busy)": pulse(10.3, busy),
-        "v(xspad.state)": pulse(9.99, 10.5, low=0, high=1), "xcore.xrecharge_rch": pulse(13.99, 16.39)})
+        "v(xspad.state)": pulse(9.99, 10.5, low=0, high=1), rch: pulse(13.99, 16.39)})
 
 
 # BUSY crosses half supply 10.6 ps into its fall; the anode crosses 0.35 V 2.9348 ns into its own
 @pytest.mark.parametrize("restored, busy, dead", [(15.0, 16.6, 6.6106), (17.0, 16.6, 6.9348)])
 def test_reference_event_parts(tmp_path, restored, busy, dead):
     write_event(tmp_path, restored, busy)
-    (tmp_path / "reference.raw").write_text(
-        (tmp_path / "reference.raw").read_text().replace("xcore.xrecharge_rch", "v(xcore.xrecharge_rch)"))
     parts = BENCH.measure_reference(FakeCorner(tmp_path))
     assert parts["trigger"] == pytest.approx(0.2 * NS, abs=2 * PS)
     assert parts["holdoff"] == pytest.approx(3.8 * NS, abs=2 * PS)
@@ -493,11 +491,16 @@ def test_reference_event_parts(tmp_path, restored, busy, dead):
         parts["trigger"] + parts["holdoff"] + parts["recharge"] + parts["rearm"], rel=1e-9)
 
 
-def test_reference_without_recharge_fails(tmp_path):
-    write_event(tmp_path, 15.0, 16.6)
-    text = (tmp_path / "reference.raw").read_text().replace("xcore.xrecharge_rch", "v(xcore.xrecharge_rch)")
-    (tmp_path / "reference.raw").write_text(text.replace("xcore.xrecharge_rch", "xcore.xrecharge_other"))
-    with pytest.raises(Exception):
+def test_reference_without_rch_fails(tmp_path):
+    write_event(tmp_path, 15.0, 16.6, rch="v(xcore.xrecharge_other)")
+    with pytest.raises(BENCH.BenchError, match="no vector v\\(xcore.xrecharge_rch\\)"):
+        BENCH.measure_reference(FakeCorner(tmp_path))
+
+
+def test_reference_with_a_swapped_busy_edge_fails(tmp_path):
+    # BUSY that never falls after the onset leaves the dead time unmeasured
+    write_event(tmp_path, 15.0, 35.0)
+    with pytest.raises(BENCH.BenchError, match="no fall"):
         BENCH.measure_reference(FakeCorner(tmp_path))
 
 
