@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots logic flow
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots logic flow count-loss
 
 all: rtl layout
 
@@ -109,3 +109,12 @@ logic:
 # Self-test through the stock OpenROAD flow, into build/flow
 flow:
 	bash flow/run.sh
+
+# Count rate under random photons, on transistors and from the model
+# The model bench at tt gives the model's parameters and the netlist for the
+# photon trains, so both sides see the same extracted core.
+COUNT_LOSS = build/count_loss
+
+count-loss: layout
+	$(SIGNOFF) sim signoff/pixel.toml model --corner tt --samples 0 --out $(COUNT_LOSS)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/model/count_loss.py $(COUNT_LOSS)/spec/model/tt doc/count_loss_points.csv
