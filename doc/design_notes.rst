@@ -1051,3 +1051,57 @@ binary files, so ``make plots`` runs the bench with ``SPICE_ASCIIRAWFILE=1``.
 Sign-off runs still write a binary file that nothing reads. The event
 figures with the added write are unchanged (dead time 6.47259 ns, trigger
 delay 201 ps, energy 1.1865 pJ at tt).
+
+DC sweeps of the core lose the latches' state
+---------------------------------------------
+
+Cause: the first bench took the copy current, the receiver trips and the
+recharge path's resistance from DC sweeps of the core with the latch
+forced. The sweep of HOLD lost its continuation at 1.34 V, where HX jumped
+high while the nfet on HOLD was fully on, so the trip read 1.34 V against
+0.64 V. The sweep of the anode with RCH high did not converge, and its
+transient operating point ran for 5 min 40 s at tt.
+
+Fix: every static curve comes from two forced transient ramps, at 0.5 V/ns
+and 0.05 V/ns. At each level the forcing source delivers I + C dV/dt, and
+the two slopes separate the DC current from the capacitance. RCH is forced
+high only after the operating point.
+
+Figures: ``signoff sim signoff/pixel.toml model --corner tt --samples 0`` at
+fa18701 took 21 s for the whole bench.
+
+Copy current taken at a settled VBN
+-----------------------------------
+
+Cause: with the latch forced set from the start, the copy drew 11.30 uA at
+tt. In an event the copy's channel charge pulls VBN down by 6 mV when the
+switch closes, and VBN recovers over about 160 ns, so the ramp sees 10.93
+uA. The modelled hold-off was 3.55 ns against 3.69 ns in the event (3.8 %).
+
+Fix: the latch is forced set 0.7 ns before the ramp, so VBN droops as in an
+event.
+
+Figures: same run, hold-off 3.667 ns against 3.693 ns.
+
+Latch delay with an ideal DET edge
+----------------------------------
+
+Cause: forcing DET with a 20 ps edge set the latch 42 ps earlier than the
+discriminator's own DET edge does (latch delay 614 ps against 656 ps).
+
+Fix: the cycle run forces DETN with a 100 ps fall, close to the input
+inverter's edge, and DET and OUT keep their own inverters.
+
+Anode capacitance at the avalanche's slope
+------------------------------------------
+
+Cause: at 0.5 V/ns the anode ramp charges VS fully through the cascode and
+reads 164.7 fF at tt. An avalanche moves the anode at about 10 V/ns, VS lags
+it, and the modelled trigger was 413 ps against 366.5 ps at ss_cold.
+
+Fix: the fast anode ramp has the avalanche's slope (vex over 250 ps) and
+reads 116.7 fF at tt. The trigger is now 378.9 ps against 366.5 ps at
+ss_cold and 195.1 ps against 201 ps at tt.
+
+Figures: ``signoff sim signoff/pixel.toml model --corner ss_cold --samples
+0`` at fa18701 and f6db1c3.
