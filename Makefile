@@ -89,17 +89,21 @@ dead-recharge:
 # Plots for the datasheet
 # The target needs matplotlib, which CI does not use. The event run writes
 # its raw file in ASCII only when SPICE_ASCIIRAWFILE is set, because the deck
-# leaves ngspice's file type alone. The corner plot reads the last sign-off run.
+# leaves ngspice's file type alone. The corner plot reads the last sign-off run,
+# and the count-rate plot its model bench at tt and the record of count-loss.
 PLOTS_EVENT = build/plots/event
 PLOTS_VALUES = build/signoff/pixel/spec/values.csv
+PLOTS_MODEL = build/signoff/pixel/spec/model/tt/command.log
 
 plots: layout
 	@test -f $(PLOTS_VALUES) || { echo "plots: $(PLOTS_VALUES) is missing, run make signoff first"; exit 1; }
+	@test -f $(PLOTS_MODEL) || { echo "plots: $(PLOTS_MODEL) is missing, run make signoff first"; exit 1; }
 	@echo "plots: running the event bench at tt into $(PLOTS_EVENT)"
 	rm -rf $(PLOTS_EVENT)
 	SPICE_ASCIIRAWFILE=1 $(SIGNOFF) sim signoff/pixel.toml event --corner tt --samples 0 --out $(PLOTS_EVENT)
 	$(PYTHON) doc/plots.py event $(PLOTS_EVENT)/spec/event/tt/event.raw doc/event_waveforms.png
 	$(PYTHON) doc/plots.py corners $(PLOTS_VALUES) signoff/pixel.limits.toml doc/corner_timing.png
+	$(PYTHON) doc/plots.py countrate $(PLOTS_MODEL) doc/count_loss_points.csv doc/count_rate.png
 
 # Self-test bench around the pixel model, and the reset test, in Icarus
 logic:

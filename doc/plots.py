@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import rawfile  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Traces of the event plot, each with its names in the schematic and the extraction
@@ -142,6 +145,39 @@ def event_traces(vectors):
     return (time - onset) * 1e9, traces
 
 
+POINTS_HEADER = ["photon_rate_hz", "count_rate_hz", "photons", "counts"]
+
+
+def read_points(path):
+    """Return [(photon rate, count rate, counts)] from make count-loss's record."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"{path}: cannot read ({error.strerror})") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise PlotError(f"{path}: no points")
+    header = lines[0].split(",")
+    if header[:len(POINTS_HEADER)] != POINTS_HEADER:
+        raise PlotError(f"{path}: header {lines[0]!r} does not start with {','.join(POINTS_HEADER)}")
+    points = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise PlotError(f"{path}: line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rate, count, photons, counts = (float(field) for field in fields[:4])
+        except ValueError:
+            raise PlotError(f"{path}: line {number} is not numeric: {line!r}") from None
+        if not (rate > 0 and count > 0 and counts > 0 and counts <= photons):
+            raise PlotError(f"{path}: line {number} is out of range: {line!r}")
+        points.append((rate, count, counts))
+    if not points:
+        raise PlotError(f"{path}: no points")
+    return points
+
+
 # Drawing
 
 def pyplot():
@@ -210,6 +246,39 @@ def draw_corners(values_path, limits_path, target):
     plt.close(figure)
 
 
+def draw_count_rate(runlog, points_path, target):
+    print(f"plots: reading {runlog} and {points_path}")
+    try:
+        pixel = model.read_pixel(runlog)
+    except (model.ParameterError, ValueError, OSError) as error:
+        raise PlotError(f"{runlog}: {error}") from None
+    points = read_points(points_path)
+    rates = [10 ** (5 + 0.05 * step) for step in range(101)]
+    counts = model.pixel_count_rate(rates, pixel)
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    scale = 1e-6
+    axis.loglog([rate * scale for rate in rates], [rate * scale for rate in rates], color="0.6",
+                linestyle=":", linewidth=1.0, label="every photon counted")
+    axis.loglog([rate * scale for rate in rates], [count * scale for count in counts], color="tab:blue",
+                linewidth=1.4, label="model, tt")
+    for rate, count, number in points:
+        sigma = count / math.sqrt(number)
+        axis.errorbar(rate * scale, count * scale, yerr=sigma * scale, fmt="o", color="tab:red",
+                      markersize=4, capsize=3)
+    axis.plot([], [], "o", color="tab:red", markersize=4, label="transistors, random photons")
+    axis.set_xlabel("photon rate (MHz)")
+    axis.set_ylabel("count rate (MHz)")
+    axis.set_xlim(0.1, 10000)
+    axis.set_ylim(0.1, 1000)
+    axis.grid(True, which="both", linewidth=0.3, alpha=0.5)
+    axis.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    save(figure, target, "make plots (doc/plots.py countrate)")
+    plt.close(figure)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from runs.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -220,11 +289,17 @@ def main(arguments):
     corners.add_argument("values")
     corners.add_argument("limits")
     corners.add_argument("target")
+    rate = commands.add_parser("countrate", help="count rate against photon rate, model and transistors")
+    rate.add_argument("runlog")
+    rate.add_argument("points")
+    rate.add_argument("target")
     options = parser.parse_args(arguments)
 
     try:
         if options.command == "event":
             draw_event(options.raw, options.target)
+        elif options.command == "countrate":
+            draw_count_rate(options.runlog, options.points, options.target)
         else:
             draw_corners(options.values, options.limits, options.target)
     except PlotError as error:

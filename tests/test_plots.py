@@ -206,3 +206,50 @@ def test_command_garbled_raw(tmp_path):
     assert result.returncode == 1
     assert "truncated" in result.stderr
     assert not (tmp_path / "event.png").exists()
+
+
+# Count-loss points
+
+POINTS = CASES / "count_loss_points.csv"
+
+
+def test_points_known():
+    print("plots: reading the count-loss case")
+    points = plots.read_points(POINTS)
+    assert points == [(3.0e7, 2.5e7, 250), (1.2e8, 6.0e7, 160)]
+
+
+def test_points_missing(tmp_path):
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.read_points(tmp_path / "absent.csv")
+
+
+def test_points_garbled(tmp_path):
+    path = rewrite(tmp_path, POINTS, "6.0e+07,300", "6.0e+07;300")
+    with pytest.raises(plots.PlotError, match="fields"):
+        plots.read_points(path)
+
+
+def test_points_not_numeric(tmp_path):
+    path = rewrite(tmp_path, POINTS, "2.5e+07", "fast")
+    with pytest.raises(plots.PlotError, match="not numeric"):
+        plots.read_points(path)
+
+
+def test_points_swapped_columns(tmp_path):
+    path = rewrite(tmp_path, POINTS, "photon_rate_hz,count_rate_hz", "count_rate_hz,photon_rate_hz")
+    with pytest.raises(plots.PlotError, match="header"):
+        plots.read_points(path)
+
+
+def test_points_more_counts_than_photons(tmp_path):
+    path = rewrite(tmp_path, POINTS, "300,250", "300,350")
+    with pytest.raises(plots.PlotError, match="out of range"):
+        plots.read_points(path)
+
+
+def test_points_empty(tmp_path):
+    path = tmp_path / "empty.csv"
+    path.write_text("# nothing\n" + ",".join(plots.POINTS_HEADER) + "\n")
+    with pytest.raises(plots.PlotError, match="no points"):
+        plots.read_points(path)
