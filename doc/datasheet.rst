@@ -26,12 +26,17 @@ the busy latch, BUSY rises and a hold-off starts. The hold-off is timed by a
 copy of the bias current discharging a MIM capacitor into a receiver that
 regenerates once it trips. At the end of the hold-off, RCH turns the
 recharge nfet Mr on for a time set by an nfet at full gate drive, and Mr
-pulls the anode back to VQ through Mc. When RCH ends the latch is reset and
-BUSY falls, and the pixel can fire again.
+pulls the anode back to VQ through Mc. While the hold-off receiver's output
+HXB is low, from the end of the hold-off until the latch clears, a pfet
+bypasses the discriminator's starved pull-up, so OUT falls as soon as Mr has
+pulled VS down and well before RCH ends. When RCH ends the latch is reset
+and BUSY falls, and the pixel can fire again.
 
 If DET is still high when RCH ends, as it is after a photon that arrived
 during RCH, the latch sets again and a new full hold-off starts. A photon
-during the hold-off is lost without a restart. The hold-off moves by less
+that arrives while OUT is still high is not counted, and one that arrives
+after OUT has fallen gives a new OUT edge. A photon during the hold-off is
+lost without a restart. The hold-off moves by less
 than 1% with the history of earlier events.
 
 The dead time runs from the avalanche onset until the anode is back within
@@ -184,7 +189,9 @@ can rise, would lift an anode that is already near VQ + vex and overstress
 Mc.
 
 The self-test logic fires 100 injections 80 ns apart from a 100 MHz clock and
-opens a window for each. Edges of OUT are counted in the OUT domain by a
+opens a window for each. Each run opens with one clock cycle of FIRE low, so
+that a start edge during a FIRE pulse still gives the first window a FIRE
+edge of its own. Edges of OUT are counted in the OUT domain by a
 2-bit Gray counter and synchronized into the clock domain. A window with one
 edge is a hit, and a window with more is an extra. The level of OUT is also
 sampled on the falling clock edge 15 ns after each FIRE rises, and a window
@@ -424,6 +431,280 @@ transistors at 1.62 V, the passives against the transistors and the skewed
 processes) are recorded in the design notes. At three cold, low-supply
 crossings a photon in the last 0.15 ns of RCH is missed, and with the MIM
 low at ss the injected dead time differs from the optical one by up to 21%.
+
+Array model
+-----------
+
+The Python package ``model/`` describes the pixel for an array designer who
+does not run SPICE. Its dead time is the sum of four parts, each from its own
+equation. The model bench (``benches/model.py``, row model_dead_time)
+measures their parameters at each corner in block runs of the core with
+forced nodes, never from the whole pixel, and then simulates one optical
+event of the whole pixel as the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+     - Parameters, from block runs
+   * - Trigger
+     - R (C_spad + C_a) ln(vex / (vex - (V_d - V_armed))) + t_d
+     - C_a and the trip V_d from forced anode ramps with RCH low, t_d from
+       an avalanche-shaped anode edge
+   * - Hold-off
+     - t_latch + C_hold 0.95 (V_pre - V_trip) / I_copy + t_rx
+     - C_hold, I_copy and V_trip from forced HOLD ramps with the latch set,
+       the delays from a pulse on DETN
+   * - Recharge
+     - t_start + C_rch 0.95 (V_pre - V_trip) / I_timer + t_stop
+     - C_rch, I_timer and V_trip from forced KRAMP ramps with HXB low, the
+       delays from the same pulse
+   * - Re-arm
+     - max(t_busy, R_on (C_spad + C_a) ln 10 - recharge)
+     - R_on from a forced anode ramp with RCH high
+
+Each ramp is run at two slopes (0.5 V/ns and 0.05 V/ns), so that the
+forcing current separates into the node's DC current and its capacitance.
+At tt the copy current is 10.9 uA into 21.4 fF, and the timer current
+32.8 uA into 64.4 fF.
+
+.. list-table:: Model against the optical event, pixel run
+   :header-rows: 1
+
+   * - Corner
+     - Model (ns)
+     - Event (ns)
+     - Error
+     - Trigger, model (event)
+     - Hold-off, model (event)
+     - Recharge, model (event)
+     - Re-arm, model (event)
+   * - tt
+     - 6.44
+     - 6.48
+     - 0.58%
+     - 199 ps (208 ps)
+     - 3.68 ns (3.69 ns)
+     - 2.38 ns (2.39 ns)
+     - 191 ps (190 ps)
+   * - ss_cold
+     - 8.98
+     - 9.04
+     - 0.70%
+     - 385 ps (381 ps)
+     - 4.27 ns (4.32 ns)
+     - 3.99 ns (4.00 ns)
+     - 332 ps (336 ps)
+   * - ss_hot
+     - 8.85
+     - 8.91
+     - 0.66%
+     - 285 ps (281 ps)
+     - 3.85 ns (3.90 ns)
+     - 4.43 ns (4.44 ns)
+     - 289 ps (290 ps)
+   * - ff_cold
+     - 5.28
+     - 5.29
+     - 0.35%
+     - 164 ps (170 ps)
+     - 3.64 ns (3.66 ns)
+     - 1.34 ns (1.34 ns)
+     - 132 ps (128 ps)
+   * - ff_hot
+     - 5.29
+     - 5.31
+     - 0.30%
+     - 157 ps (165 ps)
+     - 3.32 ns (3.33 ns)
+     - 1.68 ns (1.68 ns)
+     - 128 ps (126 ps)
+
+Count loss
+~~~~~~~~~~
+
+The pixel is partly paralyzable. A photon in the blind part, from the
+onset until RCH rises, meets a SPAD below breakdown and has no effect, so
+this part is non-paralyzable. A photon from RCH rising until OUT falls is
+not counted and starts a full hold-off when RCH ends, so this window is
+paralyzable. A photon from OUT falling until RCH falls is counted, but its
+hold-off starts only when RCH falls. The model treats these intervals as a
+renewal process (``model.countloss.count_rate``, whose docstring gives the
+equation). With no paralyzable window it reduces to n / (1 + n tau), and with
+a restart that starts at the photon to n exp(-n tau). The count-rate
+relations of clock-driven and event-driven readout are in
+``model.countloss`` as well, after "Challenges and Solutions to
+Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
+2.8).
+
+.. list-table:: Count loss at tt, model only, from the pixel run's model bench
+   :header-rows: 1
+
+   * - Photon rate
+     - Count rate
+     - Count loss
+   * - 1 MHz
+     - 0.995 MHz
+     - 0.53%
+   * - 10 MHz
+     - 9.49 MHz
+     - 5.1%
+   * - 30 MHz
+     - 25.7 MHz
+     - 14.5%
+   * - 50 MHz
+     - 38.6 MHz
+     - 22.7%
+   * - 100 MHz
+     - 60.6 MHz
+     - 39.4%
+
+``make count-loss`` checks the equation against the whole pixel on
+transistors at tt, with 300 photons at seeded random arrival times at each
+of two rates, and records the result in ``doc/count_loss_points.csv``.
+
+COUNTLOSS_TABLE
+
+.. figure:: count_rate.png
+   :width: 560
+
+   Count rate against photon rate at tt, from the model with the pixel run's
+   parameters and from ``make count-loss`` on transistors, with the Poisson
+   bound of each point. Drawn by ``doc/plots.py`` through ``make plots``.
+
+Pile-up
+~~~~~~~
+
+In time-correlated counting the pixel records the first photon of each laser
+pulse, so at high rates the histogram leans towards early times. The model
+computes the recorded histogram of a profile for a given mean number of
+photons a pulse (``model.pileup``). The figures below use a 100 ps sigma
+response with a 1 ns decay, a stand-in for a diffuse tissue response, and
+describe the measurement rather than this circuit.
+
+.. list-table:: Pile-up, model only
+   :header-rows: 1
+
+   * - Pulses with a count
+     - Mean photons a pulse
+     - Shift of the mean time
+     - Error at the peak
+   * - 1%
+     - 0.010
+     - -2.5 ps
+     - 0.34%
+   * - 5%
+     - 0.051
+     - -12.9 ps
+     - 1.7%
+   * - 10%
+     - 0.105
+     - -26.4 ps
+     - 3.6%
+   * - 20%
+     - 0.223
+     - -55.6 ps
+     - 7.6%
+
+Trigger skew
+~~~~~~~~~~~~
+
+Within one die the trigger delay spreads with the mismatch sigma, 1.87 ps at
+tt in the pixel run, so the expected range over 64, 1,024 and 16,384 pixels
+is 8.8 ps, 12.2 ps and 14.9 ps. Between dies and conditions it moves by
+217 ps, from 164.5 ps at ff_hot to 381.9 ps at ss_cold, which is an offset
+common to the array that the system's calibration removes.
+
+You can print these tables from any sign-off run:
+
+    python3 -m model report build/signoff/pixel/spec/values.csv --runlog build/signoff/pixel/spec/model/tt/command.log
+
+and the count-rate curve with ``python3 -m model curve`` and the same log.
+
+Self-test logic
+---------------
+
+The self-test's logic is checked in Icarus against a behavioural model of
+the pixel (``rtl/pixel_model.sv``), which gives OUT a trigger delay after a
+photon or an accepted FIRE, holds it for the dead time, and can miss an
+injection, double a pulse or add a dark count. The model also serves array
+simulation. The logic bench (``benches/logic/``, row logic_bench) runs these
+cases, each from start to done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected count
+     - Expected pass
+   * - clean pixel, 0.2 ns trigger and 6.5 ns dead time
+     - 100
+     - 1
+   * - slow pixel, 0.37 ns trigger and 9 ns dead time
+     - 100
+     - 1
+   * - a missed injection
+     - 99
+     - 0
+   * - a double pulse
+     - 99
+     - 0
+   * - a dark count between two windows
+     - 99
+     - 0
+   * - a dark count just before a FIRE
+     - 98
+     - 0
+   * - a dark count before the run
+     - 100
+     - 1
+   * - a pixel that re-arms late (25 ns dead time)
+     - 100
+     - 0
+   * - a restart by start in the middle of a run
+     - 100
+     - 1
+   * - a restart by start during a FIRE pulse
+     - 100
+     - 1
+
+The reset test (row logic_reset) holds reset with the inputs at known
+values, with DET toggling, with the clock stopped, with start high and in
+the middle of a run, and counts outputs that are unknown after it.
+``flow/run.sh`` takes ``rtl/self_test.sv`` through the stock OpenROAD flow
+on sky130hd, with a 10 ns clock, DET as a 4 ns clock of its own that is
+asynchronous to it, and a 5% derate, and times the routed design at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries one at a time.
+Synthesis gives 133 cells.
+
+.. list-table:: Pixel run
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - Logic bench failures
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Setup slack, slow
+     - 0 ns
+     - 2.68 ns
+   * - Hold slack, slow
+     - 0 ns
+     - 0.60 ns
+   * - Setup slack, fast
+     - 0 ns
+     - 3.25 ns
+   * - Hold slack, fast
+     - 0 ns
+     - 0.11 ns
 
 Plots
 -----
