@@ -1105,3 +1105,62 @@ ss_cold and 195.1 ps against 201 ps at tt.
 
 Figures: ``signoff sim signoff/pixel.toml model --corner ss_cold --samples
 0`` at fa18701 and f6db1c3.
+
+Crossed corners after the revised discriminator and injector
+============================================================
+
+Late release of OUT at cold, slow and low-supply crossings
+----------------------------------------------------------
+
+Cause: at sf_cold the anode was restored 1.3 ns into RCH and VS fell under
+the trip 0.66 ns into it, but DETN rose at only 0.45 V/ns through the
+discriminator's starved pull-up (about 7 uA into 15 fF) and crossed half the
+supply 2.2 ns after VS had fallen. OUT fell 0.37 ns after RCH ended, so a
+photon 0.15 ns before the end of RCH found OUT still high and gave no edge.
+Development runs of ``signoff sim benches/crossed.toml train`` with the
+150 fF injector put OUT 367 ps after the end of RCH at sf_cold and 93 ps at
+ff_cold_vlow. Each attempt below was run the same way on the extracted
+core.
+
+Attempts:
+
+1. A pfet stack from VDD to DETN, gated by HXB and by VS, 1 um each. OUT
+   fell 1.4 ns before the end of RCH at sf_cold, but the stack added 1.6 fF
+   of wiring and a drain to DETN and 2.3 fF to VS. The trigger delay at
+   ss_cold rose from 381 ps to 432 ps, and at ss_hot a photon early in RCH
+   was released by the stack against Mr and gave a late edge at the end of
+   RCH (one count error).
+2. The same stack at 0.42 um. Every train passed, and the trigger delay at
+   ss_cold was still 420 ps.
+3. A single 0.42 um pfet gated by HXB from VDD to the node between the
+   starved pfet and the switching pfet, which bypasses the starved pull-up
+   from the end of the hold-off until the latch clears, with nothing added
+   to DETN. OUT fell 0.72 ns before the end of RCH at sf_cold and 0.58 ns at
+   ff_cold_vlow, every train passed at ss_hot, sf_cold, ff_cold_vlow and
+   ss_cold_rclow, and the trigger delay at ss_cold stayed at 382 ps. This is
+   the committed fix.
+
+Injected dead time with the MIM low at ss
+-----------------------------------------
+
+Cause: with the MIM and poly low at ss the 125 fF injector lifted the anode
+by about 1.3 times the discriminator's trip, OUT tripped 3.1 ns after FIRE,
+and the injected dead time was 21 % over the optical one at ss_cold_rclow.
+
+Attempts:
+
+1. The injector grown to 150 fF. At ss_cold_rclow the difference fell to
+   1.9 %, and 2.7 % at ss_hot_rclow, with the trigger delay at ss_cold up
+   from 367 ps to 381 ps. Once the release fix above shortened the optical
+   dead time by 0.26 ns there, the difference rose to 5.3 %, since the
+   injected event still trips later than the optical one.
+2. The injector grown to 165 fF. The difference at ss_cold_rclow was 3.1 %,
+   but the trigger delay at ss_cold reached 390 ps, and two of 30 mismatch
+   samples at ss_cold with 150 fF were already over 400 ps (402.6 ps and
+   407.5 ps, ``signoff sim signoff/pixel.toml event --corner ss_cold
+   --samples 30``).
+3. The discriminator's input nfet widened from 3 um to 4 um with the 150 fF
+   injector, which lowers the trip and speeds DETN's fall. The trigger delay
+   at ss_cold fell to 355 ps with the worst of 30 mismatch samples at
+   375 ps, the difference at ss_cold_rclow was 4.0 %, and the trains and the
+   idle current at tt and ss_hot were unchanged. This is the committed fix.
