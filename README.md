@@ -79,7 +79,8 @@ corner as plots, which `make plots` redraws.
 ## Use
 
 You need ngspice 45 with XSPICE and Icarus co-simulation (ivlng), Icarus
-Verilog, Magic, netgen and KLayout, Python 3 with numpy and pytest, the
+Verilog, Magic, netgen and KLayout, OpenROAD and Yosys with the
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest, the
 SKY130 process kit under `PDK_ROOT`, and the project's sign-off tool
 `signoff`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Open
 items are listed in `signoff/pending` and printed by every run.
@@ -100,6 +101,10 @@ Run the tests:
 | `make schematic` | every pixel bench at every corner on the core's schematic, into `build/schematic`, and 30 mismatch samples of the event bench, into `build/schematic_mismatch` |
 | `make crossed` | the crossed corners of `benches/crossed.toml`, outside CI, into `build/crossed` |
 | `make dead-recharge` | the self-test of a copy without the recharge switch, which must read pass = 0 |
+| `make logic` | the self-test's logic bench and reset test in Icarus |
+| `make flow` | the self-test through the stock OpenROAD flow on sky130hd, into `build/flow` |
+| `make count-loss` | photon trains at two random rates on transistors against the array model, outside CI, into `doc/count_loss_points.csv` |
+| `make plots` | the datasheet's plots from the last `make signoff` (needs matplotlib) |
 
 The datasheet is in `doc/datasheet.rst`, the reviews in
 `doc/design_review.rst` and the design failures met on the way in
@@ -111,8 +116,10 @@ The datasheet is in `doc/datasheet.rst`, the reviews in
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file; `pixel.spice` is the top level |
 | `layout/` | Magic script that draws the quench core, and the script that pictures it |
-| `benches/` | ngspice testbenches, the SPAD model, the bench fixture, post scripts and the crossed corners |
-| `rtl/` | the self-test logic |
+| `benches/` | ngspice testbenches, the SPAD model, the bench fixture, post scripts, the crossed corners, the model bench and the logic benches |
+| `rtl/` | the self-test logic and a behavioural model of the pixel |
+| `model/` | the array model in Python: dead time, count loss, pile-up and trigger skew |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for the self-test |
 | `signoff/` | the sign-off configurations of the pixel and of the drawn core, the locked limits and the open items |
 | `tests/` | tests of the measurement scripts and the logic co-simulation; `tests/faults/` holds planted faults |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes, their plots and the plot generator |
