@@ -481,45 +481,45 @@ At tt the copy current is 10.9 uA into 21.4 fF, and the timer current
      - Recharge, model (event)
      - Re-arm, model (event)
    * - tt
-     - 6.44
+     - 6.43
      - 6.48
-     - 0.58%
-     - 199 ps (208 ps)
-     - 3.68 ns (3.69 ns)
-     - 2.38 ns (2.39 ns)
-     - 191 ps (190 ps)
+     - 0.78%
+     - 191 ps (200 ps)
+     - 3.67 ns (3.70 ns)
+     - 2.38 ns (2.38 ns)
+     - 191 ps (196 ps)
    * - ss_cold
-     - 8.98
-     - 9.04
-     - 0.70%
-     - 385 ps (381 ps)
-     - 4.27 ns (4.32 ns)
+     - 8.95
+     - 9.01
+     - 0.68%
+     - 356 ps (353 ps)
+     - 4.27 ns (4.33 ns)
      - 3.99 ns (4.00 ns)
-     - 332 ps (336 ps)
+     - 332 ps (335 ps)
    * - ss_hot
-     - 8.85
-     - 8.91
-     - 0.66%
-     - 285 ps (281 ps)
-     - 3.85 ns (3.90 ns)
-     - 4.43 ns (4.44 ns)
-     - 289 ps (290 ps)
+     - 8.84
+     - 8.88
+     - 0.45%
+     - 270 ps (266 ps)
+     - 3.85 ns (3.89 ns)
+     - 4.43 ns (4.43 ns)
+     - 289 ps (289 ps)
    * - ff_cold
+     - 5.27
      - 5.28
-     - 5.29
-     - 0.35%
-     - 164 ps (170 ps)
-     - 3.64 ns (3.66 ns)
+     - 0.19%
+     - 161 ps (167 ps)
+     - 3.64 ns (3.65 ns)
      - 1.34 ns (1.34 ns)
      - 132 ps (128 ps)
    * - ff_hot
      - 5.29
-     - 5.31
-     - 0.30%
-     - 157 ps (165 ps)
-     - 3.32 ns (3.33 ns)
+     - 5.30
+     - 0.22%
+     - 155 ps (162 ps)
+     - 3.32 ns (3.34 ns)
      - 1.68 ns (1.68 ns)
-     - 128 ps (126 ps)
+     - 128 ps (124 ps)
 
 Count loss
 ~~~~~~~~~~
@@ -548,17 +548,17 @@ Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
      - 0.995 MHz
      - 0.53%
    * - 10 MHz
-     - 9.49 MHz
-     - 5.1%
+     - 9.48 MHz
+     - 5.2%
    * - 30 MHz
-     - 25.7 MHz
-     - 14.5%
+     - 25.6 MHz
+     - 14.6%
    * - 50 MHz
      - 38.6 MHz
-     - 22.7%
+     - 22.9%
    * - 100 MHz
-     - 60.6 MHz
-     - 39.4%
+     - 60.3 MHz
+     - 39.7%
 
 ``make count-loss`` checks the equation against the whole pixel on
 transistors at tt, with 300 photons at seeded random arrival times at each
@@ -610,11 +610,14 @@ describe the measurement rather than this circuit.
 Trigger skew
 ~~~~~~~~~~~~
 
-Within one die the trigger delay spreads with the mismatch sigma, 1.87 ps at
+Within one die the trigger delay spreads with the mismatch sigma, 1.69 ps at
 tt in the pixel run, so the expected range over 64, 1,024 and 16,384 pixels
-is 8.8 ps, 12.2 ps and 14.9 ps. Between dies and conditions it moves by
-217 ps, from 164.5 ps at ff_hot to 381.9 ps at ss_cold, which is an offset
-common to the array that the system's calibration removes.
+is 7.9 ps, 11.0 ps and 13.4 ps. At ss_cold the sigma is 10.8 ps (30 samples
+of ``signoff sim signoff/pixel.toml event --corner ss_cold --samples 30``),
+and the range over 16,384 pixels grows to about 86 ps in proportion. Between
+dies and conditions the delay moves by 194 ps, from 161.5 ps at ff_hot to
+355.1 ps at ss_cold, which is an offset common to the array that the
+system's calibration removes.
 
 You can print these tables from any sign-off run:
 

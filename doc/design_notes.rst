@@ -968,6 +968,11 @@ HELDB), which the dead time at ss_cold (9.0 ns against 10 ns) cannot spare,
 or the injector's set stack redrawn once more. The rows stay open with these
 best figures.
 
+After the release bypass, the 150 fF injector and the 4 um input nfet, the
+pixel's sign-off run reads 2.044 V gate-source at ff_cold (the same set
+stack), 2.021 V gate-drain at ff_cold (Mph) and 2.034 V drain-source at
+ff_hot (Mst), from the same three mechanisms.
+
 
 Logic, model and benches
 ========================
