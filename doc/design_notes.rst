@@ -1019,6 +1019,12 @@ because DETN's own noise above that bandwidth is referred back through a
 falling gain. The estimate leaves out the SPAD's avalanche build-up, which
 the bench model does not have and which dominates a real pixel's jitter.
 
+The table above was run before the release bypass and the 4 um input nfet.
+The pixel's sign-off run of the revised core gives 0.060 ps at ff_cold to
+0.171 ps at ss_cold, with VS slopes from 5.8 V/ns to 7.9 V/ns and referred
+noise from 435 uV to 987 uV, in the same order of the bandwidth (15 MHz at
+ss_cold to 367 MHz at ff_hot).
+
 Co-simulation without its logic image
 -------------------------------------
 

@@ -283,8 +283,9 @@ made for the review. Each finding was fixed at its cause.
        through 1 kOhm where DETN sits near its trip, takes the VS slope at
        the input trip (5.9 V/ns to 8.6 V/ns), and integrates the VS-referred
        noise from 16 MHz to 0.35 over the VS rise time, both printed.
-     - ``jitter`` at every corner: 0.063 ps (ff_cold) to 0.19 ps
-       (ss_cold), in the order of the discriminator's bandwidth at its bias.
+     - ``jitter`` at every corner: 0.060 ps (ff_cold) to 0.17 ps
+       (ss_cold) in the pixel's sign-off run, in the order of the
+       discriminator's bandwidth at its bias.
    * - C8
      - The co-simulation test with a missing logic image passed in one
        clean-clone CI run and did not finish in another.
