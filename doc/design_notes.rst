@@ -1175,3 +1175,31 @@ Attempts:
    at ss_cold fell to 355 ps with the worst of 30 mismatch samples at
    375 ps, the difference at ss_cold_rclow was 4.0 %, and the trains and the
    idle current at tt and ss_hot were unchanged. This is the committed fix.
+
+Crossed corners of the revised core
+-----------------------------------
+
+``make crossed`` on the committed fixes (extracted core, revision of the
+4 um input nfet) gives these main figures.
+
+==============  ==========  =======  =======  ======  ========  =========  =======
+Corner          Dead time   Trigger  Idle     Train   Selftest  Injected   Stress
+                (ns)        (ps)     (uA)     errors  (of 100)  diff. (%)  (V)
+==============  ==========  =======  =======  ======  ========  =========  =======
+ss_cold_vhigh   6.77        219      1.20     0       100       0.9        2.057
+ff_hot_vlow     6.18        184      1.89     0       100       0.6        1.680
+ff_cold_vlow    6.36        204      1.27     0       100       0.8        1.700
+ff_hot_rchigh   5.82        170      2.54     0       100       1.1        2.037
+ff_cold_rchigh  5.77        179      1.29     0       100       1.3        2.029
+ss_cold_rclow   8.10        334      1.19     0       100       4.0        1.728
+ss_hot_rclow    7.97        259      1.22     0       100       2.2        1.697
+sf_cold         8.02        237      1.26     0       100       0.4        1.706
+fs_hot          5.69        187      1.82     0       100       0.3        2.042
+==============  ==========  =======  =======  ======  ========  =========  =======
+
+Every photon train counts without error and every injected dead time is
+within 4.0 % of the optical one. The stress figures over 1.98 V are at a
+1.98 V supply, from the three mechanisms of the stress record, and the idle
+current of 2.54 uA at ff_hot_rchigh is leakage against a row that is stated
+at typical.
+

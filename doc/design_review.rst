@@ -304,10 +304,13 @@ Every block's shortest bench was run outside CI at crossings that the
 specification's ranges allow: slow transistors cold at 1.98 V, fast
 transistors at 1.62 V, the passives high against fast and low against slow
 transistors (the MIM's low value at ss included), and the skewed processes.
-``make crossed`` runs them, and the design notes record the result. Three
-crossings miss a row that holds at the locked corners, and each is on the
-open list: the photon in the last 0.15 ns of RCH at ff_cold_vlow,
+``make crossed`` runs them, and the design notes record the result. On the
+first drawn core three crossings missed a row that holds at the locked
+corners: the photon in the last 0.15 ns of RCH at ff_cold_vlow,
 ss_cold_rclow and sf_cold (OUT released 27 ps to 250 ps after RCH ends), and
-the injected dead time with the MIM low at ss. The idle current reaches
-2.53 uA at ff_hot_rchigh, against the row's typical-only limit, where it is
-1.25 uA.
+the injected dead time with the MIM low at ss (21 %). A pfet that bypasses
+the discriminator's starved pull-up during the recharge, a 150 fF injector
+and a 4 um input nfet closed both, after the attempts recorded in the design
+notes: every train now counts without error, and the injected dead time is
+within 4.0 % at every crossing. The idle current reaches 2.54 uA at
+ff_hot_rchigh, against the row's typical-only limit, where it is 1.25 uA.
