@@ -51,13 +51,15 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    * - OUT rises
      - 0.20 ns
    * - RCH rises, end of hold-off
-     - 3.89 ns
+     - 3.90 ns
    * - Anode restored
-     - 4.85 ns
+     - 4.97 ns
+   * - OUT falls
+     - 5.44 ns
    * - RCH falls
-     - 6.27 ns
+     - 6.29 ns
    * - BUSY falls, end of dead time
-     - 6.47 ns
+     - 6.48 ns
 
 .. figure:: event_waveforms.png
    :width: 560
@@ -65,7 +67,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
    from the raw file of ``make plots``, which runs
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
-   design of revision c09c553.
+   design of revision 271eaf9.
 
 Ports and supplies
 ------------------
@@ -266,14 +268,15 @@ devices are silent in a transient.
      - Command
      - Netlist
    * - pixel
-     - ``signoff run signoff/pixel.toml`` at revision c09c553
+     - ``signoff run signoff/pixel.toml`` at revision 271eaf9
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
-     - ``signoff run signoff/core.toml`` at revision c09c553
+     - ``signoff run signoff/core.toml`` at revision 06ac2b3, whose design
+       is that of 271eaf9
      - the same, with the core's DRC and LVS
    * - schematic
-     - ``make schematic`` at revision c09c553
+     - ``make schematic`` at revision 271eaf9
      - every block as a schematic, with no wire loads in the core
 
 .. list-table::
@@ -288,51 +291,51 @@ devices are silent in a transient.
      - Status
    * - Dead time at 2.5 V excess bias
      - 10 ns
-     - 9.02 ns (ss_cold)
-     - 6.47 ns
+     - 9.01 ns (ss_cold)
+     - 6.48 ns
      - 6.47 ns (ss_hot)
      - 4.58 ns
      - met
    * - Dead time, stretch goal at typical
      - 8 ns
      -
-     - 6.47 ns
+     - 6.48 ns
      -
      - 4.58 ns
      - met
    * - Dead time of the drawn core alone
      - 10 ns
-     - 9.02 ns (ss_cold, core run)
-     - 6.47 ns (core run)
+     - 9.01 ns (ss_cold, core run)
+     - 6.48 ns (core run)
      -
      -
      - met
    * - Dead-time mismatch, sigma/mean
      - 4%
      -
-     - 0.88%
+     - 0.74%
      -
-     - 1.07%
+     - 1.00%
      - met
    * - Trigger delay
      - 400 ps
-     - 367 ps (ss_cold)
-     - 201 ps
-     - 287 ps (ss_cold)
-     - 168 ps
+     - 355 ps (ss_cold)
+     - 200 ps
+     - 281 ps (ss_cold)
+     - 170 ps
      - met
    * - Trigger-delay mismatch, sigma
      - 30 ps
      -
-     - 2.2 ps
+     - 1.7 ps
      -
-     - 1.9 ps
+     - 1.1 ps
      - met
    * - Energy per event from VDD
      - 2 pJ
-     - 1.68 pJ (ff_hot)
+     - 1.66 pJ (ff_hot)
      - 1.19 pJ
-     - 1.23 pJ (ff_hot)
+     - 1.24 pJ (ff_hot)
      - 0.85 pJ
      - met
    * - Quiescent current, bias included
@@ -344,22 +347,22 @@ devices are silent in a transient.
      - met
    * - Peak Vgs of every MOS device
      - 1.98 V
-     - 2.061 V (ff_cold)
+     - 2.044 V (ff_cold)
      - 1.84 V
      -
      -
      - open
    * - Peak Vgd of every MOS device
      - 1.98 V
-     - 2.012 V (ff_cold)
+     - 2.021 V (ff_cold)
      - 1.88 V
      -
      -
      - open
    * - Peak Vds of every MOS device
      - 1.98 V
-     - 2.036 V (ff_hot)
-     - 1.85 V
+     - 2.034 V (ff_hot)
+     - 1.84 V
      -
      -
      - open
@@ -379,10 +382,10 @@ devices are silent in a transient.
      - met
    * - Injected against optical dead time
      - 5%
-     - 3.1% (ss_cold)
-     - 0.60%
-     - 2.1% (ss_cold)
-     - 0.34%
+     - 1.27% (ss_cold)
+     - 0.26%
+     - 1.21% (ff_cold)
+     - 0.47%
      - met
    * - Photon train count errors
      - 0
@@ -400,14 +403,70 @@ devices are silent in a transient.
      - met
    * - Trigger jitter, estimate from .noise
      - none
-     - 0.22 ps (ss_cold)
-     - 0.030 ps
-     - 0.23 ps (ss_cold)
-     - 0.024 ps
+     - 0.171 ps (ss_cold)
+     - 0.083 ps
+     - 0.149 ps (ss_cold)
+     - 0.086 ps
      - printed
+   * - Array model against the transistors, dead time
+     - 5%
+     - 0.78% (tt)
+     - 0.78%
+     -
+     -
+     - met
+   * - Logic bench failures
+     - 0
+     -
+     - 0 (Icarus)
+     -
+     -
+     - met
+   * - Unknown outputs after reset
+     - 0
+     -
+     - 0 (Icarus)
+     -
+     -
+     - met
+   * - Flow routing and antenna violations
+     - 0
+     -
+     - 0 (routed)
+     -
+     -
+     - met
+   * - Flow setup slack, slow
+     - at least 0 ns
+     -
+     - 2.68 ns (routed)
+     -
+     -
+     - met
+   * - Flow hold slack, slow
+     - at least 0 ns
+     -
+     - 0.60 ns (routed)
+     -
+     -
+     - met
+   * - Flow setup slack, fast
+     - at least 0 ns
+     -
+     - 3.25 ns (routed)
+     -
+     -
+     - met
+   * - Flow hold slack, fast
+     - at least 0 ns
+     -
+     - 0.11 ns (routed)
+     -
+     -
+     - met
 
-The rows of the array model, the self-test logic bench, its reset test and
-its flow were not measured in these runs.
+The array model, the logic bench, the reset test and the flow are described
+in their own sections below.
 
 .. figure:: corner_timing.png
    :width: 560
@@ -416,7 +475,7 @@ its flow were not measured in these runs.
    extracted core. Drawn by ``doc/plots.py`` through ``make plots`` from
    ``build/signoff/pixel/spec/values.csv`` of the pixel run.
 
-The stress rows miss only at the fast corners, by kicks of 30 mV to 80 mV
+The stress rows miss only at the fast corners, by kicks of 30 mV to 65 mV
 past a rail at a 1.98 V supply. The kicks come from the injector's set stack
 at two FIRE edges 2 ns apart, from HOLD as the hold-off copy forms its
 channel, and from the precharge pfet while HELDB overshoots. At tt and at
@@ -424,13 +483,19 @@ both slow corners every device stays within its rating, and the anode and VS
 stay above 0.07 V in test mode. The three attempts on the stress rows are
 recorded in ``doc/design_notes.rst``. On the schematic the stress figures
 are not comparable, because the keeper stack's inner nodes, with junction
-capacitance only, jump during the supply ramp (2.37 V at tt).
+capacitance only, jump during the supply ramp.
+
+Mismatch is judged at tt. At ss_cold the 30 fixed-seed samples give a
+trigger-delay sigma of 10.8 ps and a worst sample of 375 ps, and a dead-time
+sigma of 0.85% of the mean (``signoff sim signoff/pixel.toml event --corner
+ss_cold --samples 30``).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
 transistors at 1.62 V, the passives against the transistors and the skewed
-processes) are recorded in the design notes. At three cold, low-supply
-crossings a photon in the last 0.15 ns of RCH is missed, and with the MIM
-low at ss the injected dead time differs from the optical one by up to 21%.
+processes) are recorded in the design notes. Every photon train there counts
+without error, every injection is detected with its dead time within 4.0% of
+the optical one, and the dead time stays under 8.2 ns. The idle current
+reaches 2.54 uA at ff_hot_rchigh through leakage.
 
 Array model
 -----------
@@ -564,7 +629,30 @@ Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
 transistors at tt, with 300 photons at seeded random arrival times at each
 of two rates, and records the result in ``doc/count_loss_points.csv``.
 
-COUNTLOSS_TABLE
+.. list-table:: Count loss on transistors at tt, from ``make count-loss`` at revision 271eaf9
+   :header-rows: 1
+
+   * - Photon rate
+     - Counts of 300
+     - Count rate, transistors
+     - Count rate, model
+     - Distance
+   * - 30.5 MHz
+     - 251
+     - 25.6 MHz
+     - 26.0 MHz
+     - -0.24 sigma
+   * - 111.7 MHz
+     - 177
+     - 66.1 MHz
+     - 63.8 MHz
+     - +0.47 sigma
+
+The distance is in units of the Poisson bound, the square root of the counts
+over the train's span, which is wider than the real spread of a counter with
+dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
+and the window would count noticeably more, so the restart in RCH shows in
+the transistors as the model predicts.
 
 .. figure:: count_rate.png
    :width: 560

@@ -39,42 +39,49 @@ estimate from .noise, because ngspice's devices are silent in a transient.
 
 | Run | Command | Netlist |
 |---|---|---|
-| pixel | `signoff run signoff/pixel.toml` at revision c09c553 | extracted core (capacitance only), bias mirror and injector as schematics |
-| core | `signoff run signoff/core.toml` at revision c09c553 | the same, with the core's DRC and LVS |
-| schematic | `make schematic` at revision c09c553 | every block as a schematic, with no wire loads in the core |
+| pixel | `signoff run signoff/pixel.toml` at revision 271eaf9 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
+| core | `signoff run signoff/core.toml` at revision 06ac2b3, whose design is that of 271eaf9 | the same, with the core's DRC and LVS |
+| schematic | `make schematic` at revision 271eaf9 | every block as a schematic, with no wire loads in the core |
 
 | Row | Limit | Extracted worst, pixel run | Extracted tt, pixel run | Schematic worst, schematic run | Schematic tt, schematic run | Status |
 |---|---|---|---|---|---|---|
-| Dead time at 2.5 V excess bias | 10 ns | 9.02 ns (ss_cold) | 6.47 ns | 6.47 ns (ss_hot) | 4.58 ns | met |
-| Dead time, stretch goal at typical | 8 ns | | 6.47 ns | | 4.58 ns | met |
-| Dead time of the drawn core alone | 10 ns | 9.02 ns (ss_cold, core run) | 6.47 ns (core run) | | | met |
-| Dead-time mismatch, sigma/mean | 4% | | 0.88% | | 1.07% | met |
-| Trigger delay | 400 ps | 367 ps (ss_cold) | 201 ps | 287 ps (ss_cold) | 168 ps | met |
-| Trigger-delay mismatch, sigma | 30 ps | | 2.2 ps | | 1.9 ps | met |
-| Energy per event from VDD | 2 pJ | 1.68 pJ (ff_hot) | 1.19 pJ | 1.23 pJ (ff_hot) | 0.85 pJ | met |
-| Quiescent current, bias included | 2 uA | | 1.25 uA | | 1.25 uA | met |
-| Peak Vgs of every MOS device | 1.98 V | 2.061 V (ff_cold) | 1.84 V | | | open |
-| Peak Vgd of every MOS device | 1.98 V | 2.012 V (ff_cold) | 1.88 V | | | open |
-| Peak Vds of every MOS device | 1.98 V | 2.036 V (ff_hot) | 1.85 V | | | open |
+| Dead time at 2.5 V excess bias | 10 ns | 9.01 ns (ss_cold) | 6.48 ns | 6.47 ns (ss_hot) | 4.58 ns | met |
+| Dead time, stretch goal at typical | 8 ns |  | 6.48 ns |  | 4.58 ns | met |
+| Dead time of the drawn core alone | 10 ns | 9.01 ns (ss_cold, core run) | 6.48 ns (core run) |  |  | met |
+| Dead-time mismatch, sigma/mean | 4% |  | 0.74% |  | 1.00% | met |
+| Trigger delay | 400 ps | 355 ps (ss_cold) | 200 ps | 281 ps (ss_cold) | 170 ps | met |
+| Trigger-delay mismatch, sigma | 30 ps |  | 1.7 ps |  | 1.1 ps | met |
+| Energy per event from VDD | 2 pJ | 1.66 pJ (ff_hot) | 1.19 pJ | 1.24 pJ (ff_hot) | 0.85 pJ | met |
+| Quiescent current, bias included | 2 uA |  | 1.25 uA |  | 1.25 uA | met |
+| Peak Vgs of every MOS device | 1.98 V | 2.044 V (ff_cold) | 1.84 V |  |  | open |
+| Peak Vgd of every MOS device | 1.98 V | 2.021 V (ff_cold) | 1.88 V |  |  | open |
+| Peak Vds of every MOS device | 1.98 V | 2.034 V (ff_hot) | 1.84 V |  |  | open |
 | Self-test detected, of 100 | 100 | 100 (every corner) | 100 | 100 (every corner) | 100 | met |
 | Self-test pass flag | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
-| Injected against optical dead time | 5% | 3.1% (ss_cold) | 0.60% | 2.1% (ss_cold) | 0.34% | met |
+| Injected against optical dead time | 5% | 1.27% (ss_cold) | 0.26% | 1.21% (ff_cold) | 0.47% | met |
 | Photon train count errors | 0 | 0 (every corner) | 0 | 0 (every corner) | 0 | met |
 | Power-up sequence arms the pixel | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
-| Trigger jitter, estimate from .noise | none | 0.22 ps (ss_cold) | 0.030 ps | 0.23 ps (ss_cold) | 0.024 ps | printed |
-
-The rows of the array model, the self-test logic bench, its reset test and
-its flow were not measured in these runs.
+| Trigger jitter, estimate from .noise | none | 0.171 ps (ss_cold) | 0.083 ps | 0.149 ps (ss_cold) | 0.086 ps | printed |
+| Array model against the transistors, dead time | 5% | 0.78% (tt) | 0.78% |  |  | met |
+| Logic bench failures | 0 |  | 0 (Icarus) |  |  | met |
+| Unknown outputs after reset | 0 |  | 0 (Icarus) |  |  | met |
+| Flow routing and antenna violations | 0 |  | 0 (routed) |  |  | met |
+| Flow setup slack, slow | at least 0 ns |  | 2.68 ns (routed) |  |  | met |
+| Flow hold slack, slow | at least 0 ns |  | 0.60 ns (routed) |  |  | met |
+| Flow setup slack, fast | at least 0 ns |  | 3.25 ns (routed) |  |  | met |
+| Flow hold slack, fast | at least 0 ns |  | 0.11 ns (routed) |  |  | met |
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, matches its schematic in LVS, and measures 37.2 um by 30.5 um.
-The stress rows miss only at the fast corners, by kicks of 30 mV to 80 mV
+The stress rows miss only at the fast corners, by kicks of 30 mV to 65 mV
 past a rail at a 1.98 V supply, and stay open with the record of three
 attempts in `doc/design_notes.rst`. On the schematic the stress figures are
 not comparable, because the keeper stack's inner nodes, with junction
-capacitance only, jump during the supply ramp (2.37 V at tt). The datasheet
-shows an optical event at tt and the dead time and trigger delay at each
-corner as plots, which `make plots` redraws.
+capacitance only, jump during the supply ramp. The array model's count loss
+and pile-up, the logic bench's cases and the flow are described in the
+datasheet, which also shows an optical event at tt, the dead time and
+trigger delay at each corner, and the count rate against the photon rate as
+plots that `make plots` redraws.
 
 ## Use
 
