@@ -651,8 +651,9 @@ of two rates, and records the result in ``doc/count_loss_points.csv``.
 The distance is in units of the Poisson bound, the square root of the counts
 over the train's span, which is wider than the real spread of a counter with
 dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
-and the window would count noticeably more, so the restart in RCH shows in
-the transistors as the model predicts.
+and the window (5.34 ns) gives 69.9 MHz, 0.77 sigma above the transistors,
+so 300 photons do not tell the two apart there. The restarts in RCH bend the
+model's curve down above about 150 MHz.
 
 .. figure:: count_rate.png
    :width: 560
