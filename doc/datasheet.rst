@@ -652,8 +652,9 @@ The distance is in units of the Poisson bound, the square root of the counts
 over the train's span, which is wider than the real spread of a counter with
 dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
 and the window (5.34 ns) gives 69.9 MHz, 0.77 sigma above the transistors,
-so 300 photons do not tell the two apart there. The restarts in RCH bend the
-model's curve down above about 150 MHz.
+so 300 photons do not tell the two apart there. The restarts in RCH make the
+model's count rate peak at 78 MHz for 250 MHz of photons and fall beyond
+it, where a non-paralyzable pixel would level off.
 
 .. figure:: count_rate.png
    :width: 560
