@@ -449,8 +449,7 @@ def build_pixel(corner):
     progress(f"{corner.name}: HOLD trips at {hold_trip:.4f} V, copy {copy_current * 1e6:.3f} uA, "
              f"{hold_capacitance * 1e15:.2f} fF")
 
-    # HXB joins the recharge block to the discriminator, so it is a net of the core
-    hxb = "xcore.hxb"
+    hxb = corner.net("recharge", "hxb")
     kramp = corner.net("recharge", "kramp")
     timer_trip, timer_current, timer_capacitance = ramp_node(
         corner, "timer", kramp, [f"vforce_hxb {hxb} 0 0.1"],

@@ -91,7 +91,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xrecharge.busyn
 + xcore.xrecharge.hold xcore.xrecharge.nstarve
 + xcore.xrecharge.hx
-+ xcore.hxb xcore.xrecharge.kramp
++ xcore.xrecharge.hxb xcore.xrecharge.kramp
 + xcore.xrecharge.nk xcore.xrecharge.kx
 + xcore.xrecharge.n40 xcore.xrecharge.rch
 + xcore.xrecharge.heldb xcore.xrecharge.hxc

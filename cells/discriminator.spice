@@ -1,5 +1,5 @@
 * Inverter discriminator
-.subckt discriminator VS DET OUT HXB VQ VDD VSS
+.subckt discriminator VS DET OUT VQ VDD VSS
 
 * low-threshold input inverter
 * A strong nfet against a pull-up starved by a long pfet puts the trip about
@@ -9,13 +9,6 @@
 XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um holds the trigger delay at ss_cold with the 150 fF injector on the anode
 XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* release speed-up while Mr restores VS
-* HXB is low from the end of the hold-off until the latch clears after RCH,
-* so this pfet bypasses the starved pull-up only during the recharge, and
-* DETN carries no extra device. A photon in RCH lifts VS, and the input
-* nfet still outdrives the switching pfet.
-XMp4 n1 HXB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * detection to the one-shot, light load on DETN
 XMn2 DET DETN VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,6 +5,6 @@
 
 .subckt quench_core ANODE OUT BUSY VBN VBQ VBP VQ VDD VSS
 Xquench ANODE VS VBQ VQ VDD VSS cascode_quench
-Xrecharge VS DET BUSY HXB VBN VBP VQ VDD VSS recharge
-Xdiscriminator VS DET OUT HXB VQ VDD VSS discriminator
+Xrecharge VS DET BUSY VBN VBP VQ VDD VSS recharge
+Xdiscriminator VS DET OUT VQ VDD VSS discriminator
 .ends quench_core

@@ -1,5 +1,5 @@
 * Hold-off and active recharge
-.subckt recharge VS DET BUSY HXB VBN VBP VQ VDD VSS
+.subckt recharge VS DET BUSY VBN VBP VQ VDD VSS
 
 * Logic and timer pull-downs return to VQ, so every node swings from VQ to
 * VDD and a kick of up to 0.1 V past a rail stays within the device rating.

@@ -27,7 +27,6 @@ set pairs {
             low  Mn1   nlvt 4    0.15 DETN  VS    VQ      VSS
             v    Mp1   p    0.42 0.15 DETN  VS    n1      VDD
             high Mp0   p    0.42 0.5  n1    VQ    VDD     VDD
-            high Mp4   p    0.42 0.15 n1    HXB   VDD     VDD
             low  Mn3   n    1    0.15 OUT   DETN  VQ      VSS
             v    Mp3   p    3    0.15 OUT   DETN  VDD     VDD
             low  Mn2   n    0.42 0.15 DET   DETN  VQ      VSS
