@@ -26,17 +26,17 @@ the busy latch, BUSY rises and a hold-off starts. The hold-off is timed by a
 copy of the bias current discharging a MIM capacitor into a receiver that
 regenerates once it trips. At the end of the hold-off, RCH turns the
 recharge nfet Mr on for a time set by an nfet at full gate drive, and Mr
-pulls the anode back to VQ through Mc. While the hold-off receiver's output
-HXB is low, from the end of the hold-off until the latch clears, a pfet
-bypasses the discriminator's starved pull-up, so OUT falls as soon as Mr has
-pulled VS down and well before RCH ends. When RCH ends the latch is reset
-and BUSY falls, and the pixel can fire again.
+pulls the anode back to VQ through Mc. Once VS is down, the discriminator's
+starved pull-up releases DETN and OUT falls, shortly before RCH ends. When
+RCH ends the latch is reset and BUSY falls, and the pixel can fire again.
 
 If DET is still high when RCH ends, as it is after a photon that arrived
 during RCH, the latch sets again and a new full hold-off starts. A photon
-that arrives while OUT is still high is not counted, and one that arrives
-after OUT has fallen gives a new OUT edge. A photon during the hold-off is
-lost without a restart. The hold-off moves by less
+that arrives while OUT is still high is not counted. While Mr is on it holds
+VS near the discriminator's trip, so a photon in the short interval after
+OUT has fallen and before RCH ends gives its edge only once VS rises past the
+trip, at ss_cold up to about 140 ps later than an armed pixel would. A
+photon during the hold-off is lost without a restart. The hold-off moves by less
 than 1% with the history of earlier events.
 
 The dead time runs from the avalanche onset until the anode is back within

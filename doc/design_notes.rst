@@ -1148,8 +1148,28 @@ Attempts:
    from the end of the hold-off until the latch clears, with nothing added
    to DETN. OUT fell 0.72 ns before the end of RCH at sf_cold and 0.58 ns at
    ff_cold_vlow, every train passed at ss_hot, sf_cold, ff_cold_vlow and
-   ss_cold_rclow, and the trigger delay at ss_cold stayed at 382 ps. This is
-   the committed fix.
+   ss_cold_rclow, and the trigger delay at ss_cold stayed at 382 ps.
+
+A review of the third attempt then showed a fault that no bench times. While
+Mr is on it clamps VS at 0.66 V to 0.68 V during an avalanche at ss_cold,
+under the trip of 0.687 V, so a photon in RCH cannot trip the discriminator
+until RCH ends. With the bypass OUT fell 1.1 ns earlier, and a photon in
+that stretch gave an OUT edge at the end of RCH, up to 1.73 ns after the
+photon at ss_cold and 1.66 ns at ss_hot, against 371 ps and 275 ps for an
+armed pixel. Without the bypass the same photons merge into the previous
+pulse, and only a photon in about the last 0.3 ns of RCH gives a late edge
+(512 ps against 371 ps at ss_cold). Hand decks on the extracted core, two
+photons every 30 ns with the second in RCH, gave these figures. The bypass
+was removed, because a photon merged within the dead time costs a count,
+while a mistimed edge corrupts the histogram that the pixel exists for.
+
+At ff_cold_vlow, ss_cold_rclow and sf_cold the photon 0.15 ns before the end
+of RCH is therefore merged again, and the photon train counts it as a miss.
+Each attempt that releases OUT earlier widens the stretch in which a photon
+is timed late, and a longer RCH costs dead time at ss_cold, so the item
+stays open. What remains to be chosen is whether such a photon should be
+blanked (OUT held until the latch clears, with the train's expectation
+changed to match) or timed (VS held above the trip while Mr is on).
 
 Injected dead time with the MIM low at ss
 -----------------------------------------

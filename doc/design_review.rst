@@ -297,6 +297,46 @@ made for the review. Each finding was fixed at its cause.
      - ``test_missing_image_fails_fast`` and ``test_silent_run_is_an_error``
        in tests/test_self_test_cosim.py, five runs of 30 s each in a row.
 
+Review of the revised core
+--------------------------
+
+The release bypass, the 150 fF injector and the 4 um input nfet were given to
+a reviewer who had no part in them, with the specification and the
+architecture. The reviewer worked photons through RCH on the extracted core
+in hand decks and recomputed the trips, the stress and the leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the bypass, a photon during RCH after OUT had fallen gave its OUT
+       edge only when RCH ended, up to 1.73 ns after the photon at ss_cold
+       and 1.66 ns at ss_hot, because Mr clamps VS at 0.66 V under the
+       0.687 V trip. A photon just before OUT fell notched the pulse and
+       gave a second, late edge.
+     - medium
+     - The bypass was removed. A photon in RCH merges into the pulse again,
+       except in about the last 0.3 ns at ss_cold, where its edge comes
+       141 ps later than an armed pixel's. The photon 0.15 ns before the end
+       of RCH at three crossings is merged again (open item
+       crossed_late_release).
+     - The review's hand decks on the extracted core; the photon train
+       counts these photons but does not time them, which is an open item
+       (rch_photon_timing).
+   * - D2
+     - At ff_cold Mp20 (2.0015 V gate-source) and Mns (1.9945 V) are over
+       the rating besides the worst devices that the open items name.
+     - low
+     - None yet. Both are kicks of the hold-off's own edges, the mechanisms
+       of the stress record.
+     - ``stress`` at ff_cold, as listed by its post script.
+
 Crossed corners
 ---------------
 
