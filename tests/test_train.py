@@ -20,7 +20,13 @@ def run_post(folder, *options):
 
 
 def figures(result):
-    return postrun.figures(result, int)
+    values = postrun.figures(result, float)
+    return {name: int(values[name]) for name in ("count_errors", "edges_total") if name in values}
+
+
+def timing(result):
+    values = postrun.figures(result, float)
+    return {name: values[name] for name in ("edge_delay_max_ps", "edge_late_ps") if name in values}
 
 
 def assert_fails(result, message):
@@ -73,7 +79,7 @@ def test_three_photon_case():
     assert result.returncode == 0
     assert figures(result) == {"count_errors": 0, "edges_total": 2}
     info = result.stdout.splitlines()
-    assert "train: photon at 30.000 ns expected 1 seen 1" in info
+    assert "train: photon at 30.000 ns expected 1 seen 1, edge after 500 ps" in info
     assert "train: photon at 50.000 ns expected 0 seen 0" in info
 
 
@@ -186,6 +192,42 @@ echo "photon 50e-9 0" >> train.schedule
     result = run_post(tmp_path)
     assert figures(result) == {"count_errors": 1, "edges_total": 3}
     assert "train: photon at 50.000 ns expected 0 seen 1  error" in result.stdout.splitlines()
+
+
+# Edge timing
+
+def test_edge_delay_known(tmp_path):
+    # Edges cross mid-supply 0.3 ns after the first photon and 0.8 ns after the second
+    write_run(tmp_path, [(10 * NS, 1), (30 * NS, 1)], pulses([10.2 * NS, 30.7 * NS]))
+    result = run_post(tmp_path)
+    assert figures(result) == {"count_errors": 0, "edges_total": 2}
+    values = timing(result)
+    assert values["edge_delay_max_ps"] == pytest.approx(800, abs=5)
+    assert values["edge_late_ps"] == pytest.approx(500, abs=5)
+    assert "train: photon at 30.000 ns expected 1 seen 1, edge after 800 ps" in result.stdout.splitlines()
+
+
+def test_edge_delay_late_first(tmp_path):
+    # The longest delay is found in either order, and lateness counts from the first photon
+    write_run(tmp_path, [(10 * NS, 1), (30 * NS, 1)], pulses([10.7 * NS, 30.2 * NS]))
+    values = timing(run_post(tmp_path))
+    assert values["edge_delay_max_ps"] == pytest.approx(800, abs=5)
+    assert values["edge_late_ps"] == pytest.approx(0, abs=5)
+
+
+def test_uncounted_photon_is_not_timed(tmp_path):
+    # An edge in a window that expects none adds no delay
+    write_run(tmp_path, [(10 * NS, 1), (30 * NS, 0)], pulses([10.2 * NS, 32.2 * NS]))
+    result = run_post(tmp_path)
+    assert figures(result) == {"count_errors": 1, "edges_total": 2}
+    assert timing(result)["edge_delay_max_ps"] == pytest.approx(300, abs=5)
+
+
+def test_no_counted_photon_gives_no_timing(tmp_path):
+    write_run(tmp_path, [(10 * NS, 0)], 0.0)
+    result = run_post(tmp_path)
+    assert figures(result) == {"count_errors": 0, "edges_total": 0}
+    assert timing(result) == {}
 
 
 # Missing and garbled inputs

@@ -123,18 +123,35 @@ def measure(folder):
                 for (start, expected), end in zip(photons, ends)]
     results = []
     for start, end, expected, label in windows:
-        seen = int(np.count_nonzero((edges >= start) & (edges < end))) if len(edges) else 0
-        results.append((label, expected, seen))
+        inside = edges[(edges >= start) & (edges < end)] if len(edges) else edges
+        delay = inside[0] - start if expected == 1 and len(inside) else None
+        results.append((label, expected, len(inside), delay))
     return results, len(edges)
 
 
+def edge_delays(results):
+    """Longest photon-to-edge delay of a counted photon, and how much it exceeds the first photon's."""
+    delays = [delay for _, _, _, delay in results if delay is not None]
+    if not delays:
+        return None
+    return max(delays), max(delays) - delays[0]
+
+
 def report(results, total):
-    for label, expected, seen in results:
+    for label, expected, seen, delay in results:
         flag = "" if seen == expected else "  error"
-        print(f"train: {label} expected {expected} seen {seen}{flag}")
-    errors = sum(abs(seen - expected) for _, expected, seen in results)
+        timing = "" if delay is None else f", edge after {delay * 1e12:.0f} ps"
+        print(f"train: {label} expected {expected} seen {seen}{timing}{flag}")
+    errors = sum(abs(seen - expected) for _, expected, seen, _ in results)
     print(f"count_errors = {errors}")
     print(f"edges_total = {total}")
+
+    # Time the counted edges against the first photon, which finds the pixel armed
+    delays = edge_delays(results)
+    if delays is not None:
+        longest, late = delays
+        print(f"edge_delay_max_ps = {longest * 1e12:.1f}")
+        print(f"edge_late_ps = {late * 1e12:.1f}")
 
 
 def main():
