@@ -6,7 +6,7 @@
 * 0.55 V over VQ, under the lowest VS plateau. The switching pfet is short so
 * that its channel charge does not kick DETN above VDD when VS jumps. Every
 * stage returns to VQ, so its nodes swing 0.1 V less than the supply.
-XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um holds the trigger delay at ss_cold with the 150 fF injector on the anode
+XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -24,7 +24,7 @@ set pairs {
             high Mr    n    1.5  0.15 VS    RCH   VQ      VSS
         }
         discriminator {
-            low  Mn1   nlvt 4    0.15 DETN  VS    VQ      VSS
+            low  Mn1   nlvt 3    0.15 DETN  VS    VQ      VSS
             v    Mp1   p    0.42 0.15 DETN  VS    n1      VDD
             high Mp0   p    0.42 0.5  n1    VQ    VDD     VDD
             low  Mn3   n    1    0.15 OUT   DETN  VQ      VSS
