@@ -968,10 +968,9 @@ HELDB), which the dead time at ss_cold (9.0 ns against 10 ns) cannot spare,
 or the injector's set stack redrawn once more. The rows stay open with these
 best figures.
 
-After the release bypass, the 150 fF injector and the 4 um input nfet, the
-pixel's sign-off run reads 2.044 V gate-source at ff_cold (the same set
-stack), 2.021 V gate-drain at ff_cold (Mph) and 2.034 V drain-source at
-ff_hot (Mst), from the same three mechanisms.
+With the 150 fF injector the pixel's sign-off run reads 2.028 V gate-source
+at ff_cold (the same set stack), 2.023 V gate-drain at ff_cold (Mph) and
+2.034 V drain-source at ff_hot (Mst), from the same three mechanisms.
 
 
 Logic, model and benches
@@ -1019,11 +1018,11 @@ because DETN's own noise above that bandwidth is referred back through a
 falling gain. The estimate leaves out the SPAD's avalanche build-up, which
 the bench model does not have and which dominates a real pixel's jitter.
 
-The table above was run before the release bypass and the 4 um input nfet.
-The pixel's sign-off run of the revised core gives 0.060 ps at ff_cold to
-0.171 ps at ss_cold, with VS slopes from 5.8 V/ns to 7.9 V/ns and referred
-noise from 435 uV to 987 uV, in the same order of the bandwidth (15 MHz at
-ss_cold to 367 MHz at ff_hot).
+The table above was run on the first drawn core. With the 150 fF injector
+the pixel's sign-off run gives 0.065 ps at ff_cold to 0.198 ps at ss_cold,
+with VS slopes from 5.6 V/ns to 8.0 V/ns and referred noise from 473 uV to
+1109 uV, in the same order of the bandwidth (14 MHz at ss_cold to 458 MHz at
+ff_hot).
 
 Co-simulation without its logic image
 -------------------------------------
@@ -1193,8 +1192,16 @@ Attempts:
 3. The discriminator's input nfet widened from 3 um to 4 um with the 150 fF
    injector, which lowers the trip and speeds DETN's fall. The trigger delay
    at ss_cold fell to 355 ps with the worst of 30 mismatch samples at
-   375 ps, the difference at ss_cold_rclow was 4.0 %, and the trains and the
-   idle current at tt and ss_hot were unchanged. This is the committed fix.
+   375 ps, and the difference at ss_cold_rclow was 4.0 %. Once the release
+   bypass was removed, the sign-off run found the photon 0.15 ns before the
+   end of RCH merged at ff_cold, a locked corner, because the stronger nfet
+   holds DETN down until VS is lower and OUT fell only 1 ps before RCH
+   ended. At 3.5 um OUT fell 25 ps before RCH ended and the same photon was
+   still merged. The input nfet went back to 3 um, where OUT falls 50 ps
+   before RCH ends at ff_cold and every locked corner counts without error.
+
+The committed design keeps the 150 fF injector with the 3 um input nfet.
+Its figures are in the crossed-corner table below and in the datasheet.
 
 Crossed corners of the revised core
 -----------------------------------

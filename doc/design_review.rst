@@ -283,7 +283,7 @@ made for the review. Each finding was fixed at its cause.
        through 1 kOhm where DETN sits near its trip, takes the VS slope at
        the input trip (5.9 V/ns to 8.6 V/ns), and integrates the VS-referred
        noise from 16 MHz to 0.35 over the VS rise time, both printed.
-     - ``jitter`` at every corner: 0.060 ps (ff_cold) to 0.17 ps
+     - ``jitter`` at every corner: 0.065 ps (ff_cold) to 0.20 ps
        (ss_cold) in the pixel's sign-off run, in the order of the
        discriminator's bandwidth at its bias.
    * - C8
@@ -321,14 +321,14 @@ in hand decks and recomputed the trips, the stress and the leakage.
        0.687 V trip. A photon just before OUT fell notched the pulse and
        gave a second, late edge.
      - medium
-     - The bypass was removed. A photon in RCH merges into the pulse again,
-       except in about the last 0.3 ns at ss_cold, where its edge comes
-       141 ps later than an armed pixel's. The photon 0.15 ns before the end
-       of RCH at three crossings is merged again (open item
-       crossed_late_release).
-     - The review's hand decks on the extracted core; the photon train
-       counts these photons but does not time them, which is an open item
-       (rch_photon_timing).
+     - The bypass was removed, and the input nfet, widened to 4 um in the
+       same change, went back to 3 um (design notes). A photon in RCH merges
+       into the pulse again. The photon 0.15 ns before the end of RCH at
+       three crossings is merged too (open item crossed_late_release).
+     - The review's hand decks on the extracted core. The photon train now
+       times every counted edge from its photon, and at the five corners
+       the latest, the photon 0.15 ns before the end of RCH included, comes
+       at most 29 ps after the armed pixel's (edge_late_ps of ``train``).
    * - D2
      - At ff_cold Mp20 (2.0015 V gate-source) and Mns (1.9945 V) are over
        the rating besides the worst devices that the open items name.
