@@ -331,10 +331,12 @@ in hand decks and recomputed the trips, the stress and the leakage.
        at most 29 ps after the armed pixel's (edge_late_ps of ``train``).
    * - D2
      - At ff_cold Mp20 (2.0015 V gate-source) and Mns (1.9945 V) are over
-       the rating besides the worst devices that the open items name.
+       the rating besides the worst devices that the open items name. In the
+       committed design's sign-off run they read 1.990 V and 1.995 V, Mph's
+       drain-source 1.990 V, and at ff_hot Mns 1.994 V.
      - low
-     - None yet. Both are kicks of the hold-off's own edges, the mechanisms
-       of the stress record.
+     - None yet. Each is a kick of the hold-off's own edges, the mechanisms
+       of the stress record, and the open items now name them.
      - ``stress`` at ff_cold, as listed by its post script.
 
 Crossed corners
