@@ -475,7 +475,7 @@ in their own sections below.
    extracted core. Drawn by ``doc/plots.py`` through ``make plots`` from
    ``build/signoff/pixel/spec/values.csv`` of the pixel run.
 
-The stress rows miss only at the fast corners, by kicks of 30 mV to 65 mV
+The stress rows miss only at the fast corners, by kicks of 30 mV to 55 mV
 past a rail at a 1.98 V supply. The kicks come from the injector's set stack
 at two FIRE edges 2 ns apart, from HOLD as the hold-off copy forms its
 channel, and from the precharge pfet while HELDB overshoots. At tt and at
@@ -546,45 +546,45 @@ At tt the copy current is 10.9 uA into 21.4 fF, and the timer current
      - Recharge, model (event)
      - Re-arm, model (event)
    * - tt
-     - 6.43
+     - 6.44
      - 6.48
-     - 0.78%
-     - 191 ps (200 ps)
-     - 3.67 ns (3.70 ns)
+     - 0.60%
+     - 198 ps (208 ps)
+     - 3.67 ns (3.69 ns)
      - 2.38 ns (2.38 ns)
-     - 191 ps (196 ps)
+     - 196 ps (195 ps)
    * - ss_cold
-     - 8.95
-     - 9.01
-     - 0.68%
-     - 356 ps (353 ps)
-     - 4.27 ns (4.33 ns)
-     - 3.99 ns (4.00 ns)
-     - 332 ps (335 ps)
+     - 8.97
+     - 9.03
+     - 0.66%
+     - 384 ps (381 ps)
+     - 4.26 ns (4.32 ns)
+     - 3.99 ns (3.99 ns)
+     - 340 ps (343 ps)
    * - ss_hot
      - 8.84
-     - 8.88
-     - 0.45%
-     - 270 ps (266 ps)
-     - 3.85 ns (3.89 ns)
-     - 4.43 ns (4.43 ns)
-     - 289 ps (289 ps)
+     - 8.90
+     - 0.67%
+     - 285 ps (280 ps)
+     - 3.84 ns (3.89 ns)
+     - 4.42 ns (4.43 ns)
+     - 298 ps (301 ps)
    * - ff_cold
      - 5.27
-     - 5.28
-     - 0.19%
-     - 161 ps (167 ps)
-     - 3.64 ns (3.65 ns)
+     - 5.29
+     - 0.34%
+     - 164 ps (170 ps)
+     - 3.63 ns (3.65 ns)
      - 1.34 ns (1.34 ns)
-     - 132 ps (128 ps)
+     - 136 ps (131 ps)
    * - ff_hot
      - 5.29
-     - 5.30
-     - 0.22%
-     - 155 ps (162 ps)
-     - 3.32 ns (3.34 ns)
-     - 1.68 ns (1.68 ns)
-     - 128 ps (124 ps)
+     - 5.29
+     - 0.13%
+     - 157 ps (164 ps)
+     - 3.32 ns (3.33 ns)
+     - 1.68 ns (1.67 ns)
+     - 132 ps (131 ps)
 
 Count loss
 ~~~~~~~~~~
@@ -610,20 +610,20 @@ Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
      - Count rate
      - Count loss
    * - 1 MHz
-     - 0.995 MHz
-     - 0.53%
+     - 0.994 MHz
+     - 0.58%
    * - 10 MHz
-     - 9.48 MHz
-     - 5.2%
+     - 9.44 MHz
+     - 5.6%
    * - 30 MHz
-     - 25.6 MHz
-     - 14.6%
+     - 25.3 MHz
+     - 15.7%
    * - 50 MHz
-     - 38.6 MHz
-     - 22.9%
+     - 37.7 MHz
+     - 24.6%
    * - 100 MHz
-     - 60.3 MHz
-     - 39.7%
+     - 57.7 MHz
+     - 42.3%
 
 ``make count-loss`` checks the equation against the whole pixel on
 transistors at tt, with 300 photons at seeded random arrival times at each
@@ -653,7 +653,7 @@ over the train's span, which is wider than the real spread of a counter with
 dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
 and the window (5.34 ns) gives 69.9 MHz, 0.77 sigma above the transistors,
 so 300 photons do not tell the two apart there. The restarts in RCH make the
-model's count rate peak at 78 MHz for 250 MHz of photons and fall beyond
+model's count rate peak at 71 MHz for 218 MHz of photons and fall beyond
 it, where a non-paralyzable pixel would level off.
 
 .. figure:: count_rate.png

@@ -1206,27 +1206,28 @@ Its figures are in the crossed-corner table below and in the datasheet.
 Crossed corners of the revised core
 -----------------------------------
 
-``make crossed`` on the committed fixes (extracted core, revision of the
-4 um input nfet) gives these main figures.
+``make crossed`` on the committed design (extracted core with the 150 fF
+injector, revision 06466c4) gives these main figures.
 
 ==============  ==========  =======  =======  ======  ========  =========  =======
 Corner          Dead time   Trigger  Idle     Train   Selftest  Injected   Stress
                 (ns)        (ps)     (uA)     errors  (of 100)  diff. (%)  (V)
 ==============  ==========  =======  =======  ======  ========  =========  =======
-ss_cold_vhigh   6.77        219      1.20     0       100       0.9        2.057
-ff_hot_vlow     6.18        184      1.89     0       100       0.6        1.680
-ff_cold_vlow    6.36        204      1.27     0       100       0.8        1.700
-ff_hot_rchigh   5.82        170      2.54     0       100       1.1        2.037
-ff_cold_rchigh  5.77        179      1.29     0       100       1.3        2.029
-ss_cold_rclow   8.10        334      1.19     0       100       4.0        1.728
-ss_hot_rclow    7.97        259      1.22     0       100       2.2        1.697
-sf_cold         8.02        237      1.26     0       100       0.4        1.706
-fs_hot          5.69        187      1.82     0       100       0.3        2.042
+ss_cold_vhigh   6.78        228      1.20     0       100       0.7        2.057
+ff_hot_vlow     6.18        187      1.89     0       100       0.6        1.681
+ff_cold_vlow    6.44        208      1.27     1       100       0.1        1.700
+ff_hot_rchigh   5.82        173      2.55     0       100       1.1        2.032
+ff_cold_rchigh  5.76        182      1.29     0       100       1.3        2.029
+ss_cold_rclow   8.39        364      1.19     1       100       2.0        1.718
+ss_hot_rclow    7.99        272      1.22     0       100       2.7        1.703
+sf_cold         8.28        244      1.26     1       100       2.6        1.700
+fs_hot          5.69        194      1.82     0       100       0.1        2.041
 ==============  ==========  =======  =======  ======  ========  =========  =======
 
-Every photon train counts without error and every injected dead time is
-within 4.0 % of the optical one. The stress figures over 1.98 V are at a
-1.98 V supply, from the three mechanisms of the stress record, and the idle
-current of 2.54 uA at ff_hot_rchigh is leakage against a row that is stated
-at typical.
-
+Every injection is detected and its dead time is within 2.7 % of the optical
+one at every crossing, so the miss with the MIM low at ss is closed. The
+photon 0.15 ns before the end of RCH is merged at ff_cold_vlow, ss_cold_rclow
+and sf_cold, where OUT falls 93 ps, 158 ps and 367 ps after RCH ends, which
+stays an open item. The stress figures over 1.98 V are at a 1.98 V supply,
+from the three mechanisms of the stress record, and the idle current of
+2.55 uA at ff_hot_rchigh is leakage against a row that is stated at typical.

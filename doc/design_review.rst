@@ -350,9 +350,10 @@ transistors (the MIM's low value at ss included), and the skewed processes.
 first drawn core three crossings missed a row that holds at the locked
 corners: the photon in the last 0.15 ns of RCH at ff_cold_vlow,
 ss_cold_rclow and sf_cold (OUT released 27 ps to 250 ps after RCH ends), and
-the injected dead time with the MIM low at ss (21 %). A pfet that bypasses
-the discriminator's starved pull-up during the recharge, a 150 fF injector
-and a 4 um input nfet closed both, after the attempts recorded in the design
-notes: every train now counts without error, and the injected dead time is
-within 4.0 % at every crossing. The idle current reaches 2.54 uA at
-ff_hot_rchigh, against the row's typical-only limit, where it is 1.25 uA.
+the injected dead time with the MIM low at ss (21 %). A 150 fF injector
+closed the second: the injected dead time is now within 2.7 % at every
+crossing. The first stays open after three recorded attempts, the last of
+which (D1) timed photons in RCH late and was removed; OUT is now released
+93 ps to 367 ps after RCH ends at those crossings. The idle current reaches
+2.55 uA at ff_hot_rchigh, against the row's typical-only limit, where it is
+1.25 uA.
