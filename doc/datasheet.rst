@@ -67,7 +67,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
    from the raw file of ``make plots``, which runs
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
-   design of revision 271eaf9.
+   design of revision 06466c4.
 
 Ports and supplies
 ------------------
@@ -268,15 +268,14 @@ devices are silent in a transient.
      - Command
      - Netlist
    * - pixel
-     - ``signoff run signoff/pixel.toml`` at revision 271eaf9
+     - ``signoff run signoff/pixel.toml`` at revision 06466c4
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
-     - ``signoff run signoff/core.toml`` at revision 06ac2b3, whose design
-       is that of 271eaf9
+     - ``signoff run signoff/core.toml`` at revision 06466c4
      - the same, with the core's DRC and LVS
    * - schematic
-     - ``make schematic`` at revision 271eaf9
+     - ``make schematic`` at revision 06466c4
      - every block as a schematic, with no wire loads in the core
 
 .. list-table::
@@ -291,21 +290,21 @@ devices are silent in a transient.
      - Status
    * - Dead time at 2.5 V excess bias
      - 10 ns
-     - 9.01 ns (ss_cold)
+     - 9.03 ns (ss_cold)
      - 6.48 ns
      - 6.47 ns (ss_hot)
-     - 4.58 ns
+     - 4.57 ns
      - met
    * - Dead time, stretch goal at typical
      - 8 ns
      -
      - 6.48 ns
      -
-     - 4.58 ns
+     - 4.57 ns
      - met
    * - Dead time of the drawn core alone
      - 10 ns
-     - 9.01 ns (ss_cold, core run)
+     - 9.03 ns (ss_cold, core run)
      - 6.48 ns (core run)
      -
      -
@@ -313,29 +312,29 @@ devices are silent in a transient.
    * - Dead-time mismatch, sigma/mean
      - 4%
      -
-     - 0.74%
+     - 0.85%
      -
-     - 1.00%
+     - 1.05%
      - met
    * - Trigger delay
      - 400 ps
-     - 355 ps (ss_cold)
-     - 200 ps
-     - 281 ps (ss_cold)
-     - 170 ps
+     - 381 ps (ss_cold)
+     - 208 ps
+     - 298 ps (ss_cold)
+     - 174 ps
      - met
    * - Trigger-delay mismatch, sigma
      - 30 ps
      -
-     - 1.7 ps
+     - 2.2 ps
      -
-     - 1.1 ps
+     - 1.4 ps
      - met
    * - Energy per event from VDD
      - 2 pJ
-     - 1.66 pJ (ff_hot)
+     - 1.67 pJ (ff_hot)
      - 1.19 pJ
-     - 1.24 pJ (ff_hot)
+     - 1.23 pJ (ff_hot)
      - 0.85 pJ
      - met
    * - Quiescent current, bias included
@@ -347,14 +346,14 @@ devices are silent in a transient.
      - met
    * - Peak Vgs of every MOS device
      - 1.98 V
-     - 2.044 V (ff_cold)
+     - 2.028 V (ff_cold)
      - 1.84 V
      -
      -
      - open
    * - Peak Vgd of every MOS device
      - 1.98 V
-     - 2.021 V (ff_cold)
+     - 2.022 V (ff_cold)
      - 1.88 V
      -
      -
@@ -382,16 +381,16 @@ devices are silent in a transient.
      - met
    * - Injected against optical dead time
      - 5%
-     - 1.27% (ss_cold)
-     - 0.26%
-     - 1.21% (ff_cold)
-     - 0.47%
+     - 1.70% (ss_cold)
+     - 0.08%
+     - 1.25% (ff_cold)
+     - 0.37%
      - met
    * - Photon train count errors
      - 0
      - 0 (every corner)
      - 0
-     - 0 (every corner)
+     - 1 (ff_cold)
      - 0
      - met
    * - Power-up sequence arms the pixel
@@ -403,15 +402,15 @@ devices are silent in a transient.
      - met
    * - Trigger jitter, estimate from .noise
      - none
-     - 0.171 ps (ss_cold)
-     - 0.083 ps
-     - 0.149 ps (ss_cold)
-     - 0.086 ps
+     - 0.198 ps (ss_cold)
+     - 0.088 ps
+     - 0.179 ps (ss_cold)
+     - 0.091 ps
      - printed
    * - Array model against the transistors, dead time
      - 5%
-     - 0.78% (tt)
-     - 0.78%
+     - 0.67% (ss_hot)
+     - 0.60%
      -
      -
      - met
@@ -465,6 +464,12 @@ devices are silent in a transient.
      -
      - met
 
+On the core's schematic the photon 0.15 ns before the end of RCH is merged
+at ff_cold, which gives the one count error of the schematic run. The
+function rows are judged on the extracted core, where every corner counts
+without error, and the same mechanism is the open item of the crossed
+corners below.
+
 The array model, the logic bench, the reset test and the flow are described
 in their own sections below.
 
@@ -486,16 +491,20 @@ are not comparable, because the keeper stack's inner nodes, with junction
 capacitance only, jump during the supply ramp.
 
 Mismatch is judged at tt. At ss_cold the 30 fixed-seed samples give a
-trigger-delay sigma of 10.8 ps and a worst sample of 375 ps, and a dead-time
-sigma of 0.85% of the mean (``signoff sim signoff/pixel.toml event --corner
-ss_cold --samples 30``).
+trigger-delay sigma of 15.4 ps around the nominal 381 ps, with two samples
+over 400 ps (406 ps and 420 ps), and a dead-time sigma of 1.0% of the mean
+(``signoff sim signoff/pixel.toml event --corner ss_cold --samples 30`` at
+revision 06466c4). The specification bounds the sigma, 30 ps, rather than
+the tail.
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
 transistors at 1.62 V, the passives against the transistors and the skewed
-processes) are recorded in the design notes. Every photon train there counts
-without error, every injection is detected with its dead time within 4.0% of
-the optical one, and the dead time stays under 8.2 ns. The idle current
-reaches 2.54 uA at ff_hot_rchigh through leakage.
+processes) are recorded in the design notes. Every injection there is
+detected with its dead time within 2.7% of the optical one, and the dead time
+stays under 8.4 ns. At ff_cold_vlow, ss_cold_rclow and sf_cold OUT is
+released 93 ps to 367 ps after RCH ends, so a photon in the last 0.15 ns of
+RCH is merged into the previous pulse. The idle current reaches 2.55 uA at
+ff_hot_rchigh through leakage.
 
 Array model
 -----------
@@ -629,7 +638,7 @@ Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
 transistors at tt, with 300 photons at seeded random arrival times at each
 of two rates, and records the result in ``doc/count_loss_points.csv``.
 
-.. list-table:: Count loss on transistors at tt, from ``make count-loss`` at revision 271eaf9
+.. list-table:: Count loss on transistors at tt, from ``make count-loss`` at revision 06466c4
    :header-rows: 1
 
    * - Photon rate
@@ -700,14 +709,14 @@ describe the measurement rather than this circuit.
 Trigger skew
 ~~~~~~~~~~~~
 
-Within one die the trigger delay spreads with the mismatch sigma, 1.69 ps at
+Within one die the trigger delay spreads with the mismatch sigma, 2.23 ps at
 tt in the pixel run, so the expected range over 64, 1,024 and 16,384 pixels
-is 7.9 ps, 11.0 ps and 13.4 ps. At ss_cold the sigma is 10.8 ps (30 samples
+is 10.5 ps, 14.5 ps and 17.7 ps. At ss_cold the sigma is 15.4 ps (30 samples
 of ``signoff sim signoff/pixel.toml event --corner ss_cold --samples 30``),
-and the range over 16,384 pixels grows to about 86 ps in proportion. Between
-dies and conditions the delay moves by 194 ps, from 161.5 ps at ff_hot to
-355.1 ps at ss_cold, which is an offset common to the array that the
-system's calibration removes.
+and the range over 16,384 pixels grows to about 122 ps in proportion.
+Between dies and conditions the delay moves by 217 ps, from 164.3 ps at
+ff_hot to 381.2 ps at ss_cold, which is an offset common to the array that
+the system's calibration removes.
 
 You can print these tables from any sign-off run:
 

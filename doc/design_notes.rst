@@ -1201,7 +1201,11 @@ Attempts:
    before RCH ends at ff_cold and every locked corner counts without error.
 
 The committed design keeps the 150 fF injector with the 3 um input nfet.
-Its figures are in the crossed-corner table below and in the datasheet.
+Its figures are in the crossed-corner table below and in the datasheet. Its
+cost is the trigger delay at ss_cold, 381 ps against 367 ps with 125 fF,
+where 30 mismatch samples give a sigma of 15.4 ps and two samples over
+400 ps (406 ps and 420 ps, ``signoff sim signoff/pixel.toml event --corner
+ss_cold --samples 30`` at revision 06466c4).
 
 Crossed corners of the revised core
 -----------------------------------

@@ -338,6 +338,16 @@ in hand decks and recomputed the trips, the stress and the leakage.
      - None yet. Each is a kick of the hold-off's own edges, the mechanisms
        of the stress record, and the open items now name them.
      - ``stress`` at ff_cold, as listed by its post script.
+   * - D3
+     - The 150 fF injector adds to the anode. At ss_cold the nominal trigger
+       delay is 381 ps, and two of 30 mismatch samples reach 406 ps and
+       420 ps.
+     - low
+     - None. The specification bounds the mismatch sigma (30 ps, 15.4 ps
+       here) and the nominal delay at each corner, both met. A smaller
+       injector would reopen the injected dead-time miss with the MIM low.
+     - ``signoff sim signoff/pixel.toml event --corner ss_cold --samples
+       30``, recorded in the design notes and the datasheet.
 
 Crossed corners
 ---------------

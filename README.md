@@ -39,30 +39,30 @@ estimate from .noise, because ngspice's devices are silent in a transient.
 
 | Run | Command | Netlist |
 |---|---|---|
-| pixel | `signoff run signoff/pixel.toml` at revision 271eaf9 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
-| core | `signoff run signoff/core.toml` at revision 06ac2b3, whose design is that of 271eaf9 | the same, with the core's DRC and LVS |
-| schematic | `make schematic` at revision 271eaf9 | every block as a schematic, with no wire loads in the core |
+| pixel | `signoff run signoff/pixel.toml` at revision 06466c4 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
+| core | `signoff run signoff/core.toml` at revision 06466c4 | the same, with the core's DRC and LVS |
+| schematic | `make schematic` at revision 06466c4 | every block as a schematic, with no wire loads in the core |
 
 | Row | Limit | Extracted worst, pixel run | Extracted tt, pixel run | Schematic worst, schematic run | Schematic tt, schematic run | Status |
 |---|---|---|---|---|---|---|
-| Dead time at 2.5 V excess bias | 10 ns | 9.01 ns (ss_cold) | 6.48 ns | 6.47 ns (ss_hot) | 4.58 ns | met |
-| Dead time, stretch goal at typical | 8 ns |  | 6.48 ns |  | 4.58 ns | met |
-| Dead time of the drawn core alone | 10 ns | 9.01 ns (ss_cold, core run) | 6.48 ns (core run) |  |  | met |
-| Dead-time mismatch, sigma/mean | 4% |  | 0.74% |  | 1.00% | met |
-| Trigger delay | 400 ps | 355 ps (ss_cold) | 200 ps | 281 ps (ss_cold) | 170 ps | met |
-| Trigger-delay mismatch, sigma | 30 ps |  | 1.7 ps |  | 1.1 ps | met |
-| Energy per event from VDD | 2 pJ | 1.66 pJ (ff_hot) | 1.19 pJ | 1.24 pJ (ff_hot) | 0.85 pJ | met |
+| Dead time at 2.5 V excess bias | 10 ns | 9.03 ns (ss_cold) | 6.48 ns | 6.47 ns (ss_hot) | 4.57 ns | met |
+| Dead time, stretch goal at typical | 8 ns |  | 6.48 ns |  | 4.57 ns | met |
+| Dead time of the drawn core alone | 10 ns | 9.03 ns (ss_cold, core run) | 6.48 ns (core run) |  |  | met |
+| Dead-time mismatch, sigma/mean | 4% |  | 0.85% |  | 1.05% | met |
+| Trigger delay | 400 ps | 381 ps (ss_cold) | 208 ps | 298 ps (ss_cold) | 174 ps | met |
+| Trigger-delay mismatch, sigma | 30 ps |  | 2.2 ps |  | 1.4 ps | met |
+| Energy per event from VDD | 2 pJ | 1.67 pJ (ff_hot) | 1.19 pJ | 1.23 pJ (ff_hot) | 0.85 pJ | met |
 | Quiescent current, bias included | 2 uA |  | 1.25 uA |  | 1.25 uA | met |
-| Peak Vgs of every MOS device | 1.98 V | 2.044 V (ff_cold) | 1.84 V |  |  | open |
-| Peak Vgd of every MOS device | 1.98 V | 2.021 V (ff_cold) | 1.88 V |  |  | open |
+| Peak Vgs of every MOS device | 1.98 V | 2.028 V (ff_cold) | 1.84 V |  |  | open |
+| Peak Vgd of every MOS device | 1.98 V | 2.022 V (ff_cold) | 1.88 V |  |  | open |
 | Peak Vds of every MOS device | 1.98 V | 2.034 V (ff_hot) | 1.84 V |  |  | open |
 | Self-test detected, of 100 | 100 | 100 (every corner) | 100 | 100 (every corner) | 100 | met |
 | Self-test pass flag | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
-| Injected against optical dead time | 5% | 1.27% (ss_cold) | 0.26% | 1.21% (ff_cold) | 0.47% | met |
-| Photon train count errors | 0 | 0 (every corner) | 0 | 0 (every corner) | 0 | met |
+| Injected against optical dead time | 5% | 1.70% (ss_cold) | 0.08% | 1.25% (ff_cold) | 0.37% | met |
+| Photon train count errors | 0 | 0 (every corner) | 0 | 1 (ff_cold) | 0 | met |
 | Power-up sequence arms the pixel | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
-| Trigger jitter, estimate from .noise | none | 0.171 ps (ss_cold) | 0.083 ps | 0.149 ps (ss_cold) | 0.086 ps | printed |
-| Array model against the transistors, dead time | 5% | 0.78% (tt) | 0.78% |  |  | met |
+| Trigger jitter, estimate from .noise | none | 0.198 ps (ss_cold) | 0.088 ps | 0.179 ps (ss_cold) | 0.091 ps | printed |
+| Array model against the transistors, dead time | 5% | 0.67% (ss_hot) | 0.60% |  |  | met |
 | Logic bench failures | 0 |  | 0 (Icarus) |  |  | met |
 | Unknown outputs after reset | 0 |  | 0 (Icarus) |  |  | met |
 | Flow routing and antenna violations | 0 |  | 0 (routed) |  |  | met |
@@ -71,9 +71,15 @@ estimate from .noise, because ngspice's devices are silent in a transient.
 | Flow setup slack, fast | at least 0 ns |  | 3.25 ns (routed) |  |  | met |
 | Flow hold slack, fast | at least 0 ns |  | 0.11 ns (routed) |  |  | met |
 
+On the core's schematic the photon 0.15 ns before the end of RCH is merged
+at ff_cold, which gives the one count error of the schematic run. The
+function rows are judged on the extracted core, where every corner counts
+without error, and the same mechanism is the open item of the crossed
+corners.
+
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, matches its schematic in LVS, and measures 37.2 um by 30.5 um.
-The stress rows miss only at the fast corners, by kicks of 30 mV to 65 mV
+The stress rows miss only at the fast corners, by kicks of 30 mV to 55 mV
 past a rail at a 1.98 V supply, and stay open with the record of three
 attempts in `doc/design_notes.rst`. On the schematic the stress figures are
 not comparable, because the keeper stack's inner nodes, with junction
