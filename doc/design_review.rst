@@ -339,7 +339,9 @@ in hand decks and recomputed the trips, the stress and the leakage.
        of the stress record, and the open items now name them.
      - ``stress`` at ff_cold, as listed by its post script.
    * - D3
-     - The 150 fF injector adds to the anode. At ss_cold the nominal trigger
+     - Found in the runs that followed the review, once the input nfet was
+       back at 3 um. The 150 fF injector adds to the anode. At ss_cold the
+       nominal trigger
        delay is 381 ps, and two of 30 mismatch samples reach 406 ps and
        420 ps.
      - low
