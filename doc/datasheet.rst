@@ -49,15 +49,15 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    * - Edge
      - Time from onset
    * - OUT rises
-     - 0.20 ns
+     - 0.21 ns
    * - RCH rises, end of hold-off
      - 3.90 ns
    * - Anode restored
-     - 4.97 ns
+     - 4.96 ns
    * - OUT falls
-     - 5.44 ns
+     - 5.88 ns
    * - RCH falls
-     - 6.29 ns
+     - 6.28 ns
    * - BUSY falls, end of dead time
      - 6.48 ns
 
@@ -647,21 +647,21 @@ of two rates, and records the result in ``doc/count_loss_points.csv``.
      - Count rate, model
      - Distance
    * - 30.5 MHz
-     - 251
+     - 248
+     - 25.3 MHz
      - 25.6 MHz
-     - 26.0 MHz
-     - -0.24 sigma
+     - -0.21 sigma
    * - 111.7 MHz
-     - 177
-     - 66.1 MHz
-     - 63.8 MHz
-     - +0.47 sigma
+     - 166
+     - 62.0 MHz
+     - 60.7 MHz
+     - +0.28 sigma
 
 The distance is in units of the Poisson bound, the square root of the counts
 over the train's span, which is wider than the real spread of a counter with
 dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
-and the window (5.34 ns) gives 69.9 MHz, 0.77 sigma above the transistors,
-so 300 photons do not tell the two apart there. The restarts in RCH make the
+and the window (5.80 ns) gives 67.8 MHz, 1.2 sigma above the transistors,
+which lean towards the model's restart, but 300 photons cannot settle it. The restarts in RCH make the
 model's count rate peak at 71 MHz for 218 MHz of photons and fall beyond
 it, where a non-paralyzable pixel would level off.
 
