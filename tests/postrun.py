@@ -32,3 +32,19 @@ def figures(result, kind=float):
             assert re.fullmatch(r"[a-z0-9_]+", name), line
             values[name] = kind(value)
     return values
+
+
+def write_raw(path, vectors, plotname="Transient Analysis"):
+    """Write vectors as an ASCII ngspice raw file, the first as its scale."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: * test case", f"Plotname: {plotname}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        for index, name in enumerate(names):
+            value = f"{vectors[name][point]:.15e}"
+            lines.append(f" {point}\t{value}" if index == 0 else f"\t{value}")
+        lines.append("")
+    Path(path).write_text("\n".join(lines) + "\n")

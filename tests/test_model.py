@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from postrun import write_raw
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
@@ -426,20 +428,6 @@ def test_mean_current_is_the_harmonic_mean():
     with pytest.raises(BENCH.BenchError, match="current falls"):
         BENCH.mean_current(levels, levels - 1.0, 0.6, 1.8)
 
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * model test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        for index, name in enumerate(names):
-            value = f"{vectors[name][point]:.15e}"
-            lines.append(f" {point}\t{value}" if index == 0 else f"\t{value}")
-        lines.append("")
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 class FakeCorner:

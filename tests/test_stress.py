@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 import postrun
+from postrun import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "stress.py"
@@ -51,20 +52,6 @@ def assert_fails(result, message):
     assert " = " not in result.stdout
     assert message in result.stderr
 
-
-def write_raw(path, vectors, plotname="Transient Analysis"):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * stress test", f"Plotname: {plotname}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        for index, name in enumerate(names):
-            value = f"{vectors[name][point]:.15e}"
-            lines.append(f" {point}\t{value}" if index == 0 else f"\t{value}")
-        lines.append("")
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_listing(path, devices):

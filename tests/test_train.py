@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import postrun
+from postrun import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "train.py"
@@ -34,20 +35,6 @@ def assert_fails(result, message):
     assert " = " not in result.stdout
     assert message in result.stderr
 
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: * train test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        for index, name in enumerate(names):
-            value = f"{vectors[name][point]:.15e}"
-            lines.append(f" {point}\t{value}" if index == 0 else f"\t{value}")
-        lines.append("")
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_run(folder, photons, out, supply=1.8, end=60 * NS, step=0.05 * NS):
