@@ -29,11 +29,13 @@ Vstart start_a 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 50n} {vdd} {
 * Both thresholds sit at vdd/2 because a time point inside a band between
 * them gives an unknown level, and Icarus takes 0-x-1 as two rising edges.
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-Ain [clk_a rst_a start_a out] [clk rst_n start det] to_digital
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
+Ain [clk_a rst_a start_a out ho1src ho0src] [clk rst_n start det code1 code0] to_digital
 
 * Run the self-test RTL in Icarus
 .model self_test d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/self_test.vvp"] delay=10p
-Aselftest [clk rst_n start det] [fire_d count6 count5 count4 count3 count2 count1 count0 done pass] null self_test
+Aselftest [clk rst_n start det code1 code0] [fire_d count6 count5 count4 count3 count2 count1 count0 done pass] null self_test
 
 * Drive FIRE through the fixture and bring the results out
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=50p t_fall=50p
@@ -45,7 +47,7 @@ set num_threads=1
 save v(out) v(anode) v(firesrc) v(busy) v(xspad.state)
 + v(xinjector.plate) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1)
 + v(cnt0) v(done_a) v(pass_a)
-tran 200p 8.9u
+tran 200p 9.0u
 let half = supply / 2
 
 * Measure the optical dead time
@@ -78,7 +80,7 @@ let injected = (max(trestored_injected, tbusy_injected) - onset_injected) * 1e9
 let difference = 100 * abs(injected - optical) / optical
 
 * Decode the results at the end of the run
-let tend = 8.89e-6
+let tend = 8.99e-6
 let detected = 0
 let weight = 64
 foreach bit 6 5 4 3 2 1 0

@@ -14,9 +14,10 @@ set_clock_uncertainty 0.1 [get_clocks det]
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks det]
 
 # Budget the ports against clk
-set_input_delay 2.0 -clock clk [get_ports {rst_n start}]
+# The hold-off code is static configuration, taken at the start edge.
+set_input_delay 2.0 -clock clk [get_ports {rst_n start code[*]}]
 set_output_delay 2.0 -clock clk [get_ports {fire count[*] done pass}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {clk det rst_n start}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {clk det rst_n start code[*]}]
 set_load 0.02 [all_outputs]
 
 # Derate every cell and wire by 5%

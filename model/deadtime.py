@@ -1,7 +1,7 @@
 # Dead time from its parts
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 # The block runs time each ramp from the point where it has left its
 # precharge level by 5% of its swing. The switch's gate kick and the slow
@@ -55,6 +55,9 @@ class Pixel:
     release_delay: float
     relatch_delay: float
 
+    # long hold-off of codes 1 to 3, from the end of the code-0 hold-off to RCH
+    long_holdoff: float = 0.0
+
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
@@ -95,7 +98,7 @@ class Pixel:
 
     @property
     def holdoff(self):
-        return self.latch_delay + self.hold_ramp + self.receiver_delay
+        return self.latch_delay + self.hold_ramp + self.receiver_delay + self.long_holdoff
 
     # recharge, the width of RCH
     @property
@@ -142,7 +145,11 @@ class Pixel:
     @property
     def restarted_holdoff(self):
         """RCH falling to the next RCH rising after a restart."""
-        return self.relatch_delay + self.hold_ramp + self.receiver_delay
+        return self.relatch_delay + self.hold_ramp + self.receiver_delay + self.long_holdoff
+
+    def at_code(self, long_holdoff):
+        """The same pixel with a long hold-off added after the code-0 one."""
+        return replace(self, long_holdoff=long_holdoff)
 
     def parts(self):
         return {

@@ -5,6 +5,9 @@ module pixel_model #(
   // Extracted pixel at tt
   parameter real TRIGGER_DELAY    = 0.20,
   parameter real DEAD_TIME        = 6.5,
+  parameter real DEAD_TIME_CODE1  = 20.0,
+  parameter real DEAD_TIME_CODE2  = 50.0,
+  parameter real DEAD_TIME_CODE3  = 100.0,
   parameter real RECHARGE         = 1.0,
   parameter real INJECTION_DELAY  = 0.1,
 
@@ -19,18 +22,30 @@ module pixel_model #(
   parameter real DARK_RATE        = 0.0,
   parameter int  SEED             = 1
 ) (
-  input  logic photon,
-  input  logic fire,
-  output logic out,
-  output logic busy
+  input  logic       photon,
+  input  logic       fire,
+  input  logic [1:0] code,
+  output logic       out,
+  output logic       busy
 );
 
   // Times are in ns, the unit of the timescale. An event's onset is the
   // start of the avalanche, the pixel re-arms DEAD_TIME later, and OUT is
   // high from the trip to the re-arm. A photon in the last RECHARGE of the
   // dead time finds DET still high when RCH ends, so it restarts a full
-  // hold-off without a new edge on OUT.
+  // hold-off without a new edge on OUT. The hold-off code is taken when the
+  // busy latch sets, at the onset and again at a restart.
   localparam real RESOLUTION = 0.0005;
+
+  // Dead time of the code taken now
+  function automatic real dead_time_of(input logic [1:0] selected);
+    case (selected)
+      2'd1:    return DEAD_TIME_CODE1;
+      2'd2:    return DEAD_TIME_CODE2;
+      2'd3:    return DEAD_TIME_CODE3;
+      default: return DEAD_TIME;
+    endcase
+  endfunction
 
   realtime rearm_at;
   int      injections;
@@ -50,10 +65,10 @@ module pixel_model #(
   task automatic avalanche();
     if (!busy) begin
       busy     = 1'b1;
-      rearm_at = $realtime + DEAD_TIME;
+      rearm_at = $realtime + dead_time_of(code);
       -> onset;
     end else if ($realtime >= rearm_at - RECHARGE) begin
-      rearm_at = $realtime + DEAD_TIME;
+      rearm_at = $realtime + dead_time_of(code);
     end
   endtask
 

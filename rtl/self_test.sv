@@ -2,7 +2,6 @@
 `timescale 1ns/1ps
 
 module self_test #(
-  parameter int PERIOD = 8,
   parameter int WIDTH = 2,
   parameter int WINDOWS = 100
 ) (
@@ -10,6 +9,7 @@ module self_test #(
   input  logic       rst_n,
   input  logic       start,
   input  logic       det,
+  input  logic [1:0] code,
   output logic       fire,
   output logic [6:0] count,
   output logic       done,
@@ -22,11 +22,32 @@ module self_test #(
   // from the new FIRE.
   localparam int CLOSE = 1;
 
-  // Phase in which det is checked for re-arming. Its falling-edge sample
-  // lies 1.5 clk cycles after FIRE rises, 15 ns at 100 MHz, which a pixel
-  // within its dead time meets and one that cannot recharge misses.
-  localparam int REARM = 2;
-  localparam int PHASE_BITS = (PERIOD > 1) ? $clog2(PERIOD) : 1;
+  // Window length and re-arm phase for each hold-off code, in clk cycles
+  // The det level is checked in the re-arm phase, from its falling-edge
+  // sample half a cycle earlier: 15 ns after FIRE at code 0, which a pixel
+  // within its dead time meets and one that cannot recharge misses. The long
+  // codes sample after their slowest dead time (27, 68 and 135 ns, 35% over
+  // the typical 20, 50 and 100 ns), and each window leaves the injector's
+  // plate about 50 ns to return after BUSY falls.
+  localparam int PHASE_BITS = 5;
+
+  function automatic logic [PHASE_BITS-1:0] period_of(input logic [1:0] selected);
+    case (selected)
+      2'd0:    return PHASE_BITS'(8);
+      2'd1:    return PHASE_BITS'(10);
+      2'd2:    return PHASE_BITS'(14);
+      default: return PHASE_BITS'(22);
+    endcase
+  endfunction
+
+  function automatic logic [PHASE_BITS-1:0] rearm_of(input logic [1:0] selected);
+    case (selected)
+      2'd0:    return PHASE_BITS'(2);
+      2'd1:    return PHASE_BITS'(4);
+      2'd2:    return PHASE_BITS'(9);
+      default: return PHASE_BITS'(16);
+    endcase
+  endfunction
 
   logic [1:0] det_reset;
   logic [1:0] gray;
@@ -38,6 +59,9 @@ module self_test #(
 
   logic                  start_q;
   logic                  launch;
+  logic [1:0]            code_q;
+  logic [PHASE_BITS-1:0] last_phase;
+  logic [PHASE_BITS-1:0] rearm_phase;
   logic                  active, active_next;
   logic [PHASE_BITS-1:0] phase, phase_next;
   logic [6:0]            window, window_next;
@@ -98,6 +122,17 @@ module self_test #(
 
   assign launch = start & ~start_q;
 
+  // Take the hold-off code at the start of a run
+  // The pixel latches its code at each event, and a static code is assumed
+  // for the whole run, so a change reaches the windows at the next start.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)      code_q <= 2'd0;
+    else if (launch) code_q <= code;
+  end
+
+  assign last_phase  = period_of(code_q) - 1'b1;
+  assign rearm_phase = rearm_of(code_q);
+
   // Step the window sequencer
   assign tally = active && (phase == PHASE_BITS'(CLOSE));
   assign last  = tally && (window == 7'(WINDOWS));
@@ -107,17 +142,18 @@ module self_test #(
     phase_next  = phase;
     window_next = window;
 
-    // Open a run with one cycle of FIRE low before window 0. A restart
-    // during a FIRE pulse would otherwise hold FIRE high into window 0,
-    // which then gets no injection of its own.
+    // Open a run with one window of FIRE low before window 0. A restart
+    // during a FIRE pulse would otherwise hold FIRE high into window 0, and
+    // a restart soon after an injection would find the pixel still busy at
+    // the long codes, so window 0 would get no injection of its own.
     if (launch) begin
       active_next = 1'b1;
-      phase_next  = PHASE_BITS'(PERIOD - 1);
+      phase_next  = '0;
       window_next = '1;
     end else if (last) begin
       active_next = 1'b0;
     end else if (active) begin
-      if (phase == PHASE_BITS'(PERIOD - 1)) begin
+      if (phase == last_phase) begin
         phase_next  = '0;
         window_next = window + 7'd1;
       end else begin
@@ -142,11 +178,11 @@ module self_test #(
       extra_next = 1'b0;
       late_next  = 1'b0;
     end else begin
-      if (tally && window != 7'd0) begin
+      if (tally && window != 7'd0 && window <= 7'(WINDOWS)) begin
         if (edges == 2'd1 && hits != 7'h7f) hits_next = hits + 7'd1;
         if (edges > 2'd1) extra_next = 1'b1;
       end
-      if (active && phase == PHASE_BITS'(REARM) && window < 7'(WINDOWS) && det_level) late_next = 1'b1;
+      if (active && phase == rearm_phase && window < 7'(WINDOWS) && det_level) late_next = 1'b1;
     end
   end
 

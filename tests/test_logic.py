@@ -59,8 +59,12 @@ def test_model_timing(tmp_path):
     assert falls[0] == pytest.approx(109.5, abs=1e-3)
 
     # Injection, its dark count, a refused, a missed and a doubled injection
-    assert rises[1:] == pytest.approx([200.45, 230.3, 400.45, 406.95], abs=1e-3)
-    assert falls[1:] == pytest.approx([205.15, 235.0, 405.15, 411.65], abs=1e-3)
+    assert rises[1:5] == pytest.approx([200.45, 230.3, 400.45, 406.95], abs=1e-3)
+    assert falls[1:5] == pytest.approx([205.15, 235.0, 405.15, 411.65], abs=1e-3)
+
+    # Code 2, a change to code 1 during it, and a restart in RCH at code 1
+    assert rises[5:] == pytest.approx([600.3, 700.3], abs=1e-3)
+    assert falls[5:] == pytest.approx([640.0, 729.5], abs=1e-3)
 
     # Random dark counts at 100 MHz through a 5 ns dead time give r T / (1 + r tau)
     assert abs(figure(output, "dark_rises") - 1e8 * 1e-5 / 1.5) < 40
@@ -70,7 +74,7 @@ def test_bench_passes(tmp_path):
     code, output = run_bench("logic", ROOT, tmp_path)
     assert code == 0, output
     assert figure(output, "failures") == 0
-    assert len(re.findall(r"^logic: .* ok$", output, re.MULTILINE)) == 10
+    assert len(re.findall(r"^logic: .* ok$", output, re.MULTILINE)) == 16
 
 
 def test_bench_catches_the_planted_fault(tmp_path):

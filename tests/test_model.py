@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from model import countloss, pileup, skew  # noqa: E402
+from model import afterpulsing, countloss, pileup, skew  # noqa: E402
 from model.deadtime import ParameterError, Pixel  # noqa: E402
 from model.runlog import format_parameters, pixel_from_figures, read_figures, read_pixel  # noqa: E402
 
@@ -109,6 +109,22 @@ def test_count_intervals_split_the_recharge():
     late = Pixel(**values(release_delay=5 * NS))
     assert late.window == pytest.approx(late.recharge)
     assert late.tail == 0
+
+
+def test_long_holdoff_adds_to_both_holdoffs():
+    pixel = Pixel(**values())
+    longer = pixel.at_code(40 * NS)
+    assert longer.holdoff - pixel.holdoff == pytest.approx(40 * NS)
+    assert longer.restarted_holdoff - pixel.restarted_holdoff == pytest.approx(40 * NS)
+    assert longer.dead_time - pixel.dead_time == pytest.approx(40 * NS)
+    assert longer.blind - pixel.blind == pytest.approx(40 * NS)
+    assert longer.window == pixel.window and longer.tail == pixel.tail
+
+    # more blind time loses more photons at any rate
+    rates = np.array([1e6, 30e6, 100e6])
+    assert np.all(countloss.count_loss(rates, longer) > countloss.count_loss(rates, pixel))
+    with pytest.raises(ParameterError, match="long_holdoff"):
+        pixel.at_code(-1 * NS)
 
 
 @pytest.mark.parametrize("name, value", [
@@ -503,3 +519,39 @@ def test_bench_exits_with_an_error_without_signoff(tmp_path):
 def test_bench_needs_its_environment(tmp_path):
     with pytest.raises(BENCH.BenchError, match="SIGNOFF_HEADER"):
         BENCH.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt"})
+
+
+# afterpulsing estimate
+def test_afterpulsing_at_the_published_point():
+    assert afterpulsing.probability(8 * NS, 10 * NS, 4.4) == pytest.approx(0.08e-2)
+
+
+def test_afterpulsing_decays_with_the_dead_time_and_follows_the_bias():
+    # one lifetime longer gives 1/e, half the bias half the probability
+    longer = afterpulsing.probability(18 * NS, 10 * NS, 4.4)
+    assert longer == pytest.approx(0.08e-2 / math.e)
+    assert afterpulsing.probability(8 * NS, 10 * NS, 2.2) == pytest.approx(0.04e-2)
+
+    # in either order of dead time the shorter one afterpulses more
+    short, long = afterpulsing.probability(np.array([20 * NS, 100 * NS]), 5 * NS, 2.5)
+    assert short > long
+    long, short = afterpulsing.probability(np.array([100 * NS, 20 * NS]), 5 * NS, 2.5)
+    assert short > long
+
+
+def test_afterpulses_add_a_geometric_series():
+    assert afterpulsing.count_excess(0.5) == pytest.approx(1.0)
+    assert afterpulsing.count_excess(0.0) == 0.0
+
+
+@pytest.mark.parametrize("call", [
+    lambda: afterpulsing.probability(0.0, 10 * NS, 2.5),
+    lambda: afterpulsing.probability(20 * NS, -1.0, 2.5),
+    lambda: afterpulsing.probability(20 * NS, 10 * NS, float("nan")),
+    lambda: afterpulsing.probability(20 * NS, 10 * NS, 2.5, reference_probability=1.5),
+    lambda: afterpulsing.count_excess(1.0),
+    lambda: afterpulsing.count_excess(-0.1),
+])
+def test_bad_afterpulsing_inputs_fail(call):
+    with pytest.raises(ValueError):
+        call()

@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int CASES = 5;
-  localparam int RUN_CYCLES = 1000;
+  localparam int RUN_CYCLES = 2400;
 
   logic             base_clk = 1'b0;
   logic             toggle = 1'b0;
@@ -28,16 +28,17 @@ module reset_tb;
   always #3.3 toggle = ~toggle;
 
   // One self-test and pixel for each case, so that each starts from power-up
+  // The cases take the hold-off codes in turn.
   for (genvar i = 0; i < CASES; i++) begin : cases
     assign clk[i] = base_clk & clock_on[i];
     assign det[i] = toggling[i] ? toggle : pixel_out[i];
 
     self_test logic_under_test (
-      .clk(clk[i]), .rst_n(rst_n[i]), .start(start[i]), .det(det[i]),
+      .clk(clk[i]), .rst_n(rst_n[i]), .start(start[i]), .det(det[i]), .code(2'(i % 4)),
       .fire(fire[i]), .count(count[i]), .done(done[i]), .pass(pass[i]));
 
     pixel_model pixel (
-      .photon(1'b0), .fire(fire[i]), .out(pixel_out[i]), .busy());
+      .photon(1'b0), .fire(fire[i]), .code(2'(i % 4)), .out(pixel_out[i]), .busy());
   end
 
   // Count output bits that are unknown

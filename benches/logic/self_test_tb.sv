@@ -3,8 +3,8 @@
 
 module self_test_tb;
 
-  localparam int CASES = 10;
-  localparam int RUN_CYCLES = 1000;
+  localparam int CASES = 16;
+  localparam int RUN_CYCLES = 2400;
   localparam int WINDOW_CYCLES = 8;
 
   logic             clk = 1'b0;
@@ -64,6 +64,34 @@ module self_test_tb;
   logic_case restart_in_fire (
     .clk(clk), .rst_n(rst_n), .start(start[9]), .photon(photon[9]),
     .fire(fire[9]), .det(det[9]), .count(count[9]), .done(done[9]), .pass(pass[9]));
+
+  // Pixels at the long hold-off codes, typical and 35% slow
+  logic_case #(.CODE(1)) clean_code1 (
+    .clk(clk), .rst_n(rst_n), .start(start[10]), .photon(photon[10]),
+    .fire(fire[10]), .det(det[10]), .count(count[10]), .done(done[10]), .pass(pass[10]));
+
+  logic_case #(.CODE(2)) clean_code2 (
+    .clk(clk), .rst_n(rst_n), .start(start[11]), .photon(photon[11]),
+    .fire(fire[11]), .det(det[11]), .count(count[11]), .done(done[11]), .pass(pass[11]));
+
+  logic_case #(.CODE(3), .TRIGGER_DELAY(0.37), .DEAD_TIME_CODE3(135.0)) slow_code3 (
+    .clk(clk), .rst_n(rst_n), .start(start[12]), .photon(photon[12]),
+    .fire(fire[12]), .det(det[12]), .count(count[12]), .done(done[12]), .pass(pass[12]));
+
+  // A long timer that never ends holds OUT high after the first injection
+  logic_case #(.CODE(3), .DEAD_TIME_CODE3(1.0e6)) stuck_long_timer (
+    .clk(clk), .rst_n(rst_n), .start(start[13]), .photon(photon[13]),
+    .fire(fire[13]), .det(det[13]), .count(count[13]), .done(done[13]), .pass(pass[13]));
+
+  // A code-1 hold-off as long as code 2's misses the code-1 re-arm sample
+  logic_case #(.CODE(1), .DEAD_TIME_CODE1(50.0)) late_code1 (
+    .clk(clk), .rst_n(rst_n), .start(start[14]), .photon(photon[14]),
+    .fire(fire[14]), .det(det[14]), .count(count[14]), .done(done[14]), .pass(pass[14]));
+
+  // A code-3 pixel under a self-test left at code 0 refuses most injections
+  logic_case #(.CODE(3), .TEST_CODE(0)) wrong_code (
+    .clk(clk), .rst_n(rst_n), .start(start[15]), .photon(photon[15]),
+    .fire(fire[15]), .det(det[15]), .count(count[15]), .done(done[15]), .pass(pass[15]));
 
   // Raise start for two cycles
   task automatic pulse_start(input int index);
@@ -131,7 +159,7 @@ module self_test_tb;
     // Restart halfway, after the missed pulse and with FIRE low
     $display("logic: running restart");
     pulse_start(8);
-    repeat (50 * WINDOW_CYCLES + 2) @(negedge clk);
+    repeat (51 * WINDOW_CYCLES + 2) @(negedge clk);
     // Fifty windows are closed by now, one of them empty
     if (fire[8] !== 1'b0 || count[8] !== 7'd49) begin
       $display("logic: restart found FIRE %b and count %0d before the restart (expected 0, 49) MISMATCH",
@@ -165,6 +193,14 @@ module self_test_tb;
     start[9] = 1'b0;
     wait_done(9);
     check("restart_in_fire", 9, 100, 1'b1);
+
+    // Long hold-off codes
+    run("clean_code1", 10, 100, 1'b1);
+    run("clean_code2", 11, 100, 1'b1);
+    run("slow_code3", 12, 100, 1'b1);
+    run("stuck_long_timer", 13, 1, 1'b0);
+    run("late_code1", 14, 100, 1'b0);
+    run("wrong_code", 15, 50, 1'b0);
 
     $display("failures = %0d", failures);
     $finish;

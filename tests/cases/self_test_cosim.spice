@@ -10,11 +10,12 @@ Vextra extra_a 0 PWL(0 0 12240n 0 12240.1n 1.8 12241n 1.8 12241.1n 0)
 
 * Convert to digital, one threshold so that no time point reads as unknown
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-Ain [clk_a rst_a start_a det_a] [clk rst_n start det] to_digital
+Vcode code_a 0 0
+Ain [clk_a rst_a start_a det_a code_a code_a] [clk rst_n start det code1 code0] to_digital
 
 * Run the RTL in Icarus
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/self_test.vvp"] delay=10p
-Adut [clk rst_n start det] [fire count6 count5 count4 count3 count2 count1 count0 done pass] null dut
+Adut [clk rst_n start det code1 code0] [fire count6 count5 count4 count3 count2 count1 count0 done pass] null dut
 
 * Convert to analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p
