@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import countloss, pileup, skew
+from . import afterpulsing, countloss, pileup, skew
 from .deadtime import ParameterError
 from .runlog import read_pixel
 
@@ -15,6 +15,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ARRAYS = (64, 1024, 16384)
 RATES = (1e6, 10e6, 30e6, 50e6, 100e6)
 SHARES = (0.01, 0.05, 0.1, 0.2)
+CODES = (1, 2, 3)
+EXCESS_BIAS = 2.5
 
 
 def read_values(path):
@@ -92,6 +94,13 @@ def report(path, runlog=None):
             counted = float(countloss.pixel_count_rate(rate, pixel))
             print(f"{rate / 1e6:g},{counted / 1e6:.3f},{100 * (1 - counted / rate):.2f}")
 
+    # hold-off codes
+    print()
+    if all(f"holdoff_code{code}" in values for code in CODES):
+        codes(values, path, dead, runlog)
+    else:
+        print(f"Hold-off codes: {path} has no holdoff_code rows, so no table is printed")
+
     # pile-up
     print()
     times = np.arange(0, 12e-9, 2e-12)
@@ -103,6 +112,39 @@ def report(path, runlog=None):
         shift = pileup.mean_shift(times, profile, mu) * 1e12
         peak = pileup.peak_error(times, profile, mu) * 100
         print(f"{share * 100:g},{mu:.4f},{shift:.2f},{peak:.2f}")
+
+
+def codes(values, path, dead, runlog=None):
+    """Dead time, count loss and afterpulsing of each hold-off code."""
+    times = {0: dead}
+    for code in CODES:
+        times[code] = corner_values(values, f"holdoff_code{code}", path)
+    print(f"Hold-off codes (transistors, from {path}), dead time in ns")
+    print("code," + ",".join(CORNERS))
+    for code, found in times.items():
+        print(f"{code}," + ",".join(f"{found[corner]:.2f}" for corner in CORNERS))
+
+    # count loss, the long hold-off added to the pixel's own intervals at tt
+    if runlog is not None:
+        pixel = read_pixel(runlog)
+        print()
+        print(f"Count loss (model) of each code at tt, percent of photons, from {runlog}")
+        print("code,dead_time_ns," + ",".join(f"loss_{rate / 1e6:g}mhz" for rate in RATES))
+        for code, found in times.items():
+            extra = max(0.0, (found["tt"] - dead["tt"]) * 1e-9)
+            coded = pixel.at_code(extra)
+            losses = countloss.count_loss(np.array(RATES), coded) * 100
+            print(f"{code},{coded.dead_time * 1e9:.2f}," + ",".join(f"{loss:.2f}" for loss in losses))
+
+    # afterpulsing, an estimate from a trap-release model
+    print()
+    print("Afterpulsing (model estimate) at tt, percent of counts, for each assumed trap lifetime")
+    print("code,dead_time_ns," + ",".join(f"lifetime_{lifetime * 1e9:g}ns" for lifetime in afterpulsing.LIFETIMES))
+    for code, found in times.items():
+        tau = found["tt"] * 1e-9
+        cells = [100 * float(afterpulsing.probability(tau, lifetime, EXCESS_BIAS))
+                 for lifetime in afterpulsing.LIFETIMES]
+        print(f"{code},{found['tt']:.2f}," + ",".join(f"{cell:.3g}" for cell in cells))
 
 
 def curve(path, points=61):

@@ -390,6 +390,33 @@ def test_report_adds_the_pixel_count_loss():
     assert f"50,{counted / 1e6:.3f},{100 * (1 - counted / 50e6):.2f}" in result.stdout
 
 
+def test_report_gives_each_hold_off_code():
+    result = run_model("report", str(CASES / "model_values_codes.csv"), "--runlog",
+                       str(CASES / "model_runlog.log"))
+    assert result.returncode == 0
+    assert "3,100.00,101.00,102.00,103.00,104.00" in result.stdout
+
+    # the long hold-off adds the difference of the typical dead times
+    pixel = read_pixel(CASES / "model_runlog.log")
+    coded = pixel.at_code((50.0 - 6.5) * NS)
+    losses = 100 * countloss.count_loss(np.array([1e6, 10e6, 30e6, 50e6, 100e6]), coded)
+    line = f"2,{coded.dead_time / NS:.2f}," + ",".join(f"{loss:.2f}" for loss in losses)
+    assert line in result.stdout.splitlines()
+
+    # afterpulsing at 100 ns with a 10 ns lifetime, scaled to 2.5 V
+    expected = 100 * 0.08e-2 * 2.5 / 4.4 * math.exp(-(100 - 8) / 10)
+    assert f"3,100.00,{100 * afterpulsing.probability(100 * NS, 5 * NS, 2.5):.3g},{expected:.3g}," in result.stdout
+
+
+def test_report_rejects_a_code_row_missing_a_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    text = (CASES / "model_values_codes.csv").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("holdoff_code2,ff_hot")))
+    result = run_model("report", str(path))
+    assert result.returncode == 1
+    assert "holdoff_code2 lacks ff_hot" in result.stderr
+
+
 @pytest.mark.parametrize("text, message", [
     ("row,where,value\ndead_time,tt,6.5\n", "trigger_delay lacks tt, ss_cold"),
     ("row,where,value\ndead_time,tt,six\n", "has no number"),
