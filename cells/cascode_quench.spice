@@ -6,7 +6,9 @@
 * without body effect. The low-Vt device lifts that plateau by about 0.1 V,
 * which the discriminator needs at ss_cold since its input returns to VQ.
 * Wide enough to follow the avalanche edge onto VS and to carry the recharge.
-XMc ANODE VDD VS VS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* At 6 um VS reaches its plateau sooner at ss_cold, where the discriminator
+* trips on it, and the plateau spreads less over mismatch.
+XMc ANODE VDD VS VS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sink on its own bias
 * Long channel so that its gate-drain kick stays small on VBQ

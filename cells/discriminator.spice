@@ -6,9 +6,13 @@
 * 0.55 V over VQ, under the lowest VS plateau. The switching pfet is short so
 * that its channel charge does not kick DETN above VDD when VS jumps. Every
 * stage returns to VQ, so its nodes swing 0.1 V less than the supply.
-XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* At ss_cold DETN falls while VS sits on its plateau, so the delay there
+* follows the thresholds of Mn1 and of the cascode. Mn1 is wide to shorten
+* that fall and its own spread, and the pull-up grows with it to keep the
+* trip and the release of OUT before the end of RCH.
+XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * detection to the one-shot, light load on DETN
 XMn2 DET DETN VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

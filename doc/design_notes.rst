@@ -1235,3 +1235,87 @@ and sf_cold, where OUT falls 93 ps, 158 ps and 367 ps after RCH ends, which
 stays an open item. The stress figures over 1.98 V are at a 1.98 V supply,
 from the three mechanisms of the stress record, and the idle current of
 2.55 uA at ff_hot_rchigh is leakage against a row that is stated at typical.
+
+
+Trigger delay at the slowest corner
+===================================
+
+Trigger-delay spread over mismatch at ss_cold
+---------------------------------------------
+
+Cause: with the 150 fF injector the trigger delay at ss_cold was 381 ps,
+and over 30 mismatch samples it had a sigma of 15.4 ps against 2.2 ps at tt,
+with two samples at 406 ps and 420 ps. The row
+``trigger_delay_ss_cold_samples`` in ``signoff/pixel.toml`` now holds every
+one of those samples to 400 ps. Copies of the event bench's deck with VS and
+DETN saved show where the time goes. At tt VS crosses the trip at about
+6 V/ns and is still rising at about 1.5 V/ns, at 1.07 V, when DETN falls
+through half the supply 135 ps after onset. At ss_cold VS crosses the trip
+just as fast but flattens onto its plateau at 0.96 V about 140 ps after
+onset, and DETN falls through half the supply only at 219 ps, while VS is
+flat. The input nfet Mn1 then discharges DETN with its gate on the plateau,
+so the delay follows Mn1's threshold and, through the plateau, Mc's.
+
+Each device's threshold was moved by one sigma of the kit's mismatch model
+with a DC source in series with its gate, in copies of the deck of
+``signoff sim signoff/pixel.toml event --corner CORNER --samples 0`` on the
+extracted core. The table gives the change of the trigger delay for one
+sigma, and the root sum of squares against the sigma of 30 samples.
+
+==============================  ===========  ==========  ============
+Device                          Vth sigma    tt (ps)     ss_cold (ps)
+==============================  ===========  ==========  ============
+Mn1, lvt, W = 3 um              8.1 mV       2.0         11.0
+Mc, lvt, W = 4 um               7.0 mV       0.6         8.1
+Mp3, W = 3 um                   8.7 mV       0.7         2.5
+Mp1, Mp0, Mn3, Mn2, Mp2         13 to 55 mV  under 0.1   under 0.2
+Root sum of squares                          2.2         13.9
+30 samples                                   2.2         15.4
+==============================  ===========  ==========  ============
+
+The starved pull-up does not count, because Mp1's gate-source voltage on
+the plateau equals Mc's threshold, and Mp1 is nearly off while DETN falls.
+
+Attempts:
+
+1. Mn1 widened from 3 um to 4.5 um, which shortens DETN's fall and its own
+   spread, and the pull-up Mp1 and Mp0 from 0.42 um to 0.5 um, which keeps
+   the trip and the release of OUT before the end of RCH. Mc widened from
+   4 um to 6 um, so that VS comes closer to its plateau before DETN falls
+   (1.04 V against 1.01 V in the first nanosecond at ss_cold) and the
+   plateau spreads less. The extracted wiring grew from 10.1 fF to 11.8 fF
+   on VS, from 4.7 fF to 5.1 fF on DETN and from 1.5 fF to 2.0 fF on ANODE,
+   and the core is now 37.2 um by 32.5 um. At ss_cold the trigger delay is
+   308 ps with a sigma of 9.7 ps over 30 samples and a worst sample of
+   329 ps (sample 21), so the row is met. The same method gives 6.7 ps for
+   one sigma of Mn1, 4.5 ps for Mc and 2.1 ps for Mp3 (root sum of squares
+   8.4 ps).
+
+Figures of attempt 1 on the extracted core:
+
+* ``signoff sim signoff/pixel.toml event --corner ss_cold --samples 30``:
+  trigger delay 308.1 ps nominal, sigma 9.71 ps, samples from 287.6 ps to
+  329.3 ps; dead time 8.96 ns with a sigma over mean of 0.97 %.
+* The same at tt: trigger delay 193.5 ps with a sigma of 1.91 ps, dead-time
+  sigma over mean 0.76 %.
+* ``signoff sim signoff/pixel.toml event --corner CORNER --samples 0`` at
+  the five corners: trigger delay from 160.3 ps (ff_hot) to 308.1 ps
+  (ss_cold), dead time at most 8.96 ns (ss_cold), energy at most 1.69 pJ
+  (ff_hot).
+* ``signoff sim signoff/pixel.toml train --corner CORNER --samples 0``: no
+  count error at the five corners. OUT falls 55 ps before the end of RCH at
+  ff_cold, against 50 ps with the 3 um input nfet.
+* ``signoff sim benches/crossed.toml selftest --corner ss_cold_rclow
+  --samples 0``: 100 of 100 detected, pass, injected dead time 1.7 % over
+  the optical one (2.0 % before). A copy of that deck gives an injected
+  anode step of 0.768 V against 0.790 V before, and the jitter bench gives a
+  trip on VS of 0.697 V against 0.715 V, so the step stays 1.29 times the
+  trip's height over VQ, as before. OUT rises 661 ps after the plate's edge
+  against 801 ps.
+* ``signoff sim signoff/pixel.toml stress --corner ff_cold,ff_hot``: no
+  discriminator device or Mc over 1.943 V, with DETN at most 2.051 V. The
+  worst device of each stress row is still in the recharge block.
+* ``signoff sim benches/crossed.toml train --corner
+  ff_cold_vlow,ss_cold_rclow,sf_cold``: the photon 0.15 ns before the end of
+  RCH is still merged at each of the three crossings, where OUT now falls
+  156 ps, 96 ps and 211 ps after RCH ends.

@@ -13,7 +13,7 @@
 set pairs {
     {
         cascode {
-            low  Mc    nlvt 4    0.15 ANODE VDD   VS      VS
+            low  Mc    nlvt 6    0.15 ANODE VDD   VS      VS
         }
         keeper {
             low  Mk1   n    0.42 5    k1    VDD   VS      VSS
@@ -24,9 +24,9 @@ set pairs {
             high Mr    n    1.5  0.15 VS    RCH   VQ      VSS
         }
         discriminator {
-            low  Mn1   nlvt 3    0.15 DETN  VS    VQ      VSS
-            v    Mp1   p    0.42 0.15 DETN  VS    n1      VDD
-            high Mp0   p    0.42 0.5  n1    VQ    VDD     VDD
+            low  Mn1   nlvt 4.5  0.15 DETN  VS    VQ      VSS
+            v    Mp1   p    0.5  0.15 DETN  VS    n1      VDD
+            high Mp0   p    0.5  0.5  n1    VQ    VDD     VDD
             low  Mn3   n    1    0.15 OUT   DETN  VQ      VSS
             v    Mp3   p    3    0.15 OUT   DETN  VDD     VDD
             low  Mn2   n    0.42 0.15 DET   DETN  VQ      VSS
