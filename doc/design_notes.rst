@@ -1319,3 +1319,7 @@ Figures of attempt 1 on the extracted core:
   ff_cold_vlow,ss_cold_rclow,sf_cold``: the photon 0.15 ns before the end of
   RCH is still merged at each of the three crossings, where OUT now falls
   156 ps, 96 ps and 211 ps after RCH ends.
+* ``signoff sim signoff/pixel.toml model --corner CORNER --samples 0``: the
+  array model's dead time is within 0.67 % of the transistors at the five
+  corners. ``signoff sim signoff/pixel.toml jitter``: 0.077 ps at tt and
+  0.139 ps at ss_cold, with the VS slope at the trip 6.2 V/ns at ss_cold.
