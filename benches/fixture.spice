@@ -37,7 +37,7 @@ Cfire fire 0 2f
 * extraction only through an instance at the top level.
 Xspad hv anode photon spad
 Xcore anode out busy vbn vbq vbp vq vdd 0 quench_core
-Xbias ibias vbn vbq vbp vdd 0 bias_mirror
+Xbias ibias vbn vbq vbp vq vdd 0 bias_mirror
 Xinjector anode fire busy vq vdd 0 test_injector
 CwBUSY busy 0 1f
 CwVBN vbn 0 1f

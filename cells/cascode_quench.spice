@@ -9,8 +9,12 @@
 XMc ANODE VDD VS VS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink on its own bias
-* Long channel so that its gate-drain kick stays small on VBQ
-XMq VS VBQ VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBQ's diode sits on VQ like the sink, so the sink carries its full ratio
+* to the diode's 250 nA. The narrow long channel keeps the current at the VS
+* plateau at or under that of the former W=2 L=1 device against a diode on
+* VSS (about 1 uA at ff_cold), because a stronger sink lets a pixel without
+* recharge pass the self-test. It also keeps the gate-drain kick on VBQ small.
+XMq VS VBQ VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * keeper, holds VS at VQ without bias
 * A stack of four long devices stays well under 1 uA at full gate drive,

@@ -1,7 +1,7 @@
 * SPAD pixel front end
 .subckt pixel ANODE IBIAS FIRE OUT VQ VDD VSS
 Xcore ANODE OUT BUSY VBN VBQ VBP VQ VDD VSS quench_core
-Xbias IBIAS VBN VBQ VBP VDD VSS bias_mirror
+Xbias IBIAS VBN VBQ VBP VQ VDD VSS bias_mirror
 Xinjector ANODE FIRE BUSY VQ VDD VSS test_injector
 
 * estimated wire loads, replaced by extraction

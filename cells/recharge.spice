@@ -1,9 +1,10 @@
 * Hold-off and active recharge
 .subckt recharge VS DET BUSY VBN VBP VQ VDD VSS
 
-* Logic and timer pull-downs return to VQ, so every node swings from VQ to
-* VDD and a kick of up to 0.1 V past a rail stays within the device rating.
-* The hold-off ramp alone returns to VSS, because its current is set by VBN.
+* Every pull-down returns to VQ, so every node swings from VQ to VDD and a
+* kick of up to 0.1 V past a rail stays within the device rating. The
+* hold-off ramp returns to VQ too, and its current is right because the VBN
+* diode in bias_mirror sits on VQ as well.
 
 * busy latch, set by DET level, reset by the end of RCH
 * DET still high when the reset lifts sets the latch again, which restarts
@@ -35,7 +36,7 @@ XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.12
 * since the receiver's gates and the wiring carry most of HOLD's charge.
 XMph HOLD HELDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1.4 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMns nstarve HELD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMns nstarve HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XChold HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * hold-off receiver, 1 um2 input devices for trip matching

@@ -20,7 +20,7 @@ set pairs {
             v    Mk2   n    0.42 5    k1    VDD   k2      VSS
         }
         sink {
-            low  Mq    n    2    1    VS    VBQ   VQ      VSS
+            low  Mq    n    0.42 2.3  VS    VBQ   VQ      VSS
             high Mr    n    1.5  0.15 VS    RCH   VQ      VSS
         }
         discriminator {
@@ -83,7 +83,7 @@ set pairs {
         }
         holdoff {
             high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
-            low  Mns   n    1    0.15 nstarve HELD VSS    VSS
+            low  Mns   n    1    0.15 nstarve HELD VQ     VSS
             low  Mst   n    1.8  1.4  HOLD  VBN   nstarve VSS
             low  Mn20  n    1    1    HX    HOLD  VQ      VSS
             v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
