@@ -51,6 +51,9 @@ XMaccb_p4 ACCB ACC ACCP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMaccb_t1 ACCN1 BUSYB ACCB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMaccb_t2 ACCN2 ACC ACCB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMaccb_t3 ACCP FIREB ACCB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A pfet cannot hold ACCN1 at VQ, where BUSYB's fall left it floating and
+* pulled it 0.2 V under VQ, so a long nfet on BUSYI ties it as well.
+XMaccb_t4 ACCN1 BUSYI ACCB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMacc_n ACC ACCB VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMacc_p ACC ACCB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -66,6 +69,12 @@ XMsetb_p2 SETB FIREDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29
 XMsetb_p3 SETB ACC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsetb_t1 SETN1 FIREDB SETB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsetb_t2 SETN2 FIREI SETB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SETN1 is also tied to VDD while FIREI is low, and while ACC is low. While FIRE is low, SETN2
+* is tied high and FIREDB's device conducts nothing, and FIREDB's rise lifted the floating SETN1
+* 0.45 V over VDD, which put xmsetb_n1 past its rating when ACC fell. A refused edge pulls SETN1
+* against its ACC tie for the length of the FIREDB delay.
+XMsetb_t3 SETN1 FIREI VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsetb_t4 SETN1 ACC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Reset P once BUSY is low again
 * RSTB = !((S2 | FIREB) & BUSYB)
@@ -77,6 +86,9 @@ XMrstb_p2 RSTB S2 RSTP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XMrstb_p3 RSTB BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrstb_t1 RSTN1 BUSYB RSTB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrstb_t2 RSTP FIREB RSTB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* An nfet cannot hold RSTP at VDD, where FIREB's rise left it floating and
+* lifted it 0.2 V over VDD, so a pfet on FIREI ties it as well.
+XMrstb_t3 RSTP FIREI RSTB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Hold P, set wins over reset
 XMpx_n1 PX P PXN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
