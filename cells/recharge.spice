@@ -34,8 +34,10 @@ XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.12
 * released after the switch is on, so it absorbs the charge that the copy's
 * channel takes from HOLD as it forms. Chold is the smallest MIM capacitor,
 * since the receiver's gates and the wiring carry most of HOLD's charge.
+* The copy is 1.9 um wide, because with the switch on VQ it needs about 4%
+* more current to keep the hold-off of its former 1.8 um against VSS.
 XMph HOLD HELDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1.4 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=1.9 L=1.4 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMns nstarve HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XChold HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 

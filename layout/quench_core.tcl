@@ -84,7 +84,7 @@ set pairs {
         holdoff {
             high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
             low  Mns   n    1    0.15 nstarve HELD VQ     VSS
-            low  Mst   n    1.8  1.4  HOLD  VBN   nstarve VSS
+            low  Mst   n    1.9  1.4  HOLD  VBN   nstarve VSS
             low  Mn20  n    1    1    HX    HOLD  VQ      VSS
             v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
             low  Chold cap  1    1    HOLD  -     VSS     -
