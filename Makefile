@@ -62,10 +62,11 @@ clean:
 	rm -rf build
 
 # Self-test of a copy whose recharge switch is removed
-# A pixel that cannot recharge must read pass = 0. The target fails when the
-# copy passes or when its bench prints no verdict.
+# A pixel that cannot recharge must read pass = 0 at every corner. The target
+# fails when the copy passes at any corner or when a corner prints no verdict.
 DEAD_RECHARGE = build/dead_recharge
-DEAD_RECHARGE_LOG = $(DEAD_RECHARGE)/build/signoff/pixel.sim.selftest/spec/selftest/tt/run.log
+DEAD_RECHARGE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+DEAD_RECHARGE_RUNS = $(DEAD_RECHARGE)/build/signoff/pixel.sim.selftest/spec/selftest
 
 dead-recharge:
 	@echo "dead-recharge: copying the project to $(DEAD_RECHARGE)"
@@ -75,16 +76,21 @@ dead-recharge:
 	@echo "dead-recharge: removing the recharge switch from the copy"
 	cd $(DEAD_RECHARGE) && patch -p1 < tests/cases/dead_recharge.patch
 	cd $(DEAD_RECHARGE) && $(MAKE) rtl
-	@echo "dead-recharge: running the self-test bench at tt"
-	-cd $(DEAD_RECHARGE) && $(SIGNOFF) sim signoff/pixel.toml selftest --corner tt --samples 0 --schematic
-	@grep -h -E "^(detected|pass|dead_time_diff_pct) = " $(DEAD_RECHARGE_LOG) || true
-	@if grep -q -E "^pass = 0$$" $(DEAD_RECHARGE_LOG); then \
-		echo "dead-recharge: the self-test rejects the copy"; \
-	elif grep -q -E "^pass = " $(DEAD_RECHARGE_LOG); then \
-		echo "dead-recharge: MISS, the self-test passes a pixel without Mr"; exit 1; \
-	else \
-		echo "dead-recharge: MISS, the bench printed no verdict"; exit 1; \
-	fi
+	@echo "dead-recharge: running the self-test bench at $(DEAD_RECHARGE_CORNERS)"
+	-cd $(DEAD_RECHARGE) && $(SIGNOFF) sim signoff/pixel.toml selftest --corner $(DEAD_RECHARGE_CORNERS) --samples 0 --schematic -j 2
+	@missed=0; \
+	for corner in $$(echo $(DEAD_RECHARGE_CORNERS) | tr , ' '); do \
+		log=$(DEAD_RECHARGE_RUNS)/$$corner/run.log; \
+		figures=$$(grep -h -E "^(detected|pass|dead_time_diff_pct) = " $$log 2>/dev/null | tr '\n' ' '); \
+		if grep -q -E "^pass = 0$$" $$log 2>/dev/null; then \
+			echo "dead-recharge: $$corner rejects the copy ($$figures)"; \
+		elif grep -q -E "^pass = " $$log 2>/dev/null; then \
+			echo "dead-recharge: MISS at $$corner, the self-test passes a pixel without Mr ($$figures)"; missed=1; \
+		else \
+			echo "dead-recharge: MISS at $$corner, the bench printed no verdict"; missed=1; \
+		fi; \
+	done; \
+	exit $$missed
 
 # Plots for the datasheet
 # The target needs matplotlib, which CI does not use. The event run writes
