@@ -476,6 +476,36 @@ is the weakly held VS of a pixel without Mr, not the return path, and it
 belongs with the stalls at weakly held nodes.
 
 
+Dead recharge at every corner
+-----------------------------
+
+With the VBQ diode on VQ, the sink's current is set again (see "Device
+stress with every nfet source on VQ"), and a stronger sink would let the
+copy without Mr pass. ``make dead-recharge`` now runs the copy's selftest
+bench at the five corners listed in DEAD_RECHARGE_CORNERS (two at a time)
+and fails unless every corner reads pass = 0. Its run at 8e4f3e4 took about
+31 minutes and rejected the copy at every corner.
+
+=========  ==========  ======  ==================================
+Corner     detected    pass    BUSY falls after the injection (ns)
+=========  ==========  ======  ==================================
+tt         100         0       32.9
+ss_cold    50          0       48.0
+ss_hot     50          0       54.2
+ff_cold    100         0       22.2
+ff_hot     100         0       34.1
+=========  ==========  ======  ==================================
+
+The last column is the bench's injected event, from onset_injected and
+tbusy_injected. At tt and at the fast corners every window sees its OUT
+edge and is marked late at the 15 ns sample, and at both slow corners only
+every second window sees an edge. The closest corner is ff_cold, where BUSY
+falls 22.2 ns after the injection against the sample 15 ns after FIRE. The
+run at ff_hot printed one
+"time reversal" error of the Icarus shim, which voids that corner's rows in
+signoff but not the verdict that the target reads from the log.
+
+
 Probes into the drawn core
 --------------------------
 
@@ -971,6 +1001,106 @@ best figures.
 With the 150 fF injector the pixel's sign-off run reads 2.028 V gate-source
 at ff_cold (the same set stack), 2.023 V gate-drain at ff_cold (Mph) and
 2.034 V drain-source at ff_hot (Mst), from the same three mechanisms.
+
+
+Device stress with every nfet source on VQ
+------------------------------------------
+
+The fourth attempt on the stress rows applies the headroom rule to the last
+devices that returned to VSS. The hold-off switch Mns returns to VQ, so
+HOLD's floor is VQ. The bias mirror has a VQ port (port order ``IBIAS VBN
+VBQ VBP VQ VDD VSS``), and its diodes Mbn and Mbq, the VBP mirror nfet Mnp
+and the plates of the VBN decoupling device sit on VQ, with every body on
+VSS. VSS now carries bodies, taps and capacitor plates only, and VQ takes the
+mirror's 1.2 uA of DC current.
+
+Each copy keeps its current. The currents were taken from an operating
+point of the mirror with copies of its loads at fixed drains (HOLD at 0.9 V,
+VS at VDD - 0.4 V for the plateau and at 0.2 V near rest), before and after
+the change.
+
+=======  ===============  ===============  ==================  ==================
+Corner   Mst (uA)         VBP leg (nA)     Mq, plateau (uA)    Mq, near rest (uA)
+=======  ===============  ===============  ==================  ==================
+tt       11.02 / 11.50    481 / 480        1.30 / 0.87         1.02 / 0.54
+ss_cold  10.72 / 11.18    444 / 440        0.85 / 0.68         0.68 / 0.46
+ss_hot   11.32 / 11.74    457 / 455        1.63 / 0.75         1.27 / 0.44
+ff_cold  10.55 / 11.05    508 / 507        1.01 / 1.01         0.78 / 0.66
+ff_hot   11.24 / 11.71    514 / 514        1.84 / 1.07         1.39 / 0.60
+=======  ===============  ===============  ==================  ==================
+
+With its diode on VQ, the former sink (W = 2 um, L = 1 um) would carry
+7.5 uA at tt. It used to run 0.1 V below its diode's gate-source voltage, so
+its current rose steeply with temperature, and no single size matches it at
+every corner. Mq is now W = 0.42 um, L = 2.3 um, the largest size whose
+plateau current stays at or under the former one at every corner, since a
+stronger sink lets a pixel without recharge pass the self-test. It is 33 %
+weaker at tt. A width of 0.42 um falls in another model bin and carries
+about a third more than its ratio at ff_cold, so the length was set from the
+measured current. The smaller drain also takes capacitance off VS, and the
+trigger delay at ss_cold fell from 381 ps to 373 ps.
+
+With its switch on VQ, Mst at 1.8 um lengthened the hold-off at ss_cold by
+0.12 ns (dead time 9.17 ns against 9.03 ns), from 1.5 % less current and a
+smaller drain-source voltage near the trip. Mst is now 1.9 um wide, and the
+dead time at ss_cold is 9.03 ns. The weak-copy fault now enters Mst at
+0.63 um.
+
+In the injector the set stack node SETN1 floated while FIRE was low. FIREI
+held the bottom device off and SETN2 was tied high, so FIREDB's device
+conducted nothing, and SETN1's only tie turned off as FIREDB rose. That edge
+lifted SETN1 to 2.43 V at ff_cold, where it stayed until the next FIRE, and
+xmsetb_n1 saw that level against VQ when ACC fell at the second of two FIRE
+edges 2 ns apart. SETN1 is now tied to VDD while FIREI is low and while ACC
+is low. Two variants failed first, both in the stress bench at ff_cold:
+
+* The FIREI tie to SETB instead of VDD added its gate to FIREI's kick on
+  SETB, which reached 2.10 V and put xmp_n1 at 1.998 V gate-source.
+* FIREDB's device at the bottom of the stack and FIREI's in the middle left
+  SETN1 tied to SETB through the double edge, where FIREI and FIREDB rise
+  together, and xmsetb_n1 reached 2.003 V.
+
+RSTP, left floating at VDD when FIREB rose and lifted to 2.20 V, has a pfet
+tie on FIREI beside its nfet tie. ACCN1, pulled to -0.10 V by BUSYB's fall
+while its pfet tie could not hold it low, has a long nfet tie on BUSYI.
+
+==========  ==============================  ==============================
+Row         ff_cold                         ff_hot
+==========  ==============================  ==============================
+stress_vgs  1.9725 V (2.028 V before)       1.9664 V (1.994 V before)
+stress_vgd  1.9724 V (2.023 V before)       1.9665 V (1.987 V before)
+stress_vds  1.9715 V (2.031 V before)       1.9664 V (2.034 V before)
+==========  ==============================  ==============================
+
+Every row is met at both fast corners. The worst pair reads 1.805 V at tt,
+1.652 V at ss_cold and 1.668 V at ss_hot, so the three rows leave the open
+items. No residue is over 1.98 V, and the worst devices keep 7 mV to 14 mV.
+At ff_cold the worst gate-source and gate-drain pair is xmp_n1, as FIREI's
+rise kicks SETB 0.1 V over VDD at the first FIRE edge, and the worst
+drain-source pair is the VBQ source Mpq while VBQ is still near ground at
+power-up. At ff_hot the worst is the gate driver of the plate's ramp device,
+when an avalanche lifts the plate 0.24 V and that device couples RG 93 mV
+over VDD. With VDD at its full level, every saved node stays within 0.1 V
+of VQ and VDD at both fast corners. The highest are SETB (96 mV over VDD),
+RG (93 mV), BUSYN (85 mV) and PX (80 mV), and SETN1 reaches 57 mV. The
+lowest are ACCN2 at the second FIRE edge and VBQ at power-up, each about
+95 mV under VQ.
+
+On the same revision the event bench gives 6.39 ns of dead time and
+204.5 ps of trigger delay at tt, and 9.03 ns and 373 ps at ss_cold. The idle
+bench gives 1.245 uA at tt. The selftest bench at ss_cold detects 100 with
+pass = 1 and a 1.51 % dead-time difference, and the train bench at ff_cold
+counts without error, with OUT falling 84 ps before RCH ends.
+
+The redrawn core is DRC clean with a matching LVS (``signoff run
+signoff/core.toml --only lock,drc,lvs``).
+
+Figures: ``signoff sim signoff/pixel.toml stress --corner ff_cold,ff_hot
+--samples 0 -j 2`` on the extraction at 8e4f3e4, and before it at f02f393
+(the sign-off figures); the same bench at tt, ss_cold and ss_hot at
+8e4f3e4; ``signoff sim signoff/pixel.toml BENCH --corner CORNER --samples
+0`` at 8e4f3e4 for the other benches and at 2d24e2b for the dead time with
+Mst at 1.8 um.
 
 
 Logic, model and benches
