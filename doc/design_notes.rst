@@ -1090,7 +1090,10 @@ On the same revision the event bench gives 6.39 ns of dead time and
 204.5 ps of trigger delay at tt, and 9.03 ns and 373 ps at ss_cold. The idle
 bench gives 1.245 uA at tt. The selftest bench at ss_cold detects 100 with
 pass = 1 and a 1.51 % dead-time difference, and the train bench at ff_cold
-counts without error, with OUT falling 84 ps before RCH ends.
+counts without error, with OUT falling 84 ps before RCH ends. At the other
+corners every row of the event, train, startup and selftest benches is met
+too, with the longest dead time 8.86 ns at ss_hot and the largest injected
+dead-time difference 0.93 % at ss_hot.
 
 The redrawn core is DRC clean with a matching LVS (``signoff run
 signoff/core.toml --only lock,drc,lvs``).
