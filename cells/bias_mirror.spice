@@ -15,8 +15,8 @@ XRstrap IBIAS VBN sky130_fd_pr__res_generic_po w=1 l=1
 
 * Decouple VBN
 * The hold-off copy takes its channel charge from VBN each time it turns on.
-* About 0.5 pF keeps that kick to a few mV. The plates sit on VQ, which VBN
-* follows.
+* About 0.5 pF keeps that kick to a few mV. Its source and drain sit on VQ,
+* which VBN follows.
 XMcbn VQ VBN VQ VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Mirror into the VBP diode
