@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots logic flow count-loss
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots logic flow count-loss vq-range
 
 all: rtl layout
 
@@ -57,6 +57,15 @@ CROSSED = ss_cold_vhigh,ff_hot_vlow,ff_cold_vlow,ff_hot_rchigh,ff_cold_rchigh,ss
 crossed: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossed.toml event idle train stress selftest --corner $(CROSSED) --samples 0 -j 5 --out build/crossed 2>&1 | tee build/crossed.log
+
+# Rows with VQ either side of 0.1 V, recorded in doc/design_notes.rst
+# The decks lift VHV with VQ, so the SPAD keeps its excess bias.
+VQ_VALUES = 0.05,0.15
+VQ_BENCHES = event idle train startup stress selftest
+
+vq-range: rtl layout
+	mkdir -p build
+	$(SIGNOFF) sim signoff/pixel.toml $(VQ_BENCHES) --at vq=$(VQ_VALUES) --samples 0 -j 6 --out build/vq_range 2>&1 | tee build/vq_range.log
 
 clean:
 	rm -rf build

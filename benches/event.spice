@@ -9,7 +9,7 @@
 .csparam supply={vdd}
 .csparam excess={vex}
 Vvdd vddsrc 0 {vdd}
-Vhv hvsrc 0 {vbd + vex + 0.1}
+Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
 Vfire firesrc 0 0
 Vphoton photon 0 pwl(0 0 10n 0 10.02n 1 10.22n 1 10.24n 0
@@ -67,6 +67,7 @@ set onset = "$&onset"
 set trigger = "$&trigger"
 set holdoff = "$&holdoff"
 set energy = "$&energy"
+set vqcharge = "$&logicq"
 set half = "$&half"
 
 * events after others
@@ -183,6 +184,7 @@ if $measured and (onsetnext gt 0) and (toutnext gt onsetnext) and (fired lt 1000
   echo "trigger_delay_ps = $slowest"
   echo "dead_time_ns = $worst"
   echo "energy_pj = $energy"
+  echo "vq_charge_pc = $vqcharge"
   echo "event: photon after the longest dead time fired after $&fired ps"
 else
   echo "event: a photon gave no complete event or the one after the dead time did not fire"

@@ -10,7 +10,9 @@ Rvdd vddsrc vdd 10
 Cvdd vdd 0 1p
 
 * quench return rail at 0.1 V
-Vvq vqsrc 0 0.1
+* A run may set vq to try the rail's range, and the decks lift VHV with it.
+.param vq=0.1
+Vvq vqsrc 0 {vq}
 Rvq vqsrc vq 10
 Cvq vq 0 1p
 

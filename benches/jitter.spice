@@ -5,7 +5,7 @@
 
 .csparam supply={vdd}
 Vvdd vddsrc 0 {vdd}
-Vhv hvsrc 0 {vbd + vex + 0.1}
+Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
 Vfire firesrc 0 0
 Vphoton photon 0 pwl(0 0 2n 0 2.02n 1 2.22n 1 2.24n 0)

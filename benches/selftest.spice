@@ -8,8 +8,8 @@
 .param tramp=100n
 .param tlowered={tramp + 3 / 5e6}
 .param tstart=800n
-.param hvfull={vbd + vex + 0.1}
-.param hvtest={vbd + vex + 0.1 - 3}
+.param hvfull={vbd + vex + vq}
+.param hvtest={vbd + vex + vq - 3}
 .csparam supply={vdd}
 .csparam excess={vex}
 .csparam tfirst={tstart}

@@ -13,7 +13,7 @@
 .param window={hocode == 1 ? 100n : (hocode == 2 ? 140n : 220n)}
 .param tstart=200n
 .param tend={tstart + 102 * window}
-.param hvtest={vbd + vex + 0.1 - 3}
+.param hvtest={vbd + vex + vq - 3}
 .csparam supply={vdd}
 .csparam code={hocode}
 .csparam tstop={tend + 10n}

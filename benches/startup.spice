@@ -4,7 +4,7 @@
 
 
 * VDD and IBIAS first, VHV at 5 V/us after 2 us, photon 200 ns after full bias
-.param vhv={vbd + vex + 0.1}
+.param vhv={vbd + vex + vq}
 .param tsupply=200n
 .param thv={tsupply + 2u}
 .param tfull={thv + vhv / 5e6}

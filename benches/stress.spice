@@ -5,8 +5,8 @@
 
 * Set the bias levels
 .param slew = 5e6
-.param hvfull = {vbd + vex + 0.1}
-.param hvtest = {vbd + 0.1 - 3}
+.param hvfull = {vbd + vex + vq}
+.param hvtest = {vbd + vq - 3}
 
 * Time the power-up and the optical events
 * Each photon in RCH is placed from a shorter run that stops after its own

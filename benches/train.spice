@@ -7,7 +7,7 @@
 .param tb=51.5n tc=100n td=140n te=180n
 .csparam supply={vdd}
 Vvdd vddsrc 0 {vdd}
-Vhv hvsrc 0 {vbd + vex + 0.1}
+Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
 Vfire firesrc 0 0
 Vphoton photon 0 pwl(0 0
