@@ -50,7 +50,7 @@ set num_threads=1
 save v(out) v(busy) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0)
 + v(done_a) v(pass_a)
 echo "selftest_long: code $&code, run to $&tstop s"
-tran 200p $&tstop
+tran 1n $&tstop
 
 * Decode the results at the end of the run
 let detected = 0
