@@ -12,6 +12,8 @@ Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + 0.1}
 Vib ibset 0 1
 Vfire firesrc 0 0
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vphoton photon 0 pwl(0 0 10n 0 10.02n 1 10.22n 1 10.24n 0
 + {t2} 0 {t2 + 20p} 1 {t2 + 220p} 1 {t2 + 240p} 0
 + {t3} 0 {t3 + 20p} 1 {t3 + 220p} 1 {t3 + 240p} 0

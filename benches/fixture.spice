@@ -2,8 +2,8 @@
 
 * Every supply and signal reaches the pixel through a source impedance, and
 * OUT drives the next stage's 20 fF. The deck sets the ideal bench sources on
-* VDDSRC, HVSRC, FIRESRC and PHOTON, and IBSET scales the reference current
-* (1 = ibias).
+* VDDSRC, HVSRC, FIRESRC, HO1SRC, HO0SRC and PHOTON, and IBSET scales the
+* reference current (1 = ibias).
 
 * core supply, shared rail with its decoupling
 Rvdd vddsrc vdd 10
@@ -27,6 +27,12 @@ Cibias ibias 0 0.2p
 Rfire firesrc fire 1k
 Cfire fire 0 2f
 
+* hold-off code, static configuration inputs
+Rho1 ho1src ho1 1k
+Cho1 ho1 0 2f
+Rho0 ho0src ho0 1k
+Cho0 ho0 0 2f
+
 * Blocks that a configuration does not list come from here
 .include $ROOT/cells/bias_mirror.spice
 .include $ROOT/cells/test_injector.spice
@@ -36,7 +42,7 @@ Cfire fire 0 2f
 * at the deck's top level, because probes into a drawn block reach its
 * extraction only through an instance at the top level.
 Xspad hv anode photon spad
-Xcore anode out busy vbn vbq vbp vq vdd 0 quench_core
+Xcore anode out busy ho1 ho0 vbn vbq vbp vq vdd 0 quench_core
 Xbias ibias vbn vbq vbp vdd 0 bias_mirror
 Xinjector anode fire busy vq vdd 0 test_injector
 CwBUSY busy 0 1f

@@ -8,6 +8,8 @@ Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + 0.1}
 Vib ibset 0 1
 Vfire firesrc 0 0
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vphoton photon 0 0
 
 .control

@@ -8,6 +8,8 @@ Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + 0.1}
 Vib ibset 0 1
 Vfire firesrc 0 0
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vphoton photon 0 pwl(0 0 2n 0 2.02n 1 2.22n 1 2.24n 0)
 
 * anode current, ramped slowly to find the trip

@@ -155,6 +155,8 @@ class Corner:
             "Vhv hvsrc 0 {vbd + vex + 0.1}",
             "Vib ibset 0 1",
             "Vfire firesrc 0 0",
+            "Vho1 ho1src 0 0",
+            "Vho0 ho0src 0 0",
             body,
             ".control",
             "set num_threads=1",

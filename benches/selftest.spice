@@ -18,6 +18,8 @@
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 pwl(0 {hvfull} {tramp} {hvfull} {tlowered} {hvtest})
 Vib ibset 0 1
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vphoton photon 0 pwl(0 0 {tphoton} 0 {tphoton + 20p} 1 {tphoton + 220p} 1 {tphoton + 240p} 0)
 
 * Clock, reset and start the logic

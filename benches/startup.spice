@@ -18,6 +18,8 @@ Vvdd vddsrc 0 pwl(0 0 {tsupply} {vdd})
 Vib ibset 0 pwl(0 0 {tsupply} 1)
 Vhv hvsrc 0 pwl(0 0 {thv} 0 {tfull} {vhv})
 Vfire firesrc 0 0
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vphoton photon 0 pwl(0 0 {tphoton} 0 {tphoton + 20p} 1 {tphoton + 220p} 1 {tphoton + 240p} 0)
 
 .control

@@ -62,6 +62,8 @@ Vib ibset 0 pwl(0 0 {tsupply} 1 {tbiasoff} 1 {tbiasoff + 10n} 0 {tbiason} 0 {tbi
 Vhv hvsrc 0 pwl(0 0 {thvon} 0 {thvfull} {hvfull} {tlower} {hvfull} {tlowered} {hvtest}
 + {thvoff} {hvtest} {thvoff + hvtest / slew} 0 {thvup} 0 {thvup + hvfull / slew} {hvfull}
 + {tshutdown} {hvfull} {tshutdown + hvfull / slew} 0)
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vfire firesrc 0 pwl(0 0 {tinject} 0 {tinject + 150p} {vdd} {tinject + 20n} {vdd} {tinject + 20.15n} 0
 + {trefused} 0 {trefused + 150p} {vdd} {trefused + 1n} {vdd} {trefused + 1.15n} 0
 + {trefused + 2n} 0 {trefused + 2.15n} {vdd} {trefused + 20n} {vdd} {trefused + 20.15n} 0)

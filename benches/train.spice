@@ -10,6 +10,8 @@ Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + 0.1}
 Vib ibset 0 1
 Vfire firesrc 0 0
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
 Vphoton photon 0 pwl(0 0
 + 10n 0 10.02n 1 10.22n 1 10.24n 0
 + 32n 0 32.02n 1 32.22n 1 32.24n 0

@@ -1,5 +1,5 @@
 * Cascode quench
-.subckt cascode_quench ANODE VS VBQ VQ VDD VSS
+.subckt cascode_quench ANODE VS VBQ SINKON VQ VDD VSS
 
 * cascode, gate at VDD, body tied to VS
 * Sits in its own p-well over deep n-well, so the plateau of VS is VDD - Vth
@@ -10,12 +10,20 @@ XMc ANODE VDD VS VS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.
 
 * sink on its own bias
 * Long channel so that its gate-drain kick stays small on VBQ
-XMq VS VBQ VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq VS VBQ nq VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink switch, open while busy at codes 1 to 3
+* Wide, so that its drop at code 0 leaves the sink current as it was
+XMqs nq SINKON VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * keeper, holds VS at VQ without bias
 * A stack of four long devices stays well under 1 uA at full gate drive,
 * and the stack hides most of its channel capacitance from VS.
-XMk1 VS VDD k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch on top opens with the sink at codes 1 to 3, so that the anode
+* stays below breakdown through the long hold-off. Switched at the bottom,
+* the stack's inner nodes drew about 60 fC from the anode as they floated up.
+XMks VS SINKON k0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk1 k0 VDD k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk2 k1 VDD k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk3 k2 VDD k3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk4 k3 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

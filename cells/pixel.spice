@@ -1,6 +1,6 @@
 * SPAD pixel front end
-.subckt pixel ANODE IBIAS FIRE OUT VQ VDD VSS
-Xcore ANODE OUT BUSY VBN VBQ VBP VQ VDD VSS quench_core
+.subckt pixel ANODE IBIAS FIRE HO1 HO0 OUT VQ VDD VSS
+Xcore ANODE OUT BUSY HO1 HO0 VBN VBQ VBP VQ VDD VSS quench_core
 Xbias IBIAS VBN VBQ VBP VDD VSS bias_mirror
 Xinjector ANODE FIRE BUSY VQ VDD VSS test_injector
 
