@@ -37,13 +37,24 @@
 .param tdark = {thvup + hvfull / slew + 200n}
 .param tbiason = {tdark + 300n}
 
+* Time the long hold-off codes
+* Code 3 is set while idle, and code 1 replaces it inside the hold-off of the
+* photon at tlong, so that event keeps code 3 and the next one runs at code 1.
+* Each falling input edge undershoots VSS.
+.param tcode3 = {tbiason + 300n}
+.param tlong = {tcode3 + 100n}
+.param tcode1 = {tlong + 40n}
+.param tnext = {tlong + 250n}
+.param tcode0 = {tnext + 100n}
+
 * Time the power-down
-.param tshutdown = {tbiason + 500n}
+.param tshutdown = {tcode0 + 300n}
 .param tsupplyoff = {tshutdown + hvfull / slew + 100n}
 .param tstop = {tsupplyoff + tsupply + 300n}
 
 * Pass the times to the control block
 .csparam supply={vdd}
+.csparam excess={vex}
 .csparam toptical={toptical}
 .csparam tlate={tlate}
 .csparam tmiddle={tmiddle}
@@ -53,6 +64,9 @@
 .csparam thvoff={thvoff}
 .csparam tdark={tdark}
 .csparam tbiason={tbiason}
+.csparam tlong={tlong}
+.csparam tnext={tnext}
+.csparam tcode0={tcode0}
 .csparam tstop={tstop}
 
 * Drive the supplies, the bias, FIRE and the photons
@@ -62,8 +76,8 @@ Vib ibset 0 pwl(0 0 {tsupply} 1 {tbiasoff} 1 {tbiasoff + 10n} 0 {tbiason} 0 {tbi
 Vhv hvsrc 0 pwl(0 0 {thvon} 0 {thvfull} {hvfull} {tlower} {hvfull} {tlowered} {hvtest}
 + {thvoff} {hvtest} {thvoff + hvtest / slew} 0 {thvup} 0 {thvup + hvfull / slew} {hvfull}
 + {tshutdown} {hvfull} {tshutdown + hvfull / slew} 0)
-Vho1 ho1src 0 0
-Vho0 ho0src 0 0
+Vho1 ho1src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tcode1} {vdd} {tcode1 + 150p} -0.2 {tcode1 + 1n} 0)
+Vho0 ho0src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tcode0} {vdd} {tcode0 + 150p} -0.2 {tcode0 + 1n} 0)
 Vfire firesrc 0 pwl(0 0 {tinject} 0 {tinject + 150p} {vdd} {tinject + 20n} {vdd} {tinject + 20.15n} 0
 + {trefused} 0 {trefused + 150p} {vdd} {trefused + 1n} {vdd} {trefused + 1.15n} 0
 + {trefused + 2n} 0 {trefused + 2.15n} {vdd} {trefused + 20n} {vdd} {trefused + 20.15n} 0)
@@ -73,7 +87,9 @@ Vphoton photon 0 pwl(0 0
 + {tlate + lastrch} 0 {tlate + lastrch + 20p} 1 {tlate + lastrch + 220p} 1 {tlate + lastrch + 240p} 0
 + {tmiddle} 0 {tmiddle + 20p} 1 {tmiddle + 220p} 1 {tmiddle + 240p} 0
 + {tmiddle + inrch} 0 {tmiddle + inrch + 20p} 1 {tmiddle + inrch + 220p} 1 {tmiddle + inrch + 240p} 0
-+ {tdark} 0 {tdark + 20p} 1 {tdark + 220p} 1 {tdark + 240p} 0)
++ {tdark} 0 {tdark + 20p} 1 {tdark + 220p} 1 {tdark + 240p} 0
++ {tlong} 0 {tlong + 20p} 1 {tlong + 220p} 1 {tlong + 240p} 0
++ {tnext} 0 {tnext + 20p} 1 {tnext + 220p} 1 {tnext + 240p} 0)
 
 .control
 set num_threads=1
@@ -84,19 +100,33 @@ set filetype=ascii
 * file. The list is saved again after the reset, which clears it.
 set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + vdd vq fire ibias
-+ busy vbn vbq vbp
-+ xcore.vs xcore.det
-+ xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
++ busy vbn vbq vbp ho1src ho0src ho1 ho0
++ xcore.vs xcore.det xcore.hxb xcore.extend xcore.extendb xcore.sinkon
++ xcore.xquench.k0 xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
++ xcore.xquench.nq
 + xcore.xdiscriminator.detn xcore.xdiscriminator.n1
 + xcore.xrecharge.held xcore.xrecharge.heldn
 + xcore.xrecharge.n10 xcore.xrecharge.n12
 + xcore.xrecharge.busyn
 + xcore.xrecharge.hold xcore.xrecharge.nstarve
 + xcore.xrecharge.hx
-+ xcore.xrecharge.hxb xcore.xrecharge.kramp
-+ xcore.xrecharge.nk xcore.xrecharge.kx
-+ xcore.xrecharge.n40 xcore.xrecharge.rch
++ xcore.xrecharge.kramp
++ xcore.xrecharge.nk xcore.xrecharge.kx xcore.xrecharge.nw
++ xcore.xrecharge.n40 xcore.xrecharge.n42 xcore.xrecharge.rch
 + xcore.xrecharge.heldb xcore.xrecharge.hxc
++ xcore.xlong.busyb xcore.xlong.busyl xcore.xlong.s3 xcore.xlong.t3
++ xcore.xlong.delay1 xcore.xlong.s4 xcore.xlong.t4 xcore.xlong.busyd
++ xcore.xlong.eval xcore.xlong.n7 xcore.xlong.n10 xcore.xlong.n11
++ xcore.xlong.code1 xcore.xlong.x1 xcore.xlong.y1
++ xcore.xlong.code0 xcore.xlong.x0 xcore.xlong.y0
++ xcore.xlong.bit1 xcore.xlong.bit0 xcore.xlong.zero xcore.xlong.n16
++ xcore.xlong.sinkoff xcore.xlong.n18 xcore.xlong.start xcore.xlong.n22
++ xcore.xlong.startb xcore.xlong.select2 xcore.xlong.n25 xcore.xlong.n26
++ xcore.xlong.select1 xcore.xlong.n28 xcore.xlong.n29
++ xcore.xlong.select2b xcore.xlong.select1b
++ xcore.xlong.drain1 xcore.xlong.drain2 xcore.xlong.drain3
++ xcore.xlong.ramp xcore.xlong.rampb xcore.xlong.done
++ xcore.xlong.n34 xcore.xlong.n35
 + xinjector.firec xinjector.firex xinjector.firei
 + xinjector.fireb xinjector.busyc xinjector.busyx
 + xinjector.busyb xinjector.busyi
@@ -200,6 +230,27 @@ if measured
   meas tran anodedark find v(anode) at=$&tbiason
   meas tran busydark find v(busy) at=$&tbiason
   echo "stress: without bias VBQ is $&vbqdark V, and after a dark count the anode is at $&anodedark V and BUSY at $&busydark V"
+
+  * Report the events around the code change
+  let before = tlong - 5e-9
+  meas tran armedlong find v(anode) at=$&before
+  let level = armedlong + 0.1 * excess
+  let first = -1
+  let restored = -1
+  let busylow = -1
+  meas tran busylow when v(busy)=$&half fall=1 from=$&tlong
+  meas tran restored when v(anode)=$&level fall=last from=$&tlong to=$&tnext
+  let first = (max(busylow, restored) - tlong) * 1e9
+  let nextbusy = -1
+  let nextrestored = -1
+  meas tran nextbusy when v(busy)=$&half fall=1 from=$&tnext
+  meas tran nextrestored when v(anode)=$&level fall=last from=$&tnext to=$&tcode0
+  let next = (max(nextbusy, nextrestored) - tnext) * 1e9
+  echo "stress: code changed from 3 to 1 inside a hold-off, dead time $&first ns, next event $&next ns"
+  if (busylow gt tlong) and (restored gt tlong) and (nextbusy gt tnext) and (nextrestored gt tnext)
+    echo "code_change_dead_time_ns = $&first"
+    echo "code_change_next_dead_time_ns = $&next"
+  end
 else
   echo "stress: no RCH pulse after a primary photon"
 end

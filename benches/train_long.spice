@@ -1,0 +1,101 @@
+* Photon train bench at hold-off code 3
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/fixture.spice
+
+
+* case photons, placed after a calibration event
+.param tb=2u tc=2.1u td=2.2u te=2.3u tf=2.4u tg=2.5u th=2.6u
+.csparam supply={vdd}
+Vvdd vddsrc 0 {vdd}
+Vhv hvsrc 0 {vbd + vex + 0.1}
+Vib ibset 0 1
+Vfire firesrc 0 0
+Vho1 ho1src 0 {vdd}
+Vho0 ho0src 0 {vdd}
+Vphoton photon 0 pwl(0 0
++ 10n 0 10.02n 1 10.22n 1 10.24n 0
++ {tb} 0 {tb + 20p} 1 {tb + 220p} 1 {tb + 240p} 0
++ {tc} 0 {tc + 20p} 1 {tc + 220p} 1 {tc + 240p} 0
++ {td} 0 {td + 20p} 1 {td + 220p} 1 {td + 240p} 0
++ {te} 0 {te + 20p} 1 {te + 220p} 1 {te + 240p} 0
++ {tf} 0 {tf + 20p} 1 {tf + 220p} 1 {tf + 240p} 0
++ {tg} 0 {tg + 20p} 1 {tg + 220p} 1 {tg + 240p} 0
++ {th} 0 {th + 20p} 1 {th + 220p} 1 {th + 240p} 0)
+
+.control
+set num_threads=1
+let half = supply / 2
+
+* calibrate RCH and BUSY on the first photon
+save v(out) v(vdd) v(xspad.state) v(busy)
++ v(xcore.xrecharge.rch)
+tran 100p 200n
+meas tran onset when v(xspad.state)=0.5 rise=1
+meas tran rchrise when v(xcore.xrecharge.rch)=$&half rise=1 from=$&onset
+meas tran rchfall when v(xcore.xrecharge.rch)=$&half fall=1 from=$&onset
+meas tran busyfall when v(busy)=$&half fall=1 from=$&onset
+let rise = rchrise - onset
+let fall = rchfall - onset
+let rearm = busyfall - onset
+let spacing = 1.1 * rearm + 5e-9
+echo "train_long: RCH from $&rise to $&fall s, BUSY low at $&rearm s after onset"
+let normal = rise * 1e9
+set normal = "$&normal"
+
+* place a photon late in the long hold-off, one after the next event, one
+* early in RCH, which restarts the hold-off, one after the restarted event,
+* one in RCH's last 0.15 ns, one after that event and one at re-arm
+let tb = 10.01e-9 + rise - 2e-9
+let tc = 10.01e-9 + spacing
+let td = tc + rise + 0.1e-9
+let te = tc + fall + spacing
+let tf = te + fall - 0.15e-9
+let tg = tf + spacing
+let th = tg + rearm + 0.1e-9
+let tstop = th + spacing + 5e-9
+set tb = "$&tb"
+set tc = "$&tc"
+set td = "$&td"
+set te = "$&te"
+set tf = "$&tf"
+set tg = "$&tg"
+set th = "$&th"
+alterparam tb = $tb
+alterparam tc = $tc
+alterparam td = $td
+alterparam te = $te
+alterparam tf = $tf
+alterparam tg = $tg
+alterparam th = $th
+reset
+save v(out) v(vdd) v(xcore.xrecharge.rch)
+tran 100p $&tstop
+
+* restarted hold-off, from the end of the RCH that the photon landed in to
+* the next RCH
+let restartfall = -1
+let restartrise = -1
+meas tran restartfall when v(xcore.xrecharge.rch)=$&half fall=1 from=$td
+meas tran restartrise when v(xcore.xrecharge.rch)=$&half rise=1 from=$&restartfall
+let restarted = (restartrise - restartfall) * 1e9
+if (restartfall gt 0) and (restartrise gt restartfall)
+  echo "normal_holdoff_ns = $normal"
+  echo "restarted_holdoff_ns = $&restarted"
+else
+  echo "train_long: no restarted hold-off after the photon in RCH"
+end
+
+* expected counts, window by window
+echo "# photon time and expected OUT edges until the next photon" > train.schedule
+echo "photon 10.01e-9 1" >> train.schedule
+echo "photon $tb 0" >> train.schedule
+echo "photon $tc 1" >> train.schedule
+echo "photon $td 0" >> train.schedule
+echo "photon $te 1" >> train.schedule
+echo "photon $tf 1" >> train.schedule
+echo "photon $tg 1" >> train.schedule
+echo "photon $th 1" >> train.schedule
+set filetype=ascii
+write train.raw v(out) v(vdd)
+.endc
+.end
