@@ -22,8 +22,18 @@
 .param tlate = {toptical + 500n}
 .param tmiddle = {tlate + 500n}
 
+* Time the long hold-off codes
+* Code 3 is set while idle, and code 1 replaces it inside the hold-off of the
+* photon at tlong, so that event keeps code 3 and the next one runs at code 1.
+* Each falling input edge undershoots VSS.
+.param tcode3 = {tmiddle + 100n}
+.param tlong = {tcode3 + 100n}
+.param tcode1 = {tlong + 40n}
+.param tnext = {tlong + 250n}
+.param tcode0 = {tnext + 100n}
+
 * Time the test mode with VHV 3 V below breakdown
-.param tlower = {tmiddle + 100n}
+.param tlower = {tcode0 + 200n}
 .param tlowered = {tlower + (hvfull - hvtest) / slew}
 .param tinject = {tlowered + 100n}
 .param trefused = {tinject + 150n}
@@ -37,18 +47,8 @@
 .param tdark = {thvup + hvfull / slew + 200n}
 .param tbiason = {tdark + 300n}
 
-* Time the long hold-off codes
-* Code 3 is set while idle, and code 1 replaces it inside the hold-off of the
-* photon at tlong, so that event keeps code 3 and the next one runs at code 1.
-* Each falling input edge undershoots VSS.
-.param tcode3 = {tbiason + 300n}
-.param tlong = {tcode3 + 100n}
-.param tcode1 = {tlong + 40n}
-.param tnext = {tlong + 250n}
-.param tcode0 = {tnext + 100n}
-
 * Time the power-down
-.param tshutdown = {tcode0 + 300n}
+.param tshutdown = {tbiason + 500n}
 .param tsupplyoff = {tshutdown + hvfull / slew + 100n}
 .param tstop = {tsupplyoff + tsupply + 300n}
 
@@ -87,9 +87,9 @@ Vphoton photon 0 pwl(0 0
 + {tlate + lastrch} 0 {tlate + lastrch + 20p} 1 {tlate + lastrch + 220p} 1 {tlate + lastrch + 240p} 0
 + {tmiddle} 0 {tmiddle + 20p} 1 {tmiddle + 220p} 1 {tmiddle + 240p} 0
 + {tmiddle + inrch} 0 {tmiddle + inrch + 20p} 1 {tmiddle + inrch + 220p} 1 {tmiddle + inrch + 240p} 0
-+ {tdark} 0 {tdark + 20p} 1 {tdark + 220p} 1 {tdark + 240p} 0
 + {tlong} 0 {tlong + 20p} 1 {tlong + 220p} 1 {tlong + 240p} 0
-+ {tnext} 0 {tnext + 20p} 1 {tnext + 220p} 1 {tnext + 240p} 0)
++ {tnext} 0 {tnext + 20p} 1 {tnext + 220p} 1 {tnext + 240p} 0
++ {tdark} 0 {tdark + 20p} 1 {tdark + 220p} 1 {tdark + 240p} 0)
 
 .control
 set num_threads=1
@@ -126,7 +126,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xlong.select2b xcore.xlong.select1b
 + xcore.xlong.drain1 xcore.xlong.drain2 xcore.xlong.drain3
 + xcore.xlong.ramp xcore.xlong.rampb xcore.xlong.done
-+ xcore.xlong.n34 xcore.xlong.n35
++ xcore.xlong.n34
 + xinjector.firec xinjector.firex xinjector.firei
 + xinjector.fireb xinjector.busyc xinjector.busyx
 + xinjector.busyb xinjector.busyi
