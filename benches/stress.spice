@@ -116,13 +116,13 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xrecharge.heldb xcore.xrecharge.hxc
 + xcore.xlong.busyb xcore.xlong.busyl xcore.xlong.s3 xcore.xlong.t3
 + xcore.xlong.delay1 xcore.xlong.s4 xcore.xlong.t4 xcore.xlong.busyd
-+ xcore.xlong.eval xcore.xlong.n7 xcore.xlong.n10 xcore.xlong.n11
++ xcore.xlong.eval xcore.xlong.n7 xcore.xlong.n9 xcore.xlong.prechargeb
 + xcore.xlong.code1 xcore.xlong.x1 xcore.xlong.y1
 + xcore.xlong.code0 xcore.xlong.x0 xcore.xlong.y0
 + xcore.xlong.bit1 xcore.xlong.bit0 xcore.xlong.zero xcore.xlong.n16
 + xcore.xlong.sinkoff xcore.xlong.n18 xcore.xlong.start xcore.xlong.n22
-+ xcore.xlong.startb xcore.xlong.select2 xcore.xlong.n25 xcore.xlong.n26
-+ xcore.xlong.select1 xcore.xlong.n28 xcore.xlong.n29
++ xcore.startb xcore.xlong.threeb xcore.xlong.one
++ xcore.xlong.n25 xcore.xlong.n27 xcore.xlong.n29 xcore.xlong.n31
 + xcore.xlong.select2b xcore.xlong.select1b
 + xcore.xlong.drain1 xcore.xlong.drain2 xcore.xlong.drain3
 + xcore.xlong.ramp xcore.xlong.rampb xcore.xlong.done

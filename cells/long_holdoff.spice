@@ -1,5 +1,9 @@
 * Long hold-off timer
-.subckt long_holdoff HO1 HO0 BUSY HXB EXTEND EXTENDB SINKON VBP VQ VDD VSS
+.subckt long_holdoff HO1 HO0 BUSY HXB EXTEND EXTENDB STARTB SINKON VBP VQ VDD VSS
+
+* Every stack node in this block has a tie to its gate's output, on whenever
+* the device between the node and its rail is off, because a floating stack
+* node was kicked 0.4 V over VDD by the gate below it.
 
 * buffer BUSY
 XMn1 BUSYB BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -27,38 +31,44 @@ XMp7 n7 BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XMp8 EVAL BUSYD n7 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt7 n7 BUSYB EVAL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* precharge once BUSY and its delayed copy are both low
+* PRECHARGEB = !(BUSYB & DELAY1)
+* DELAY1 sits on top, so that each gate edge kicks the stack node away from
+* the rail it is nearest to.
+XMn9 PRECHARGEB DELAY1 n9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn10 n9 BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp9 PRECHARGEB BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp10 PRECHARGEB DELAY1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt9 n9 BUSYB PRECHARGEB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * code inputs, sampled onto precharged nodes
-* Every stack node in this block has a tie to its gate's output, on whenever
-* the device between the node and its rail is off, because a floating stack
-* node was kicked 0.4 V over VDD by the gate below it.
-* Each input drives one nfet on VQ whose drain reaches its node through a
-* cascode with its gate at VDD, so no device spans an input and VDD. A node
-* is precharged only once BUSY and its delayed copy are both low, and is
-* discharged only inside the sampling window, so the receivers draw no
-* static current and a code change during an event waits for the next one.
-* BUSY stays high through a restarted hold-off, which keeps the code.
-XMpr1 n11 BUSYL VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr2 CODE1 BUSYD n11 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt11 n11 BUSYL CODE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each input drives one nfet on VQ whose drain reaches its node through the
+* sampling switch and a cascode with its gate at VDD, so no device spans an
+* input and VDD, and the switch's gate edge does not reach the node. A node
+* is precharged by one small pfet while idle and is discharged only inside
+* the sampling window, so the receivers draw no static current and a code
+* change during an event waits for the next one. BUSY stays high through a
+* restarted hold-off, which keeps the code.
+XMpr1 CODE1 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcas1 y1 VDD x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMev1 CODE1 EVAL y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr3 n10 BUSYL VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr4 CODE0 BUSYD n10 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt10 n10 BUSYL CODE0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMev1 y1 EVAL x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas1 CODE1 VDD y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr0 CODE0 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcas0 y0 VDD x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMev0 CODE0 EVAL y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMev0 y0 EVAL x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas0 CODE0 VDD y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold the sampled bits, BIT1 and BIT0 high for an input at VDD
+* The keeper's pfet is only moderately weak, so that it returns a node that
+* the precharge switch kicked over VDD at the start of the window.
 XMn12 BIT1 CODE1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp12 BIT1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn13 CODE1 BIT1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp13 CODE1 BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp13 CODE1 BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn14 BIT0 CODE0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp14 BIT0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn15 CODE0 BIT0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp15 CODE0 BIT0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp15 CODE0 BIT0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decode code 0, ZERO = !(BIT1 | BIT0)
 XMn16 ZERO BIT1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,36 +89,42 @@ XMp20 SINKON SINKOFF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 
 * start the timer when the code-0 hold-off ends at codes 1 to 3
 * START = !HXB & !ZERO
+* HXB carries RCH's start, so it drives only two small gates here, and the
+* stack's tie is gated by ZERO, which is static at code 0.
 XMn22 START HXB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn23 START ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp22 n22 HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp23 START ZERO n22 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt22 n22 HXB START VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp22 n22 ZERO VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp23 START HXB n22 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt22 n22 ZERO START VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn24 STARTB START VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp24 STARTB START VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * select the timing current for the code
 * Codes 1, 2 and 3 run on 5, 2 and 1 units. START switches one unit in at
-* every long code, SELECT2 one more at codes 1 and 2, SELECT1 three more at
+* every long code, SELECT2B one more at codes 1 and 2, SELECT1B three more at
 * code 1.
-* SELECT2 = START & !(BIT1 & BIT0)
-XMn25 SELECT2 STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn26 SELECT2 BIT1 n26 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn27 n26 BIT0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp25 n25 STARTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp26 SELECT2 BIT1 n25 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp27 SELECT2 BIT0 n25 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt25 n25 STARTB SELECT2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt26 n26 BIT0 SELECT2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* SELECT1 = START & !BIT1 & BIT0
-XMn28 SELECT1 STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn29 SELECT1 BIT1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn30 SELECT1 CODE0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp28 n28 STARTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp29 n29 BIT1 n28 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp30 SELECT1 CODE0 n29 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt28 n28 STARTB SELECT1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt29 n29 BIT1 SELECT1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* THREEB = !(BIT1 & BIT0), SELECT2B = !(START & THREEB)
+XMn25 THREEB BIT1 n25 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn26 n25 BIT0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp25 THREEB BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp26 THREEB BIT0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt25 n25 BIT0 THREEB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn27 SELECT2B START n27 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn28 n27 THREEB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp27 SELECT2B START VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp28 SELECT2B THREEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt27 n27 THREEB SELECT2B VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ONE = !(BIT1 | CODE0), SELECT1B = !(START & ONE)
+XMn29 ONE BIT1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn30 ONE CODE0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp29 n29 BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp30 ONE CODE0 n29 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt29 n29 BIT1 ONE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn31 SELECT1B START n31 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn32 n31 ONE VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp31 SELECT1B START VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp32 SELECT1B ONE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt31 n31 ONE SELECT1B VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timing current copies, switched at their drains
 * Every unit has the W/L of the VBP diode at a quarter of its area, so that
@@ -124,10 +140,6 @@ XMu5 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1
 
 * unit switches
 * pfets, because an nfet switch cut off near the receiver's trip at ss_cold
-XMn38 SELECT2B SELECT2 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp38 SELECT2B SELECT2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn39 SELECT1B SELECT1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp39 SELECT1B SELECT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMw1 RAMP STARTB drain1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMw2 RAMP SELECT2B drain2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMw3 RAMP SELECT1B drain3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -135,17 +147,18 @@ XMw3 RAMP SELECT1B drain3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 * ramp, held at VQ until the timer starts
 * The reset is slow enough for the receiver to follow it. A fast one pulled
 * RAMPB 0.37 V below VQ through the receiver's gate-drain capacitance.
-XMrs RAMP STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrs RAMP STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * ramp receiver, 1 um2 input devices for trip matching
 * The feedback pfet pulls the ramp to VDD once the receiver has tripped, so
-* the slow ramp crosses the trip only once and at a fast edge.
-XMn31 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp31 RAMPB RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp32 RAMP RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn33 DONE RAMPB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp33 DONE RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the slow ramp crosses the trip only once and at a fast edge. It is long,
+* so that the ramp's final rise does not pull RAMPB below VQ.
+XMn41 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp41 RAMPB RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp42 RAMP RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn43 DONE RAMPB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp43 DONE RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold RCH and its timer while busy at codes 1 to 3 until the timer is done
 * EXTEND = !(SINKON | DONE)

@@ -1,5 +1,5 @@
 * Hold-off and active recharge
-.subckt recharge VS DET BUSY HXB EXTEND EXTENDB VBN VBP VQ VDD VSS
+.subckt recharge VS DET BUSY HXB EXTEND EXTENDB STARTB VBN VBP VQ VDD VSS
 
 * Logic and timer pull-downs return to VQ, so every node swings from VQ to
 * VDD and a kick of up to 0.1 V past a rail stays within the device rating.
@@ -68,18 +68,23 @@ XMpj nk HXC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 XMnj nk HXC nw VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold the timer while the long hold-off runs
-* At code 0 EXTENDB stays high, and the wide series nfet adds little to the
-* timer's start.
-XMpw nk EXTENDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnw nw EXTENDB VQ VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* At code 0 EXTENDB stays high, and the wide series nfet at VQ adds little to
+* the timer's start. STARTB ties the stack node to VQ until the long timer
+* starts, because EXTENDB's fall kicked it below VSS while it floated.
+XMpw nk EXTENDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnw nw EXTENDB VQ VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtw nw STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCrch KRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XMn30 KX KRAMP VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp30 KX KRAMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RCH gate, high from the end of hold-off to the end of the timer
 * EXTEND holds it low through the long hold-off. Its pfet is wide and at the
-* top of the stack, so at code 0 it adds only a small resistance.
-XMp42 n42 EXTEND VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* top of the stack, so at code 0 it adds only a small resistance, and a tie
+* holds the stack node low while EXTEND is high, because EXTEND's rise kicked
+* it over VDD.
+XMp42 n42 EXTEND VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt42 n42 EXTEND RCH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp40 n40 KX n42 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMp41 RCH HXB n40 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMn40 RCH HXB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1235,3 +1235,87 @@ and sf_cold, where OUT falls 93 ps, 158 ps and 367 ps after RCH ends, which
 stays an open item. The stress figures over 1.98 V are at a 1.98 V supply,
 from the three mechanisms of the stress record, and the idle current of
 2.55 uA at ff_hot_rchigh is leakage against a row that is stated at typical.
+
+Programmable hold-off
+=====================
+
+The long codes are timed by a block of their own (cells/long_holdoff.spice).
+It samples HO1 and HO0 when BUSY rises, starts a ramp when the code-0
+hold-off ends (HXB falls), and holds RCH and the RCH timer through EXTEND
+until the ramp's receiver trips. SINKON opens the sink Mq at its VQ end and
+the keeper stack at its VS end while the pixel is busy at codes 1 to 3. The
+figures below are from ``signoff sim signoff/pixel.toml holdoff --schematic
+--samples 0`` at the corner named, or from hand-run copies of its deck with
+more nodes saved.
+
+Long timer starved by its own switch
+------------------------------------
+
+Cause: the first timer switched W = 1 um, L = 4 um copies of the VBP diode
+at their sources. As the sources rose from VQ to VDD, their channel charge
+and gate-source coupling pulled VBP up by 0.16 V at code 1 (0.683 V to
+0.844 V at tt), which nearly turned the copies off. The ramp then needed over
+100 ns at code 1. The ramp also fell 0.17 V below VQ as the channels formed.
+
+Fix: every unit now has the diode's W/L at a quarter of its area
+(W = 0.5 um, L = 2 um), its source stays at VDD, and it is switched at its
+drain. An idle unit sits at VDS = 0 with its channel formed, so switching it
+in only pinches the channel off. VBP now moves by 40 mV at code 1 and
+recovers within about 30 ns. The drains' charge lifts the ramp by about
+0.2 V at its start, which the capacitor's size takes into account.
+
+Anode drained by the switched keeper
+------------------------------------
+
+Cause: with the keeper stack switched off at its bottom device, its inner
+nodes, with about 50 fF of channel between them, floated up from VQ towards
+VS and drew their charge from the anode through Mc. At code 1 the anode fell
+from 2.49 V to 2.38 V within 7 ns of the switch opening (tt, hand-run copy),
+and the lowest inner node was kicked to -0.41 V by the switch's gate.
+
+Fix: the keeper is switched by a small nfet on top of the stack, so the
+stack's inner nodes stay at VQ and VS sees only the switch's drain. The
+anode now falls by 9 mV to 16 mV from its peak until RCH starts at every
+code at tt, and by less than 20 mV at the other corners, against about
+0.1 V allowed over 100 ns.
+
+Unit switch cut off at ss_cold
+------------------------------
+
+Cause: the units were first switched by nfets with their gates at VDD. At
+ss_cold (1.62 V, -20 C) such a switch stops conducting when the ramp is
+about 0.8 V, which is the receiver's trip, so the ramp crawled into the trip
+and code 1 gave 33.6 ns against 20.0 ns at tt.
+
+Fix: the unit switches are pfets, driven low by inverted selects. Code 1
+gives 27.2 ns at ss_cold against 21.0 ns at tt.
+
+Kicks past the rails in the long hold-off block
+-----------------------------------------------
+
+Cause: ``signoff sim signoff/pixel.toml stress --corner tt --schematic``
+showed 2.07 V gate-source on the ramp's feedback pfet and 2.11 V
+drain-source in the EXTEND gate's pfet stack. The ramp's reset nfet
+(W = 1 um, L = 0.15 um) pulled the ramp from VDD to VQ in about 30 ps, and
+the receiver's gate-drain capacitance pulled RAMPB 0.37 V below VQ. At the
+end of an event ZERO rose while both outer devices of the three-input
+EXTEND stack were off, and its floating stack nodes were kicked to 2.2 V.
+
+Fix: the reset is W = 0.42 um, L = 0.4 um, which the receiver follows.
+EXTEND is now a two-input gate of SINKON and DONE, and every stack node of
+the block has a tie to its gate's output, as in the injector. The stress
+bench then gives 1.91 V gate-source and 1.93 V gate-drain at tt. Its
+drain-source peak (2.51 V on the keeper's top long device, 107 ns into the
+supply ramp) is the schematic's jump of the keeper's inner nodes, which the
+committed schematic shows too (2.37 V at tt).
+
+Code change measured on an unsettled bias
+-----------------------------------------
+
+Cause: the stress bench's code change was first placed 300 ns after the
+bias returns from its dark-count case. VBN and VBP were still settling
+(VBP at 0.757 V against 0.683 V), so the event at code 3 took 151.9 ns.
+
+Fix: the code change runs after the photons in RCH, where the bias has
+settled. The event at code 3 takes 98.4 ns with code 1 set 40 ns into its
+hold-off, and the next event runs at code 1 (20.5 ns) at tt.
