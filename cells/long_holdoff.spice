@@ -12,8 +12,10 @@ XMn2 BUSYL BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMp2 BUSYL BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delay BUSY for the sampling window
-* Each stage is a small inverter starved by a long device with a fixed gate,
-* so no large gate switches at every event.
+* Each stage is a small inverter starved by long devices with fixed gates,
+* so no large gate switches at every event. With the long devices at the
+* output instead, the switches' edges coupled through their channels and
+* drove DELAY1 0.8 V past the rails.
 XMs3 s3 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn3 DELAY1 BUSYL s3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp3 DELAY1 BUSYL t3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,8 +108,8 @@ XMp24 STARTB START VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 * THREEB = !(BIT1 & BIT0), SELECT2B = !(START & THREEB)
 XMn25 THREEB BIT1 n25 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn26 n25 BIT0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp25 THREEB BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp26 THREEB BIT0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp25 THREEB BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp26 THREEB BIT0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt25 n25 BIT0 THREEB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn27 SELECT2B START n27 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn28 n27 THREEB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
