@@ -62,15 +62,16 @@ XMcas0 CODE0 VDD y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 
 * hold the sampled bits, BIT1 and BIT0 high for an input at VDD
 * The keeper's pfet is only moderately weak, so that it returns a node that
-* the precharge switch kicked over VDD at the start of the window. Its nfet is
-* long, because at ss_cold the small precharge pfet could not flip a keeper
-* with L = 1 um and the two drew 58 uA while idle.
+* the precharge switch kicked over VDD at the start of the window. Its nfet
+* is long, because at ss_cold the small precharge pfet could not flip a
+* keeper with L = 1 um and the two drew 58 uA while idle. The bit's pull-up
+* is wide, because the long gate couples the precharge edge into the bit.
 XMn12 BIT1 CODE1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp12 BIT1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp12 BIT1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn13 CODE1 BIT1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp13 CODE1 BIT1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn14 BIT0 CODE0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp14 BIT0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp14 BIT0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn15 CODE0 BIT0 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp15 CODE0 BIT0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
