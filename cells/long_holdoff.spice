@@ -150,9 +150,9 @@ XMw2 RAMP SELECT2B drain2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 XMw3 RAMP SELECT1B drain3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ramp, held at VQ until the timer starts
-* The reset is slow enough for the receiver to follow it. A fast one pulled
-* RAMPB 0.37 V below VQ through the receiver's gate-drain capacitance.
-XMrs RAMP STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The reset must bring the ramp under the trip within the code-0 hold-off of
+* a restart at ss_cold.
+XMrs RAMP STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * ramp receiver, 1 um2 input devices for trip matching
@@ -162,6 +162,12 @@ XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 XMn41 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp41 RAMPB RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp42 RAMP RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* release the receiver at once when the timer stops
+* The pull-up ends DONE before the ramp is reset, so a restart within the
+* code-0 hold-off finds DONE low, and it holds RAMPB against the reset's
+* edge, which otherwise pulled RAMPB below VQ through the receiver.
+XMpf RAMPB START VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn43 DONE RAMPB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp43 DONE RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1287,27 +1287,66 @@ ss_cold (1.62 V, -20 C) such a switch stops conducting when the ramp is
 about 0.8 V, which is the receiver's trip, so the ramp crawled into the trip
 and code 1 gave 33.6 ns against 20.0 ns at tt.
 
-Fix: the unit switches are pfets, driven low by inverted selects. Code 1
-gives 27.2 ns at ss_cold against 21.0 ns at tt.
+Fix: the unit switches are pfets, driven low by the selects. Code 1 gave
+27.2 ns at ss_cold against 21.0 ns at tt.
 
 Kicks past the rails in the long hold-off block
 -----------------------------------------------
 
-Cause: ``signoff sim signoff/pixel.toml stress --corner tt --schematic``
-showed 2.07 V gate-source on the ramp's feedback pfet and 2.11 V
-drain-source in the EXTEND gate's pfet stack. The ramp's reset nfet
-(W = 1 um, L = 0.15 um) pulled the ramp from VDD to VQ in about 30 ps, and
-the receiver's gate-drain capacitance pulled RAMPB 0.37 V below VQ. At the
-end of an event ZERO rose while both outer devices of the three-input
-EXTEND stack were off, and its floating stack nodes were kicked to 2.2 V.
+Cause: ``signoff sim signoff/pixel.toml stress --schematic`` at tt, then at
+ff_cold and ff_hot, found these peaks in the new devices, one after another
+as each was fixed.
 
-Fix: the reset is W = 0.42 um, L = 0.4 um, which the receiver follows.
-EXTEND is now a two-input gate of SINKON and DONE, and every stack node of
-the block has a tie to its gate's output, as in the injector. The stress
-bench then gives 1.91 V gate-source and 1.93 V gate-drain at tt. Its
-drain-source peak (2.51 V on the keeper's top long device, 107 ns into the
-supply ramp) is the schematic's jump of the keeper's inner nodes, which the
-committed schematic shows too (2.37 V at tt).
+* The ramp's reset nfet (W = 1 um, L = 0.15 um) pulled the ramp from VDD to
+  VQ in about 30 ps, and the receiver's gate-drain capacitance pulled RAMPB
+  0.37 V below VQ (2.07 V gate-source at tt). With W = 0.42 um, L = 0.4 um
+  it was still 0.08 V below VQ at ff_cold.
+* At the end of an event ZERO rose while both outer devices of a
+  three-input EXTEND stack were off, and its floating stack nodes reached
+  2.2 V at tt.
+* With the RCH timer's hold nfet under its switch, EXTENDB's fall kicked the
+  floating node between them below VSS (2.29 V drain-source at ff_cold).
+  With the hold nfet above the switch instead, nk carried the wide device's
+  channel and code 0's dead time at tt grew by 72 ps.
+* EXTEND's rise kicked the stack node of the RCH gate's pfets over VDD
+  (2.01 V at ff_cold).
+* BUSYL's rise, through a two-pfet precharge stack, lifted CODE1 to 2.09 V
+  at ff_cold. One W = 0.42 um precharge pfet then could not flip a keeper
+  with an L = 1 um nfet at ss_cold, where the pair drew 58 uA while idle and
+  the stress bench's calibration event found no RCH.
+* The switching pfet of the SELECT1 stack left its stack node floating
+  below VSS, and a stack node tied to its output with the switching device
+  on top was kicked over VDD by that device's gate.
+
+Fix: the reset is W = 0.42 um, L = 1 um and the ramp's feedback pfet
+L = 1 um. EXTEND is a two-input gate of SINKON and DONE. The RCH timer's
+hold nfet sits under its switch, and STARTB ties the node between them to VQ
+until the long timer starts. The RCH gate's stack node is tied to RCH while
+EXTEND is high. One small pfet driven by PRECHARGEB precharges each code
+node, and the keepers' nfets are L = 4 um, with a wide pull-up on each bit
+against their gate coupling. The selects are NAND gates with the static
+decode at the bottom of each stack, and every stack node has a tie.
+
+Figures after the fixes (same bench, schematic): no device of the block is
+over 1.98 V at tt or ss, and at the fast corners three remain at the
+overshoot level of the open stress item, the starved delay stage Mn3
+(2.014 V drain-source at ff_cold, while the bias is off), its pfet Mt3
+(1.998 V at ff_hot) and the inputs of BIT0 (1.997 V at ff_cold). A delay
+stage with its long devices at the output instead drove DELAY1 0.8 V past
+the rails, and was removed. Code 0's dead time at tt is 4.60 ns against
+4.57 ns on the committed schematic.
+
+HOLD precharged from its floor at the long codes
+------------------------------------------------
+
+At codes 1 to 3 the code-0 ramp keeps discharging HOLD until RCH, so HOLD
+reaches its floor at VSS, while at code 0 the precharge finds it higher.
+The precharge pfet Mph then sees HELDB's overshoot against 0 V, 2.09 V
+gate-drain at ff_cold and 2.04 V at ff_hot, and the receiver pfet Mp20
+2.02 V at ff_cold (stress bench, schematic). This is the HELDB overshoot of
+the open stress item, made larger by HOLD's floor. Moving the ramp to VQ,
+as the headroom rule plans, lifts the floor by 0.1 V. The long hold-off adds
+nothing to HOLD.
 
 Code change measured on an unsettled bias
 -----------------------------------------
