@@ -1273,11 +1273,11 @@ VS and drew their charge from the anode through Mc. At code 1 the anode fell
 from 2.49 V to 2.38 V within 7 ns of the switch opening (tt, hand-run copy),
 and the lowest inner node was kicked to -0.41 V by the switch's gate.
 
-Fix: the keeper is switched by a small nfet on top of the stack, so the
-stack's inner nodes stay at VQ and VS sees only the switch's drain. The
-anode now falls by 9 mV to 16 mV from its peak until RCH starts at every
-code at tt, and by less than 20 mV at the other corners, against about
-0.1 V allowed over 100 ns.
+Fix: the keeper's top device takes SINKON as its gate, so the stack's inner
+nodes stay at VQ. A short switch above the stack did the same, but it showed
+the top device's channel to VS through a low resistance. The anode now falls
+by 11 mV to 22 mV from its peak until RCH starts at every code at tt and
+ff_hot, against about 0.1 V allowed over 100 ns.
 
 Unit switch cut off at ss_cold
 ------------------------------
@@ -1358,3 +1358,43 @@ bias returns from its dark-count case. VBN and VBP were still settling
 Fix: the code change runs after the photons in RCH, where the bias has
 settled. The event at code 3 takes 98.4 ns with code 1 set 40 ns into its
 hold-off, and the next event runs at code 1 (20.5 ns) at tt.
+
+Restart at ss_cold ended at the code-0 time
+-------------------------------------------
+
+Cause: with the ramp's reset at W = 0.42 um, L = 1 um, a photon in RCH at
+code 3 restarted only a 3.75 ns hold-off at ss_cold
+(``signoff sim signoff/pixel.toml train_long --corner ss_cold --schematic``).
+The reset, fighting the feedback pfet, had not brought the ramp under the
+trip when HX rose again, so DONE was still high and EXTEND never rose. A
+capacitor on RAMPB against the reset's edge slowed DONE further and gave the
+same failure.
+
+Fix: a pfet on START pulls RAMPB up as soon as the timer stops, which ends
+DONE at once, turns the feedback pfet off and holds RAMPB against the reset's
+edge. The reset is W = 0.42 um, L = 0.3 um. The restarted hold-off is now
+97.7 ns against 97.3 ns at tt, 112.5 ns against 112.5 ns at ss_cold and
+86.1 ns against 86.0 ns at ff_cold, and the train counts without error at
+the five corners.
+
+Code 0 against the committed core
+---------------------------------
+
+The event bench on the schematic (``signoff sim signoff/pixel.toml event
+--corner tt,ss_cold --schematic``) gives these figures for the committed
+core (revision f02f393) and with the long hold-off.
+
+=========  ===================  ===================  =================
+Corner     Dead time (ns)       Trigger delay (ps)   Energy (pJ)
+=========  ===================  ===================  =================
+tt         4.574, 4.603         174.3, 175.0         0.850, 0.941
+ss_cold    6.460, 6.513         297.5, 305.4         0.691, 0.761
+=========  ===================  ===================  =================
+
+The dead time grows by the RCH gate's series pfet, the RCH timer's hold nfet
+and the two gates on HXB. The energy grows by the block's BUSY buffer,
+delay, sampling and precharge, which switch at every event. The trigger
+delay at ss_cold moved by 8 ps although nothing on VS or in the
+discriminator changed. Each of the two recharge changes alone gave 297.4 ps,
+and the figure depends on the time step (319.3 ps and 326.2 ps with 10 ps
+steps), so the cause is not yet found.
