@@ -102,7 +102,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + vdd vq fire ibias
 + busy vbn vbq vbp ho1src ho0src ho1 ho0
 + xcore.vs xcore.det xcore.hxb xcore.extend xcore.extendb xcore.sinkon
-+ xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
++ xcore.xquench.k0 xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
 + xcore.xquench.nq
 + xcore.xdiscriminator.detn xcore.xdiscriminator.n1
 + xcore.xrecharge.held xcore.xrecharge.heldn

@@ -19,12 +19,13 @@ XMqs nq SINKON VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 * keeper, holds VS at VQ without bias
 * A stack of four long devices stays well under 1 uA at full gate drive,
 * and the stack hides most of its channel capacitance from VS.
-* The top device opens with the sink at codes 1 to 3, so that the anode
+* The switch on top opens with the sink at codes 1 to 3, so that the anode
 * stays below breakdown through the long hold-off. Switched at the bottom,
-* the stack's inner nodes drew about 60 fC from the anode as they floated
-* up, and a short switch on top showed the stack's channel to VS, which
-* added 8 ps to the trigger delay at ss_cold.
-XMk1 VS SINKON k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the stack's inner nodes drew about 60 fC from the anode as they floated up,
+* and with its top long device switched instead, that device's channel
+* charge pulled the first inner node 0.27 V below VSS.
+XMks VS SINKON k0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk1 k0 VDD k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk2 k1 VDD k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk3 k2 VDD k3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk4 k3 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1273,11 +1273,13 @@ VS and drew their charge from the anode through Mc. At code 1 the anode fell
 from 2.49 V to 2.38 V within 7 ns of the switch opening (tt, hand-run copy),
 and the lowest inner node was kicked to -0.41 V by the switch's gate.
 
-Fix: the keeper's top device takes SINKON as its gate, so the stack's inner
-nodes stay at VQ. A short switch above the stack did the same, but it showed
-the top device's channel to VS through a low resistance. The anode now falls
-by 11 mV to 22 mV from its peak until RCH starts at every code at tt and
-ff_hot, against about 0.1 V allowed over 100 ns.
+Fix: the keeper is switched by a small nfet on top of the stack, so the
+stack's inner nodes stay at VQ and VS sees only the switch's drain. Gating
+the stack's own top device with SINKON instead dumped that long device's
+channel charge into the first inner node, which fell to -0.27 V at ff_cold
+(2.25 V gate-drain on Mk2, stress bench). The anode now falls by 9 mV to
+22 mV from its peak until RCH starts at every code at tt and ff_hot, against
+about 0.1 V allowed over 100 ns.
 
 Unit switch cut off at ss_cold
 ------------------------------
@@ -1395,6 +1397,7 @@ The dead time grows by the RCH gate's series pfet, the RCH timer's hold nfet
 and the two gates on HXB. The energy grows by the block's BUSY buffer,
 delay, sampling and precharge, which switch at every event. The trigger
 delay at ss_cold moved by 8 ps although nothing on VS or in the
-discriminator changed. Each of the two recharge changes alone gave 297.4 ps,
-and the figure depends on the time step (319.3 ps and 326.2 ps with 10 ps
-steps), so the cause is not yet found.
+discriminator changed. It stays with the long hold-off block removed and
+with either keeper switch, each of the two recharge changes alone gave
+297.4 ps, and the figure depends on the time step (319.3 ps and 326.2 ps
+with 10 ps steps), so the cause is not yet found.
