@@ -1277,9 +1277,10 @@ Fix: the keeper is switched by a small nfet on top of the stack, so the
 stack's inner nodes stay at VQ and VS sees only the switch's drain. Gating
 the stack's own top device with SINKON instead dumped that long device's
 channel charge into the first inner node, which fell to -0.27 V at ff_cold
-(2.25 V gate-drain on Mk2, stress bench). The anode now falls by 9 mV to
-22 mV from its peak until RCH starts at every code at tt and ff_hot, against
-about 0.1 V allowed over 100 ns.
+(2.25 V gate-drain on Mk2, stress bench). The anode now falls by 8 mV to
+15 mV from its peak until RCH starts at every code at tt, against about
+0.1 V allowed over 100 ns, and the excess bias when RCH starts is at most
+4.1 % of vex at the five corners.
 
 Unit switch cut off at ss_cold
 ------------------------------
@@ -1330,10 +1331,10 @@ against their gate coupling. The selects are NAND gates with the static
 decode at the bottom of each stack, and every stack node has a tie.
 
 Figures after the fixes (same bench, schematic): no device of the block is
-over 1.98 V at tt or ss, and at the fast corners three remain at the
-overshoot level of the open stress item, the starved delay stage Mn3
-(2.014 V drain-source at ff_cold, while the bias is off), its pfet Mt3
-(1.998 V at ff_hot) and the inputs of BIT0 (1.997 V at ff_cold). A delay
+over 1.98 V at tt, and at the fast corners three remain at the overshoot
+level of the open stress item, the starved delay stage Mn3 (2.014 V
+drain-source at ff_cold, while the bias is off), its pfet Mt3 (1.998 V at
+ff_hot) and the inputs of BIT0 (1.998 V at ff_cold). A delay
 stage with its long devices at the output instead drove DELAY1 0.8 V past
 the rails, and was removed. Code 0's dead time at tt is 4.60 ns against
 4.57 ns on the committed schematic.
@@ -1343,8 +1344,8 @@ HOLD precharged from its floor at the long codes
 
 At codes 1 to 3 the code-0 ramp keeps discharging HOLD until RCH, so HOLD
 reaches its floor at VSS, while at code 0 the precharge finds it higher.
-The precharge pfet Mph then sees HELDB's overshoot against 0 V, 2.09 V
-gate-drain at ff_cold and 2.04 V at ff_hot, and the receiver pfet Mp20
+The precharge pfet Mph then sees HELDB's overshoot against 0 V, 2.06 V
+gate-drain at ff_cold and 2.05 V at ff_hot, and the receiver pfet Mp20
 2.02 V at ff_cold (stress bench, schematic). This is the HELDB overshoot of
 the open stress item, made larger by HOLD's floor. Moving the ramp to VQ,
 as the headroom rule plans, lifts the floor by 0.1 V. The long hold-off adds
@@ -1389,8 +1390,8 @@ core (revision f02f393) and with the long hold-off.
 =========  ===================  ===================  =================
 Corner     Dead time (ns)       Trigger delay (ps)   Energy (pJ)
 =========  ===================  ===================  =================
-tt         4.574, 4.603         174.3, 175.0         0.850, 0.941
-ss_cold    6.460, 6.513         297.5, 305.4         0.691, 0.761
+tt         4.574, 4.603         174.3, 175.6         0.850, 0.941
+ss_cold    6.460, 6.514         297.5, 305.9         0.691, 0.761
 =========  ===================  ===================  =================
 
 The dead time grows by the RCH gate's series pfet, the RCH timer's hold nfet
