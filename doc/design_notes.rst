@@ -1456,3 +1456,171 @@ Figures of attempt 1 on the extracted core:
   array model's dead time is within 0.67 % of the transistors at the five
   corners. ``signoff sim signoff/pixel.toml jitter``: 0.077 ps at tt and
   0.139 ps at ss_cold, with the VS slope at the trip 6.2 V/ns at ss_cold.
+
+
+Programmable hold-off
+=====================
+
+The long codes are timed by a block of their own (cells/long_holdoff.spice).
+It samples HO1 and HO0 when BUSY rises, starts a ramp when the code-0
+hold-off ends (HXB falls), and holds RCH and the RCH timer through EXTEND
+until the ramp's receiver trips. SINKON opens the sink Mq at its VQ end and
+the keeper stack at its VS end while the pixel is busy at codes 1 to 3. The
+figures below are from ``signoff sim signoff/pixel.toml holdoff --schematic
+--samples 0`` at the corner named, or from hand-run copies of its deck with
+more nodes saved.
+
+Long timer starved by its own switch
+------------------------------------
+
+Cause: the first timer switched W = 1 um, L = 4 um copies of the VBP diode
+at their sources. As the sources rose from VQ to VDD, their channel charge
+and gate-source coupling pulled VBP up by 0.16 V at code 1 (0.683 V to
+0.844 V at tt), which nearly turned the copies off. The ramp then needed over
+100 ns at code 1. The ramp also fell 0.17 V below VQ as the channels formed.
+
+Fix: every unit now has the diode's W/L at a quarter of its area
+(W = 0.5 um, L = 2 um), its source stays at VDD, and it is switched at its
+drain. An idle unit sits at VDS = 0 with its channel formed, so switching it
+in only pinches the channel off. VBP now moves by 40 mV at code 1 and
+recovers within about 30 ns. The drains' charge lifts the ramp by about
+0.2 V at its start, which the capacitor's size takes into account.
+
+Anode drained by the switched keeper
+------------------------------------
+
+Cause: with the keeper stack switched off at its bottom device, its inner
+nodes, with about 50 fF of channel between them, floated up from VQ towards
+VS and drew their charge from the anode through Mc. At code 1 the anode fell
+from 2.49 V to 2.38 V within 7 ns of the switch opening (tt, hand-run copy),
+and the lowest inner node was kicked to -0.41 V by the switch's gate.
+
+Fix: the keeper is switched by a small nfet on top of the stack, so the
+stack's inner nodes stay at VQ and VS sees only the switch's drain. Gating
+the stack's own top device with SINKON instead dumped that long device's
+channel charge into the first inner node, which fell to -0.27 V at ff_cold
+(2.25 V gate-drain on Mk2, stress bench). The anode now falls by 8 mV to
+15 mV from its peak until RCH starts at every code at tt, against about
+0.1 V allowed over 100 ns, and the excess bias when RCH starts is at most
+4.1 % of vex at the five corners.
+
+Unit switch cut off at ss_cold
+------------------------------
+
+Cause: the units were first switched by nfets with their gates at VDD. At
+ss_cold (1.62 V, -20 C) such a switch stops conducting when the ramp is
+about 0.8 V, which is the receiver's trip, so the ramp crawled into the trip
+and code 1 gave 33.6 ns against 20.0 ns at tt.
+
+Fix: the unit switches are pfets, driven low by the selects. Code 1 gave
+27.2 ns at ss_cold against 21.0 ns at tt.
+
+Kicks past the rails in the long hold-off block
+-----------------------------------------------
+
+Cause: ``signoff sim signoff/pixel.toml stress --schematic`` at tt, then at
+ff_cold and ff_hot, found these peaks in the new devices, one after another
+as each was fixed.
+
+* The ramp's reset nfet (W = 1 um, L = 0.15 um) pulled the ramp from VDD to
+  VQ in about 30 ps, and the receiver's gate-drain capacitance pulled RAMPB
+  0.37 V below VQ (2.07 V gate-source at tt). With W = 0.42 um, L = 0.4 um
+  it was still 0.08 V below VQ at ff_cold.
+* At the end of an event ZERO rose while both outer devices of a
+  three-input EXTEND stack were off, and its floating stack nodes reached
+  2.2 V at tt.
+* With the RCH timer's hold nfet under its switch, EXTENDB's fall kicked the
+  floating node between them below VSS (2.29 V drain-source at ff_cold).
+  With the hold nfet above the switch instead, nk carried the wide device's
+  channel and code 0's dead time at tt grew by 72 ps.
+* EXTEND's rise kicked the stack node of the RCH gate's pfets over VDD
+  (2.01 V at ff_cold).
+* BUSYL's rise, through a two-pfet precharge stack, lifted CODE1 to 2.09 V
+  at ff_cold. One W = 0.42 um precharge pfet then could not flip a keeper
+  with an L = 1 um nfet at ss_cold, where the pair drew 58 uA while idle and
+  the stress bench's calibration event found no RCH.
+* The switching pfet of the SELECT1 stack left its stack node floating
+  below VSS, and a stack node tied to its output with the switching device
+  on top was kicked over VDD by that device's gate.
+
+Fix: the reset is W = 0.42 um, L = 1 um and the ramp's feedback pfet
+L = 1 um. EXTEND is a two-input gate of SINKON and DONE. The RCH timer's
+hold nfet sits under its switch, and STARTB ties the node between them to VQ
+until the long timer starts. The RCH gate's stack node is tied to RCH while
+EXTEND is high. One small pfet driven by PRECHARGEB precharges each code
+node, and the keepers' nfets are L = 4 um, with a wide pull-up on each bit
+against their gate coupling. The selects are NAND gates with the static
+decode at the bottom of each stack, and every stack node has a tie.
+
+Figures after the fixes (same bench, schematic): no device of the block is
+over 1.98 V at tt, and at the fast corners three remain at the overshoot
+level of the open stress item, the starved delay stage Mn3 (2.014 V
+drain-source at ff_cold, while the bias is off), its pfet Mt3 (1.998 V at
+ff_hot) and the inputs of BIT0 (1.998 V at ff_cold). A delay
+stage with its long devices at the output instead drove DELAY1 0.8 V past
+the rails, and was removed. Code 0's dead time at tt is 4.60 ns against
+4.57 ns on the committed schematic.
+
+HOLD precharged from its floor at the long codes
+------------------------------------------------
+
+At codes 1 to 3 the code-0 ramp keeps discharging HOLD until RCH, so HOLD
+reaches its floor at VSS, while at code 0 the precharge finds it higher.
+The precharge pfet Mph then sees HELDB's overshoot against 0 V, 2.06 V
+gate-drain at ff_cold and 2.05 V at ff_hot, and the receiver pfet Mp20
+2.02 V at ff_cold (stress bench, schematic). This is the HELDB overshoot of
+the open stress item, made larger by HOLD's floor. Moving the ramp to VQ,
+as the headroom rule plans, lifts the floor by 0.1 V. The long hold-off adds
+nothing to HOLD.
+
+Code change measured on an unsettled bias
+-----------------------------------------
+
+Cause: the stress bench's code change was first placed 300 ns after the
+bias returns from its dark-count case. VBN and VBP were still settling
+(VBP at 0.757 V against 0.683 V), so the event at code 3 took 151.9 ns.
+
+Fix: the code change runs after the photons in RCH, where the bias has
+settled. The event at code 3 takes 98.4 ns with code 1 set 40 ns into its
+hold-off, and the next event runs at code 1 (20.5 ns) at tt.
+
+Restart at ss_cold ended at the code-0 time
+-------------------------------------------
+
+Cause: with the ramp's reset at W = 0.42 um, L = 1 um, a photon in RCH at
+code 3 restarted only a 3.75 ns hold-off at ss_cold
+(``signoff sim signoff/pixel.toml train_long --corner ss_cold --schematic``).
+The reset, fighting the feedback pfet, had not brought the ramp under the
+trip when HX rose again, so DONE was still high and EXTEND never rose. A
+capacitor on RAMPB against the reset's edge slowed DONE further and gave the
+same failure.
+
+Fix: a pfet on START pulls RAMPB up as soon as the timer stops, which ends
+DONE at once, turns the feedback pfet off and holds RAMPB against the reset's
+edge. The reset is W = 0.42 um, L = 0.3 um. The restarted hold-off is now
+97.7 ns against 97.3 ns at tt, 112.5 ns against 112.5 ns at ss_cold and
+86.1 ns against 86.0 ns at ff_cold, and the train counts without error at
+the five corners.
+
+Code 0 against the committed core
+---------------------------------
+
+The event bench on the schematic (``signoff sim signoff/pixel.toml event
+--corner tt,ss_cold --schematic``) gives these figures for the committed
+core (revision f02f393) and with the long hold-off.
+
+=========  ===================  ===================  =================
+Corner     Dead time (ns)       Trigger delay (ps)   Energy (pJ)
+=========  ===================  ===================  =================
+tt         4.574, 4.603         174.3, 175.6         0.850, 0.941
+ss_cold    6.460, 6.514         297.5, 305.9         0.691, 0.761
+=========  ===================  ===================  =================
+
+The dead time grows by the RCH gate's series pfet, the RCH timer's hold nfet
+and the two gates on HXB. The energy grows by the block's BUSY buffer,
+delay, sampling and precharge, which switch at every event. The trigger
+delay at ss_cold moved by 8 ps although nothing on VS or in the
+discriminator changed. It stays with the long hold-off block removed and
+with either keeper switch, each of the two recharge changes alone gave
+297.4 ps, and the figure depends on the time step (319.3 ps and 326.2 ps
+with 10 ps steps), so the cause is not yet found.
