@@ -12,7 +12,7 @@
 .csparam excess={vex}
 .csparam breakdown={vbd}
 Vvdd vddsrc 0 {vdd}
-Vhv hvsrc 0 {vbd + vex + 0.1}
+Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
 Vfire firesrc 0 0
 Vho1 ho1src 0 pwl(0 0 {tb} 0 {tb + 100p} {vdd})

@@ -31,8 +31,6 @@ Vstart start_a 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 50n} {vdd} {
 * Both thresholds sit at vdd/2 because a time point inside a band between
 * them gives an unknown level, and Icarus takes 0-x-1 as two rising edges.
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-Vho1 ho1src 0 0
-Vho0 ho0src 0 0
 Ain [clk_a rst_a start_a out ho1src ho0src] [clk rst_n start det code1 code0] to_digital
 
 * Run the self-test RTL in Icarus

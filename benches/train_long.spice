@@ -7,7 +7,7 @@
 .param tb=2u tc=2.1u td=2.2u te=2.3u tf=2.4u tg=2.5u th=2.6u
 .csparam supply={vdd}
 Vvdd vddsrc 0 {vdd}
-Vhv hvsrc 0 {vbd + vex + 0.1}
+Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
 Vfire firesrc 0 0
 Vho1 ho1src 0 {vdd}
