@@ -351,6 +351,146 @@ in hand decks and recomputed the trips, the stress and the leakage.
      - ``signoff sim signoff/pixel.toml event --corner ss_cold --samples
        30``, recorded in the design notes and the datasheet.
 
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from a clean-clone sign-off run of the committed
+design, in which every binding row but device stress at the fast corners was
+met, and from runs made on that design. Each finding below has a fix at its
+cause and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Stress at the fast corners. At ff_cold the injector's xmsetb_n1 saw
+       2.028 V gate-source while its stack node SETN1, floating while FIRE
+       was low, was lifted 0.15 V to 0.45 V over VDD. The HOLD precharge
+       pfet Mph saw 2.023 V gate-drain with HOLD at VSS, and the hold-off
+       copy Mst 2.031 V drain-source with HOLD pushed over VDD.
+     - high
+     - Every nfet source returns to VQ, the hold-off switch and the bias
+       diodes included, with the copies resized to keep their currents
+       (H1). SETN1, RSTP and ACCN1 are tied while their devices are off.
+       The worst device on the extraction fell to 1.972 V at ff_cold.
+     - ``stress`` at ff_cold and ff_hot, with the worst device and node
+       printed.
+   * - E2
+     - At ss_cold the trigger delay's sigma over 30 samples was 15.4 ps
+       against 2.2 ps at tt, and two samples reached 406 ps and 420 ps. VS
+       flattens onto its plateau before DETN has fallen, so the delay
+       follows the thresholds of the input nfet and of the cascode, one
+       sigma of each giving 11.0 ps and 8.1 ps there against 2.0 ps and
+       0.6 ps at tt.
+     - medium
+     - The input nfet is 4.5 um wide, its pull-up 0.5 um and the cascode
+       6 um, so VS reaches its plateau sooner and the trip lies lower on
+       the rise. The project's own row trigger_delay_ss_cold_samples holds
+       each of 30 samples at ss_cold to 400 ps.
+     - ``event`` at ss_cold with 30 samples (row
+       trigger_delay_ss_cold_samples), the locked mismatch rows at tt, and
+       ``train`` at the five corners for the photon late in RCH.
+   * - E3
+     - With the diodes moved to VQ a pixel without its recharge switch must
+       still fail the self-test at every corner, not only at tt.
+     - high
+     - The sink is cut to W = 0.42 um, L = 2.3 um, so that its current at
+       the VS plateau stays at or under the former one at every corner.
+     - ``make dead-recharge`` at the five corners, recorded in the design
+       notes (pass = 0 at each).
+   * - E4
+     - VQ now carries the bias diodes' current besides the logic's charge,
+       and the datasheet gave neither nor the range of VQ over which the
+       rows hold.
+     - medium
+     - The idle bench prints VQ's DC current and the event bench its charge
+       per event. ``make vq-range`` runs the rows with VQ at 0.05 V and
+       0.15 V, with VHV lifted by VQ.
+     - ``idle`` and ``event`` at every corner; ``make vq-range``, recorded
+       in the design notes and the datasheet.
+   * - E5
+     - signoff's table reads "met on the schematic" for rows that were
+       simulated on the extracted core, because the bias mirror and the
+       injector stay schematics in a configuration of kind models.
+     - low
+     - The README and the datasheet name the netlist of each figure and say
+       why the table reads so.
+     - The results tables of the README and the datasheet.
+
+Review of the plan for the hold-off codes
+-----------------------------------------
+
+The headroom rule, the trigger-yield goal and the programmable hold-off were
+given with the specification, the cells as drawn and the design notes to one
+reviewer, who worked them by hand. Five faults were shown and the plan was
+changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With the VBQ diode moved to VQ the sink carries its full ratio, about
+       10 uA, and a pixel without Mr lets OUT fall before the self-test's
+       15 ns re-arm sample, so it reads pass = 1.
+     - high
+     - Every designed current is kept and the sink is narrowed (E3).
+     - ``make dead-recharge`` at every corner; ``idle`` and ``stress``.
+   * - H2
+     - At a 100 ns code the sink and keeper drain the anode at about
+       17 mV/ns, so the SPAD re-arms during the hold-off and a photon gives
+       an edge inside the dead time.
+     - high
+     - The sink and the keeper are switched off at their VS end while the
+       pixel is busy at codes 1 to 3 (Mqs, Mks). The anode falls 8 mV to
+       15 mV from its peak before RCH starts at tt.
+     - ``holdoff`` (excess bias when RCH starts, rows
+       holdoff_excess_code1 to 3) and ``train_long`` at code 3 at every
+       corner.
+   * - H3
+     - Neither binary copies of Mst nor capacitance on HOLD reach the
+       longest code without slowing code 0 or shortening the restarted
+       hold-off, and a code change in mid hold-off ends it at neither
+       code's time.
+     - medium
+     - A timer of its own (cells/long_holdoff.spice): copies of the VBP
+       bias on a MIM capacitor with a regenerating receiver, started when
+       the code-0 hold-off ends. The code is sampled while BUSY rises and
+       held until the event ends.
+     - Code 0's rows unchanged; ``holdoff`` at every corner (rows
+       holdoff_code1 to 3 and holdoff_order); ``stress``, which changes the
+       code inside a long hold-off.
+   * - H4
+     - The trigger delay at ss_cold had few knobs left, and the injector's
+       150 fF and the photon late in RCH had to be kept.
+     - medium
+     - The work went into the sigma (E2). The nominal delay at ss_cold fell
+       too, from 381 ps to 308 ps.
+     - ``event`` at ss_cold with 30 samples.
+   * - H5
+     - At code 1 OUT stays high about 18 ns, past the 15 ns re-arm sample,
+       and at code 3 BUSY outlasts the 80 ns window, so a good pixel fails
+       the self-test and a long timer that never ends ships undetected.
+     - medium
+     - The self-test takes the code at its start edge. Its window is 10, 14
+       and 22 cycles and its re-arm sample 35, 85 and 155 ns after FIRE at
+       codes 1, 2 and 3, and a run opens with one idle window, so that a
+       restart soon after an injection does not find the pixel busy.
+     - ``selftest_long`` at each code (rows selftest_code1_pass to
+       selftest_code3_pass); the logic bench's long-code cases; the planted
+       fault ``stuck_long_timer``.
+
 Crossed corners
 ---------------
 
