@@ -118,7 +118,7 @@ plots: layout
 	SPICE_ASCIIRAWFILE=1 $(SIGNOFF) sim signoff/pixel.toml event --corner tt --samples 0 --out $(PLOTS_EVENT)
 	$(PYTHON) doc/plots.py event $(PLOTS_EVENT)/spec/event/tt/event.raw doc/event_waveforms.png
 	$(PYTHON) doc/plots.py corners $(PLOTS_VALUES) signoff/pixel.limits.toml doc/corner_timing.png
-	$(PYTHON) doc/plots.py countrate $(PLOTS_MODEL) doc/count_loss_points.csv doc/count_rate.png
+	$(PYTHON) doc/plots.py countrate $(PLOTS_MODEL) doc/count_loss_points.csv doc/count_rate.png --values $(PLOTS_VALUES)
 
 # Self-test bench around the pixel model, and the reset test, in Icarus
 logic:

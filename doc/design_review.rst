@@ -452,8 +452,8 @@ changed for each.
        17 mV/ns, so the SPAD re-arms during the hold-off and a photon gives
        an edge inside the dead time.
      - high
-     - The sink and the keeper are switched off at their VS end while the
-       pixel is busy at codes 1 to 3 (Mqs, Mks). The anode falls 8 mV to
+     - While the pixel is busy at codes 1 to 3 the sink is switched off at
+       its VQ end (Mqs) and the keeper stack at its VS end (Mks). The anode falls 8 mV to
        15 mV from its peak before RCH starts at tt.
      - ``holdoff`` (excess bias when RCH starts, rows
        holdoff_excess_code1 to 3) and ``train_long`` at code 3 at every

@@ -246,13 +246,29 @@ def draw_corners(values_path, limits_path, target):
     plt.close(figure)
 
 
-def draw_count_rate(runlog, points_path, target):
+def long_holdoffs(values_path):
+    """Return {code: long hold-off in s} at tt, each code's dead time less code 0's."""
+    values = read_values(values_path)
+    base, _ = corner_figures(values, "dead_time", ["tt"])
+    extra = {}
+    for code in (1, 2, 3):
+        figure, unit = corner_figures(values, f"holdoff_code{code}", ["tt"])
+        if unit != "ns":
+            raise PlotError(f"holdoff_code{code} is in {unit!r}, expected ns")
+        if figure[0] <= base[0]:
+            raise PlotError(f"holdoff_code{code} at tt is not longer than code 0's dead time")
+        extra[code] = (figure[0] - base[0]) * 1e-9
+    return extra
+
+
+def draw_count_rate(runlog, points_path, target, values_path=None):
     print(f"plots: reading {runlog} and {points_path}")
     try:
         pixel = model.read_pixel(runlog)
     except (model.ParameterError, ValueError, OSError) as error:
         raise PlotError(f"{runlog}: {error}") from None
     points = read_points(points_path)
+    codes = long_holdoffs(values_path) if values_path else {}
     rates = [10 ** (5 + 0.05 * step) for step in range(101)]
     counts = model.pixel_count_rate(rates, pixel)
 
@@ -262,7 +278,11 @@ def draw_count_rate(runlog, points_path, target):
     axis.loglog([rate * scale for rate in rates], [rate * scale for rate in rates], color="0.6",
                 linestyle=":", linewidth=1.0, label="every photon counted")
     axis.loglog([rate * scale for rate in rates], [count * scale for count in counts], color="tab:blue",
-                linewidth=1.4, label="model, tt")
+                linewidth=1.4, label="model, tt, code 0")
+    for (code, extra), style in zip(sorted(codes.items()), ("--", "-.", ":")):
+        coded = model.pixel_count_rate(rates, pixel.at_code(extra))
+        axis.loglog([rate * scale for rate in rates], [count * scale for count in coded], color="tab:blue",
+                    linestyle=style, linewidth=1.0, label=f"model, tt, code {code}")
     for rate, count, number in points:
         sigma = count / math.sqrt(number)
         axis.errorbar(rate * scale, count * scale, yerr=sigma * scale, fmt="o", color="tab:red",
@@ -293,13 +313,14 @@ def main(arguments):
     rate.add_argument("runlog")
     rate.add_argument("points")
     rate.add_argument("target")
+    rate.add_argument("--values", help="a sign-off values.csv with the hold-off codes' rows, for their curves")
     options = parser.parse_args(arguments)
 
     try:
         if options.command == "event":
             draw_event(options.raw, options.target)
         elif options.command == "countrate":
-            draw_count_rate(options.runlog, options.points, options.target)
+            draw_count_rate(options.runlog, options.points, options.target, options.values)
         else:
             draw_corners(options.values, options.limits, options.target)
     except PlotError as error:

@@ -14,6 +14,7 @@ import plots  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
 VALUES = CASES / "values.csv"
+CODES = CASES / "values_codes.csv"
 EVENT = CASES / "event.raw"
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -253,3 +254,22 @@ def test_points_empty(tmp_path):
     path.write_text("# nothing\n" + ",".join(plots.POINTS_HEADER) + "\n")
     with pytest.raises(plots.PlotError, match="no points"):
         plots.read_points(path)
+
+
+# Long hold-off codes for the count-rate curves
+
+def test_long_holdoffs_known():
+    extra = plots.long_holdoffs(CODES)
+    assert extra == pytest.approx({1: 14e-9, 2: 44e-9, 3: 94e-9})
+
+
+def test_long_holdoffs_missing_code(tmp_path):
+    path = rewrite(tmp_path, CODES, "holdoff_code2,tt", "holdoff_code9,tt")
+    with pytest.raises(plots.PlotError, match="no holdoff_code2 figure at tt"):
+        plots.long_holdoffs(path)
+
+
+def test_long_holdoffs_shorter_than_code_zero(tmp_path):
+    path = rewrite(tmp_path, CODES, "holdoff_code1,tt,20.5", "holdoff_code1,tt,5.5")
+    with pytest.raises(plots.PlotError, match="not longer"):
+        plots.long_holdoffs(path)
