@@ -16,11 +16,13 @@ set pairs {
             low  Mc    nlvt 6    0.15 ANODE VDD   VS      VS
         }
         keeper {
-            low  Mk1   n    0.42 5    k1    VDD   VS      VSS
+            low  Mk1   n    0.42 5    k1    VDD   k0      VSS
             v    Mk2   n    0.42 5    k1    VDD   k2      VSS
         }
         sink {
-            low  Mq    n    0.42 2.3  VS    VBQ   VQ      VSS
+            low  Mqs   n    2    0.15 nq    SINKON VQ     VSS
+            v    Mks   n    0.42 0.15 k0    SINKON VS     VSS
+            low  Mq    n    0.42 2.3  VS    VBQ   nq      VSS
             high Mr    n    1.5  0.15 VS    RCH   VQ      VSS
         }
         discriminator {
@@ -46,6 +48,10 @@ set pairs {
             low  Mn54  n    1    0.15 BUSY  HELDN VQ      VSS
             v    Mp54  p    1    0.15 BUSY  HELDN VDD     VDD
         }
+        wide {
+            low  Mnw   n    8    0.15 nw    EXTENDB VQ    VSS
+            low  Mp42  p    12   0.15 n42   EXTEND VDD    VDD
+        }
     }
     {
         keeper {
@@ -58,14 +64,18 @@ set pairs {
             low  Mn30  n    0.5  0.15 KX    KRAMP VQ      VSS
             v    Mp30  p    2    0.15 KX    KRAMP VDD     VDD
             high Mpk   p    2    0.15 KRAMP HXC   VDD     VDD
-            low  Mnj   n    1    0.15 nk    HXC   VQ      VSS
+            low  Mnj   n    1    0.15 nk    HXC   nw      VSS
             ^    Mpj   p    0.42 0.15 nk    HXC   VDD     VDD
+            high Mpw   p    1    0.15 nk    EXTENDB VDD   VDD
+            low  Mtw   n    1    0.15 nw    STARTB VQ     VSS
         }
         gate {
             low  Mn41  n    1    0.15 RCH   KX    VQ      VSS
-            ^    Mp40  p    3    0.15 n40   KX    VDD     VDD
+            ^    Mp40  p    3    0.15 n40   KX    n42     VDD
             low  Mn40  n    1    0.15 RCH   HXB   VQ      VSS
             v    Mp41  p    3    0.15 RCH   HXB   n40     VDD
+            low  Mn42  n    0.5  0.15 RCH   EXTEND VQ     VSS
+            v    Mt42  n    0.42 0.15 RCH   EXTEND n42    VSS
         }
         receiver {
             low  Mn22  n    0.5  0.15 HXC   HXB   VQ      VSS
@@ -90,6 +100,134 @@ set pairs {
             low  Chold cap  1    1    HOLD  -     VSS     -
         }
     }
+    {
+        busy {
+            low  LMn1  n    0.42 0.15 BUSYB BUSY  VQ      VSS
+            v    LMp1  p    0.42 0.15 BUSYB BUSY  VDD     VDD
+            low  LMn2  n    0.42 0.15 BUSYL BUSYB VQ      VSS
+            v    LMp2  p    0.42 0.15 BUSYL BUSYB VDD     VDD
+        }
+        delay {
+            low  LMs3  n    0.42 6    ls3   VDD   VQ      VSS
+            high LMt3  p    0.42 2    lt3   VQ    VDD     VDD
+            low  LMn3  n    0.42 0.15 DELAY1 BUSYL ls3    VSS
+            v    LMp3  p    0.42 0.15 DELAY1 BUSYL lt3    VDD
+            low  LMs4  n    0.42 6    ls4   VDD   VQ      VSS
+            high LMt4  p    0.42 2    lt4   VQ    VDD     VDD
+            low  LMn4  n    0.42 0.15 BUSYD DELAY1 ls4    VSS
+            v    LMp4  p    0.42 0.15 BUSYD DELAY1 lt4    VDD
+        }
+        window {
+            low  LMn7  n    0.42 0.15 EVAL  BUSYB VQ      VSS
+            v    LMp7  p    1    0.15 ln7   BUSYB VDD     VDD
+            low  LMt7  n    0.42 0.15 EVAL  BUSYB ln7     VSS
+            low  LMn8  n    0.42 0.15 EVAL  BUSYD VQ      VSS
+            v    LMp8  p    1    0.15 EVAL  BUSYD ln7     VDD
+        }
+        precharge {
+            low  LMn9  n    0.42 0.15 PRECHARGEB DELAY1 ln9 VSS
+            v    LMp10 p    0.42 0.15 PRECHARGEB DELAY1 VDD VDD
+            low  LMn10 n    0.42 0.15 ln9   BUSYB VQ      VSS
+            v    LMp9  p    0.42 0.15 PRECHARGEB BUSYB VDD VDD
+            high LMt9  p    0.42 0.15 ln9   BUSYB PRECHARGEB VDD
+        }
+        code {
+            high LMpr1 p    0.42 0.15 CODE1 PRECHARGEB VDD VDD
+            high LMpr0 p    0.42 0.15 CODE0 PRECHARGEB VDD VDD
+            low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
+            high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
+            low  LMev1 n    1    0.15 ly1   EVAL  lx1     VSS
+            v    LMev0 n    1    0.15 ly0   EVAL  lx0     VSS
+            low  LMcas1 n   1    0.15 CODE1 VDD   ly1     VSS
+            v    LMcas0 n   1    0.15 CODE0 VDD   ly0     VSS
+        }
+        bits {
+            low  LMn12 n    0.42 0.15 BIT1  CODE1 VQ      VSS
+            v    LMp12 p    1    0.15 BIT1  CODE1 VDD     VDD
+            low  LMn13 n    0.42 4    CODE1 BIT1  VQ      VSS
+            ^    LMp13 p    0.42 0.5  CODE1 BIT1  VDD     VDD
+            low  LMn14 n    0.42 0.15 BIT0  CODE0 VQ      VSS
+            v    LMp14 p    1    0.15 BIT0  CODE0 VDD     VDD
+            low  LMn15 n    0.42 4    CODE0 BIT0  VQ      VSS
+            ^    LMp15 p    0.42 0.5  CODE0 BIT0  VDD     VDD
+        }
+        zero {
+            low  LMn16 n    0.42 0.15 ZERO  BIT1  VQ      VSS
+            v    LMp16 p    1    0.15 ln16  BIT1  VDD     VDD
+            low  LMt16 n    0.42 0.15 ZERO  BIT1  ln16    VSS
+            low  LMn17 n    0.42 0.15 ZERO  BIT0  VQ      VSS
+            v    LMp17 p    1    0.15 ZERO  BIT0  ln16    VDD
+        }
+        sink {
+            low  LMn18 n    0.42 0.15 SINKOFF BUSYB VQ    VSS
+            v    LMp18 p    1    0.15 ln18  BUSYB VDD     VDD
+            low  LMt18 n    0.42 0.15 SINKOFF BUSYB ln18  VSS
+            low  LMn19 n    0.42 0.15 SINKOFF ZERO VQ     VSS
+            v    LMp19 p    1    0.15 SINKOFF ZERO ln18   VDD
+            low  LMn20 n    0.42 0.15 SINKON SINKOFF VQ   VSS
+            v    LMp20 p    1    0.15 SINKON SINKOFF VDD  VDD
+        }
+    }
+    {
+        start {
+            low  LMn22 n    0.42 0.15 START HXB   VQ      VSS
+            v    LMp23 p    0.42 0.15 START HXB   ln22    VDD
+            low  LMn23 n    0.42 0.15 START ZERO  VQ      VSS
+            v    LMp22 p    0.42 0.15 ln22  ZERO  VDD     VDD
+            low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
+            low  LMn24 n    1    0.15 STARTB START VQ     VSS
+            v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
+        }
+        select {
+            low  LMn25 n    0.42 0.15 THREEB BIT1 ln25    VSS
+            v    LMp25 p    1    0.15 THREEB BIT1 VDD     VDD
+            low  LMn26 n    0.42 0.15 ln25  BIT0  VQ      VSS
+            v    LMp26 p    1    0.15 THREEB BIT0 VDD     VDD
+            high LMt25 p    0.42 0.15 ln25  BIT0  THREEB  VDD
+            low  LMn27 n    0.42 0.15 SELECT2B START ln27 VSS
+            v    LMp27 p    0.42 0.15 SELECT2B START VDD  VDD
+            low  LMn28 n    0.42 0.15 ln27  THREEB VQ     VSS
+            v    LMp28 p    0.42 0.15 SELECT2B THREEB VDD VDD
+            high LMt27 p    0.42 0.15 ln27  THREEB SELECT2B VDD
+            low  LMn29 n    0.42 0.15 ONE   BIT1  VQ      VSS
+            v    LMp29 p    0.42 0.15 ln29  BIT1  VDD     VDD
+            low  LMt29 n    0.42 0.15 ONE   BIT1  ln29    VSS
+            low  LMn30 n    0.42 0.15 ONE   CODE0 VQ      VSS
+            v    LMp30 p    0.42 0.15 ONE   CODE0 ln29    VDD
+            low  LMn31 n    0.42 0.15 SELECT1B START ln31 VSS
+            v    LMp31 p    0.42 0.15 SELECT1B START VDD  VDD
+            low  LMn32 n    0.42 0.15 ln31  ONE   VQ      VSS
+            v    LMp32 p    0.42 0.15 SELECT1B ONE VDD    VDD
+            high LMt31 p    0.42 0.15 ln31  ONE   SELECT1B VDD
+        }
+        ramp {
+            high LMu1  p    0.5  2    ldrain1 VBP VDD     VDD
+            high LMu2  p    0.5  2    ldrain2 VBP VDD     VDD
+            high LMu3  p    0.5  2    ldrain3 VBP VDD     VDD
+            high LMu4  p    0.5  2    ldrain3 VBP VDD     VDD
+            high LMu5  p    0.5  2    ldrain3 VBP VDD     VDD
+            low  LMrs  n    0.42 0.3  RAMP  STARTB VQ     VSS
+            ^    LMw1  p    0.42 0.15 RAMP  STARTB ldrain1 VDD
+            high LMw2  p    0.42 0.15 RAMP  SELECT2B ldrain2 VDD
+            high LMw3  p    0.42 0.15 RAMP  SELECT1B ldrain3 VDD
+            low  Cramp cap  4.2  4.2  RAMP  -     VSS     -
+            low  LMn41 n    1    1    RAMPB RAMP  VQ      VSS
+            v    LMp41 p    1    1    RAMPB RAMP  VDD     VDD
+            high LMp42 p    0.42 1    RAMP  RAMPB VDD     VDD
+            high LMpf  p    1    0.15 RAMPB START VDD     VDD
+            low  LMn43 n    0.42 0.15 DONE  RAMPB VQ      VSS
+            v    LMp43 p    1    0.15 DONE  RAMPB VDD     VDD
+        }
+        extend {
+            low  LMn34 n    0.42 0.15 EXTEND SINKON VQ    VSS
+            v    LMp34 p    1    0.15 ln34  SINKON VDD    VDD
+            low  LMt34 n    0.42 0.15 EXTEND SINKON ln34  VSS
+            low  LMn36 n    1    0.15 EXTEND DONE VQ      VSS
+            v    LMp36 p    1    0.15 EXTEND DONE ln34    VDD
+            low  LMn37 n    1    0.15 EXTENDB EXTEND VQ   VSS
+            v    LMp37 p    1    0.15 EXTENDB EXTEND VDD  VDD
+        }
+    }
 }
 
 # Matching
@@ -100,7 +238,7 @@ set pairs {
 # bias_mirror. Crch, its receiver Mn30 and Mp30, and Mnk sit together in the
 # same way.
 
-set ports {ANODE OUT BUSY VBN VBQ VBP VQ VDD VSS}
+set ports {ANODE OUT BUSY HO1 HO0 VBN VBQ VBP VQ VDD VSS}
 array set device {
     n    sky130_fd_pr__nfet_01v8
     nlvt sky130_fd_pr__nfet_01v8_lvt
