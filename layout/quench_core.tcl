@@ -1,6 +1,6 @@
 # Quench core layout
 
-# Devices from left to right, in two pairs of rows
+# Devices from left to right, in four pairs of rows
 # In each pair the nfets sit in the lower row and the pfets in the upper row.
 # The drains and sources of both rows face the channel between them, and the
 # gate contacts face outward. Each line gives the place, name, kind, w, l,
@@ -9,7 +9,9 @@
 # the line before, in the other row, with one poly gate across the channel
 # and the contact facing down (v) or up (^). A capacitor gives its top plate
 # as drain and its bottom plate as source. Every transistor is one finger, as
-# in the schematic.
+# in the schematic. Names are flat here, so the long hold-off block's devices
+# take an L before their schematic names and its stack nodes an l, to keep
+# them apart from the recharge block's.
 set pairs {
     {
         cascode {
@@ -101,21 +103,21 @@ set pairs {
         }
     }
     {
-        busy {
-            low  LMn1  n    0.42 0.15 BUSYB BUSY  VQ      VSS
-            v    LMp1  p    0.42 0.15 BUSYB BUSY  VDD     VDD
-            low  LMn2  n    0.42 0.15 BUSYL BUSYB VQ      VSS
-            v    LMp2  p    0.42 0.15 BUSYL BUSYB VDD     VDD
-        }
         delay {
             low  LMs3  n    0.42 6    ls3   VDD   VQ      VSS
             high LMt3  p    0.42 2    lt3   VQ    VDD     VDD
-            low  LMn3  n    0.42 0.15 DELAY1 BUSYL ls3    VSS
-            v    LMp3  p    0.42 0.15 DELAY1 BUSYL lt3    VDD
             low  LMs4  n    0.42 6    ls4   VDD   VQ      VSS
             high LMt4  p    0.42 2    lt4   VQ    VDD     VDD
+            low  LMn3  n    0.42 0.15 DELAY1 BUSYL ls3    VSS
+            v    LMp3  p    0.42 0.15 DELAY1 BUSYL lt3    VDD
             low  LMn4  n    0.42 0.15 BUSYD DELAY1 ls4    VSS
             v    LMp4  p    0.42 0.15 BUSYD DELAY1 lt4    VDD
+        }
+        busy {
+            low  LMn2  n    0.42 0.15 BUSYL BUSYB VQ      VSS
+            v    LMp2  p    0.42 0.15 BUSYL BUSYB VDD     VDD
+            low  LMn1  n    0.42 0.15 BUSYB BUSY  VQ      VSS
+            v    LMp1  p    0.42 0.15 BUSYB BUSY  VDD     VDD
         }
         window {
             low  LMn7  n    0.42 0.15 EVAL  BUSYB VQ      VSS
@@ -125,11 +127,29 @@ set pairs {
             v    LMp8  p    1    0.15 EVAL  BUSYD ln7     VDD
         }
         precharge {
-            low  LMn9  n    0.42 0.15 PRECHARGEB DELAY1 ln9 VSS
-            v    LMp10 p    0.42 0.15 PRECHARGEB DELAY1 VDD VDD
             low  LMn10 n    0.42 0.15 ln9   BUSYB VQ      VSS
             v    LMp9  p    0.42 0.15 PRECHARGEB BUSYB VDD VDD
             high LMt9  p    0.42 0.15 ln9   BUSYB PRECHARGEB VDD
+            low  LMn9  n    0.42 0.15 PRECHARGEB DELAY1 ln9 VSS
+            v    LMp10 p    0.42 0.15 PRECHARGEB DELAY1 VDD VDD
+        }
+        sink {
+            low  LMn18 n    0.42 0.15 SINKOFF BUSYB VQ    VSS
+            v    LMp18 p    1    0.15 ln18  BUSYB VDD     VDD
+            low  LMt18 n    0.42 0.15 SINKOFF BUSYB ln18  VSS
+            low  LMn19 n    0.42 0.15 SINKOFF ZERO VQ     VSS
+            v    LMp19 p    1    0.15 SINKOFF ZERO ln18   VDD
+            low  LMn20 n    0.42 0.15 SINKON SINKOFF VQ   VSS
+            v    LMp20 p    1    0.15 SINKON SINKOFF VDD  VDD
+        }
+        start {
+            low  LMn22 n    0.42 0.15 START HXB   VQ      VSS
+            v    LMp23 p    0.42 0.15 START HXB   ln22    VDD
+            low  LMn23 n    0.42 0.15 START ZERO  VQ      VSS
+            v    LMp22 p    0.42 0.15 ln22  ZERO  VDD     VDD
+            low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
+            low  LMn24 n    1    0.15 STARTB START VQ     VSS
+            v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
         }
         code {
             high LMpr1 p    0.42 0.15 CODE1 PRECHARGEB VDD VDD
@@ -158,26 +178,8 @@ set pairs {
             low  LMn17 n    0.42 0.15 ZERO  BIT0  VQ      VSS
             v    LMp17 p    1    0.15 ZERO  BIT0  ln16    VDD
         }
-        sink {
-            low  LMn18 n    0.42 0.15 SINKOFF BUSYB VQ    VSS
-            v    LMp18 p    1    0.15 ln18  BUSYB VDD     VDD
-            low  LMt18 n    0.42 0.15 SINKOFF BUSYB ln18  VSS
-            low  LMn19 n    0.42 0.15 SINKOFF ZERO VQ     VSS
-            v    LMp19 p    1    0.15 SINKOFF ZERO ln18   VDD
-            low  LMn20 n    0.42 0.15 SINKON SINKOFF VQ   VSS
-            v    LMp20 p    1    0.15 SINKON SINKOFF VDD  VDD
-        }
     }
     {
-        start {
-            low  LMn22 n    0.42 0.15 START HXB   VQ      VSS
-            v    LMp23 p    0.42 0.15 START HXB   ln22    VDD
-            low  LMn23 n    0.42 0.15 START ZERO  VQ      VSS
-            v    LMp22 p    0.42 0.15 ln22  ZERO  VDD     VDD
-            low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
-            low  LMn24 n    1    0.15 STARTB START VQ     VSS
-            v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
-        }
         select {
             low  LMn25 n    0.42 0.15 THREEB BIT1 ln25    VSS
             v    LMp25 p    1    0.15 THREEB BIT1 VDD     VDD
@@ -236,7 +238,9 @@ set pairs {
 # either side of the pair and every gate runs in one direction, so the ramp
 # and the trip share their gradients. Mst's ratio to the bias diode is set in
 # bias_mirror. Crch, its receiver Mn30 and Mp30, and Mnk sit together in the
-# same way.
+# same way. The long timer's current units LMu1 to LMu5, copies of the VBP
+# diode, stand side by side in one row with their gates in one direction,
+# and Cramp stands beside its receiver LMn41 and LMp41.
 
 set ports {ANODE OUT BUSY HO1 HO0 VBN VBQ VBP VQ VDD VSS}
 array set device {
