@@ -212,9 +212,9 @@ set pairs {
             ^    LMw1  p    0.42 0.15 RAMP  STARTB ldrain1 VDD
             high LMw2  p    0.42 0.15 RAMP  SELECT2B ldrain2 VDD
             high LMw3  p    0.42 0.15 RAMP  SELECT1B ldrain3 VDD
-            low  Cramp cap  4.2  4.2  RAMP  -     VSS     -
+            high Cramp cap  4.2  4.2  RAMP  -     VSS     -
             low  LMn41 n    1    1    RAMPB RAMP  VQ      VSS
-            v    LMp41 p    1    1    RAMPB RAMP  VDD     VDD
+            ^    LMp41 p    1    1    RAMPB RAMP  VDD     VDD
             high LMp42 p    0.42 1    RAMP  RAMPB VDD     VDD
             high LMpf  p    1    0.15 RAMPB START VDD     VDD
             low  LMn43 n    0.42 0.15 DONE  RAMPB VQ      VSS
