@@ -895,6 +895,99 @@ Figures: ``signoff sim signoff/core.toml core_event --corner CORNER --samples
 mismatch.
 
 
+The core with the long hold-off
+-------------------------------
+
+The device table now holds 156 transistors and three MIM capacitors in four
+pairs of rows. The lower two pairs keep the quench, discriminator and
+recharge devices, with the sink and keeper switches Mqs and Mks beside the
+keeper, the timer's hold devices Mpw and Mtw beside its switch, and Mn42 and
+Mt42 in the RCH gate. The long hold-off block fills the upper two pairs. The
+lower of them holds the BUSY delay and buffer, the sampling window, the
+precharge gate, the sink gate, the START gate, the code inputs and the
+sampled bits, and the upper one holds the unit selection, the current units,
+the ramp with its receiver and the EXTEND gate. Because every name in the
+drawing is flat, the block's devices carry an L before their schematic names
+and its stack nodes an l. The two widest devices, Mp42 (W = 12 um) and Mnw
+(W = 8 um), stand at the right end of the bottom row, so they reach into the
+bottom channel beside the cascode and Mn1 and leave the channels between the
+pairs alone.
+
+The core measures 59.4 um by 64.4 um (3824 um2), against 37.2 um by 31.6 um
+without the long hold-off. DRC is clean in both decks, LVS matches, and the
+extracted wiring is 506 fF. These are the figures of the extraction, with
+the schematic in parentheses.
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss_cold         ff_hot
+==========================  ==============  ==============  ==============
+Dead time, code 0 (ns)      6.59 (4.55)     9.27 (6.46)     5.39 (3.70)
+Trigger delay (ps)          196 (166)       321 (257)       162 (139)
+Energy (pJ)                 1.54 (0.95)     1.24 (0.76)     2.21 (1.39)
+Dead time, code 1 (ns)      28.02 (21.15)   38.33 (27.61)
+Dead time, code 2 (ns)      59.97 (51.49)   78.42 (63.34)
+Dead time, code 3 (ns)      125.58 (98.91)  153.49 (116.93)
+==========================  ==============  ==============  ==============
+
+The energy at ff_hot and the long codes at ss_cold miss their rows on the
+extraction. Both are open (see below).
+
+Figures: ``signoff run signoff/core.toml --only lock,drc,lvs,pex``, ``signoff
+sim signoff/pixel.toml event --corner CORNER --samples 0`` and ``signoff sim
+signoff/pixel.toml holdoff --corner CORNER --samples 0`` at 4cf8856, each
+also with ``--schematic``.
+
+
+Long hold-off nets that switch at every event
+---------------------------------------------
+
+Cause: the first drawing placed the long hold-off block in the order of its
+schematic, with the BUSY buffer at the left end of its lower pair, the sink
+gate at the right end and the START gate at the left end of the upper pair.
+BUSY, BUSYB, BUSYL, DELAY1, BUSYD, EVAL and PRECHARGEB switch at every event
+even at code 0, and BUSYB's track ran across the whole pair (24.1 fF), HXB
+ran from the RCH receiver to the far corner of the block (16.5 fF) and BUSY
+carried 13.9 fF. The energy at ff_hot was 2.27 pJ against 2 pJ (1.39 pJ on
+the schematic). A copy of the ff_hot run that saved every core node, with
+each net's rises weighed by its extracted wiring, put about 0.3 pJ on the
+block's nets and HXB.
+
+Fix: the delay stands first, then the buffer, the sampling window, the
+precharge gate and the sink gate side by side, and the START gate stands in
+the lower pair above the RCH receiver, whose HXB track already runs in the
+channel below it. BUSYB fell to 13.9 fF, HXB to 11.5 fF and BUSY to 9.7 fF,
+and the energy at ff_hot to 2.21 pJ. The same weighing still puts about
+0.2 pJ on the block's own nets, so no placement brings the row under 2 pJ
+while the BUSY buffer, the delay, the sampling window and the precharge
+switch at every event at code 0. The row stays open for the block's
+schematic.
+
+Figures: ``signoff sim signoff/pixel.toml event --corner ff_hot --samples 0``
+at 75b43b9 and 4cf8856, and a copy of its run folder saving every core node.
+
+
+Long ramp on the extraction
+---------------------------
+
+Cause: on the first drawing code 1 gave 28.94 ns at tt, over its 28.5 ns
+limit. The code-0 part of the hold-off grows by 2.0 ns on the extraction as
+before, and the ramp by about a quarter, because RAMP carries 13.3 fF of
+wiring (6 fF of it to VSS, mostly the fringe of Cramp's top plate, and the
+rest to the tracks beside it) on top of about 60 fF in the schematic.
+
+Fix: the ordering above gave 28.01 ns, and Cramp now stands in the upper row
+of its pair with the receiver's gate contact facing it, which leaves 12.5 fF
+on RAMP and 28.02 ns at tt. At ss_cold the three long codes give 38.3 ns,
+78.4 ns and 153.5 ns against limits of 28.5 ns, 69.2 ns and 133 ns. The
+wiring on RAMP cannot fall much below Cramp's own fringe, so Cramp must
+shrink by about the extracted wiring, as Chold and Crch did, and this stays
+open for the block's schematic.
+
+Figures: ``signoff sim signoff/pixel.toml holdoff --corner tt --samples 0``
+at 75b43b9, 4cfff4c and 4cf8856, and with ``--corner ss_cold`` at 4cf8856,
+each also with ``--schematic``.
+
+
 Corners
 =======
 
