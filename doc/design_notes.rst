@@ -963,17 +963,19 @@ switch at every event at code 0. The row stays open for the block's
 schematic.
 
 Figures: ``signoff sim signoff/pixel.toml event --corner ff_hot --samples 0``
-at 75b43b9 and 4cf8856, and a copy of its run folder saving every core node.
+at 75b43b9, 4cfff4c and 4cf8856, and copies of the first two run folders
+saving every core node.
 
 
 Long ramp on the extraction
 ---------------------------
 
 Cause: on the first drawing code 1 gave 28.94 ns at tt, over its 28.5 ns
-limit. The code-0 part of the hold-off grows by 2.0 ns on the extraction as
-before, and the ramp by about a quarter, because RAMP carries 13.3 fF of
-wiring (6 fF of it to VSS, mostly the fringe of Cramp's top plate, and the
-rest to the tracks beside it) on top of about 60 fF in the schematic.
+limit. The code-0 part of the hold-off grows by 2.0 ns on the extraction, as
+on the former drawing, and the ramp by about a quarter, because RAMP carries
+13.3 fF of wiring (6 fF of it to VSS, mostly the fringe of Cramp's top
+plate, and the rest to the tracks beside it) on top of roughly 60 fF of
+capacitor and receiver gates.
 
 Fix: the ordering above gave 28.01 ns, and Cramp now stands in the upper row
 of its pair with the receiver's gate contact facing it, which leaves 12.5 fF
