@@ -979,7 +979,9 @@ capacitor and receiver gates.
 
 Fix: the ordering above gave 28.01 ns, and Cramp now stands in the upper row
 of its pair with the receiver's gate contact facing it, which leaves 12.5 fF
-on RAMP and 28.02 ns at tt. At ss_cold the three long codes give 38.3 ns,
+on RAMP and 28.02 ns at tt. Moving the EXTEND gate left of the ramp, which
+takes EXTENDB's track away from RAMP's, left 13.4 fF on RAMP, because VQ's
+track took its place, so it was not kept. At ss_cold the three long codes give 38.3 ns,
 78.4 ns and 153.5 ns against limits of 28.5 ns, 69.2 ns and 133 ns. The
 wiring on RAMP cannot fall much below Cramp's own fringe, so Cramp must
 shrink by about the extracted wiring, as Chold and Crch did, and this stays
