@@ -137,11 +137,11 @@ XMt31 n31 ONE SELECT1B VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 * source pulled VBP up by 0.16 V at code 1 and starved its own current. Off
 * units sit at VDS = 0 and keep their channel, so switching them in only
 * pinches it off.
-XMu1 drain1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu2 drain2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu3 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu4 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu5 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMu1 drain1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu2 drain2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu3 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu4 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu5 drain3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit switches
 * pfets, because an nfet switch cut off near the receiver's trip at ss_cold
@@ -153,14 +153,14 @@ XMw3 RAMP SELECT1B drain3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 * The reset must bring the ramp under the trip within the code-0 hold-off of
 * a restart at ss_cold.
 XMrs RAMP STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * ramp receiver, 1 um2 input devices for trip matching
 * The feedback pfet pulls the ramp to VDD once the receiver has tripped, so
 * the slow ramp crosses the trip only once and at a fast edge. It is long,
 * so that the ramp's final rise does not pull RAMPB below VQ.
-XMn41 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp41 RAMPB RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn41 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp41 RAMPB RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp42 RAMP RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * release the receiver at once when the timer stops

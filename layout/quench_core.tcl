@@ -203,18 +203,18 @@ set pairs {
             high LMt31 p    0.42 0.15 ln31  ONE   SELECT1B VDD
         }
         ramp {
-            high LMu1  p    0.5  2    ldrain1 VBP VDD     VDD
-            high LMu2  p    0.5  2    ldrain2 VBP VDD     VDD
-            high LMu3  p    0.5  2    ldrain3 VBP VDD     VDD
-            high LMu4  p    0.5  2    ldrain3 VBP VDD     VDD
-            high LMu5  p    0.5  2    ldrain3 VBP VDD     VDD
+            high LMu1  p    1    2    ldrain1 VBP VDD     VDD
+            high LMu2  p    1    2    ldrain2 VBP VDD     VDD
+            high LMu3  p    1    2    ldrain3 VBP VDD     VDD
+            high LMu4  p    1    2    ldrain3 VBP VDD     VDD
+            high LMu5  p    1    2    ldrain3 VBP VDD     VDD
             low  LMrs  n    0.42 0.3  RAMP  STARTB VQ     VSS
             ^    LMw1  p    0.42 0.15 RAMP  STARTB ldrain1 VDD
             high LMw2  p    0.42 0.15 RAMP  SELECT2B ldrain2 VDD
             high LMw3  p    0.42 0.15 RAMP  SELECT1B ldrain3 VDD
-            high Cramp cap  4.2  4.2  RAMP  -     VSS     -
-            low  LMn41 n    1    1    RAMPB RAMP  VQ      VSS
-            ^    LMp41 p    1    1    RAMPB RAMP  VDD     VDD
+            high Cramp cap  3.6  3.6  RAMP  -     VSS     -
+            low  LMn41 n    0.42 2.4  RAMPB RAMP  VQ      VSS
+            ^    LMp41 p    2    0.5  RAMPB RAMP  VDD     VDD
             high LMp42 p    0.42 1    RAMP  RAMPB VDD     VDD
             high LMpf  p    1    0.15 RAMPB START VDD     VDD
             low  LMn43 n    0.42 0.15 DONE  RAMPB VQ      VSS
