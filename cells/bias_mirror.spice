@@ -20,7 +20,7 @@ XRstrap IBIAS VBN sky130_fd_pr__res_generic_po w=1 l=1
 XMcbn VQ VBN VQ VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Mirror into the VBP diode
-XMnp VBP VBN VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of the diode's gate area, so VBN's start-up ramp does not push the weakly held VBP over VDD
+XMnp VBP VBN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the diode's own geometry, so that the VBP leg, which times the long hold-off, tracks IBIAS over the corners
 XMpd1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short enough to keep VBP above 0.4 V at ss, 1.62 V, -20 C
 XMpd2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

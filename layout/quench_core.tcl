@@ -214,7 +214,7 @@ set pairs {
             high LMw3  p    0.42 0.15 RAMP  SELECT1B ldrain3 VDD
             high Cramp cap  3.6  3.6  RAMP  -     VSS     -
             low  LMn41 n    0.42 2.4  RAMPB RAMP  VQ      VSS
-            ^    LMp41 p    2    0.5  RAMPB RAMP  VDD     VDD
+            ^    LMp41 p    4    0.25 RAMPB RAMP  VDD     VDD
             high LMp42 p    0.42 1    RAMP  RAMPB VDD     VDD
             high LMpf  p    1    0.15 RAMPB START VDD     VDD
             low  LMn43 n    0.42 0.15 DONE  RAMPB VQ      VSS
