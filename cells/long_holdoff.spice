@@ -16,10 +16,21 @@ XMp2 BUSYL BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * so no large gate switches at every event. With the long devices at the
 * output instead, the switches' edges coupled through their channels and
 * drove DELAY1 0.8 V past the rails.
+* BUSYB ties the first stage's inner nodes to their rails while BUSYL is
+* static, and Md1 loads DELAY1, because BUSYL's fast edge kicked DELAY1 and t3
+* 0.12 V over VDD. A slower BUSYL was kicked past the rails in turn by the
+* stage it drives.
 XMs3 s3 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn3 DELAY1 BUSYL s3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp3 DELAY1 BUSYL t3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt3 t3 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tie the inner nodes, load DELAY1
+XMh3 t3 BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMl3 s3 BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd1 VQ DELAY1 VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* second stage
 XMs4 s4 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn4 BUSYD DELAY1 s4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp4 BUSYD DELAY1 t4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,12 +61,14 @@ XMt9 n9 BUSYB PRECHARGEB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 * is precharged by one small pfet while idle and is discharged only inside
 * the sampling window, so the receivers draw no static current and a code
 * change during an event waits for the next one. BUSY stays high through a
-* restarted hold-off, which keeps the code.
-XMpr1 CODE1 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* restarted hold-off, which keeps the code. The precharge pfets are
+* L = 0.3 um, because a faster rise of the code node pushed its bit 0.12 V
+* over VDD through the keeper's long gate.
+XMpr1 CODE1 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMev1 y1 EVAL x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas1 CODE1 VDD y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr0 CODE0 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpr0 CODE0 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMev0 y0 EVAL x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas0 CODE0 VDD y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
