@@ -1624,3 +1624,105 @@ discriminator changed. It stays with the long hold-off block removed and
 with either keeper switch, each of the two recharge changes alone gave
 297.4 ps, and the figure depends on the time step (319.3 ps and 326.2 ps
 with 10 ps steps), so the cause is not yet found.
+
+
+Device stress with the long hold-off
+------------------------------------
+
+With the long hold-off and the headroom change merged, ``signoff sim
+signoff/pixel.toml stress --corner ff_cold,ff_hot --samples 0 --schematic
+-j 2`` found these devices over 1.98 V. Every other device stays within.
+
+=======================  ===========  ==========  =======================
+Devices                  ff_cold (V)  ff_hot (V)  Node kicked
+=======================  ===========  ==========  =======================
+Mk1, Mk2 (keeper)        3.105        within      k1 over VDD at power-up
+Mn3, Mn4, Mt3 (delay)    2.020        1.995       DELAY1 and t3 over VDD
+Mph                      2.001        1.999       HELDB under VQ
+BIT0's and BIT1's gates  1.997        1.986       BIT0 and BIT1 over VDD
+Mp50                     1.996        within      HELD under VQ
+Mn51                     1.981        within      HELDB over VDD
+=======================  ===========  ==========  =======================
+
+* At power-up SINKON follows VDD at about 40 % until VDD is near 1 V,
+  because the long hold-off's logic has not resolved yet, so the keeper's
+  switch Mks is off and the stack's inner nodes float between Mks and Mk4.
+  As VDD passes the long devices' threshold, the inner nodes rise past VDD
+  one after another (k3 to 1.24 V at VDD = 0.70 V, k1 to 3.36 V at
+  VDD = 1.01 V). The same run with a 20 ps step limit gives the same rise
+  (k1 at 4.08 V), so the time step is not the cause. With 0.2 fF of wiring on
+  each inner node k1 still reaches 2.38 V, and with 1 fF it stays at 1.09 V
+  (hand-run copies of the deck at ff_cold to 150 ns).
+* BUSYL's rise, within about 40 ps, couples through Mn3 and Mp3 into DELAY1 and
+  into t3, which only the long Mt3 holds, and lifts both about 0.12 V over
+  VDD at every event.
+* BUSYN's fall couples through Mn51 and Mp51 into HELDB at the start of the
+  hold-off. HELDB falls 0.1 V below VQ while HOLD is 30 mV over VDD, which is
+  Mph's gate-drain pair.
+* The precharge of CODE0 and CODE1 couples through the keepers' long nfet
+  gates and pushes BIT0 and BIT1 0.12 V over VDD against their pull-ups.
+* HELDN's fall at the injector's DET edge pulls HELD 0.12 V below VQ through
+  Mp11 as the latch sets.
+* BUSYN's rise when the latch clears lifts HELDB, which only its weak pull-up
+  holds, 0.12 V over VDD.
+
+Three attempts followed, each checked with the same stress run.
+
+1. BUSYL was slowed (Mn2 and Mp2 at L = 0.5 um), the bits' pull-ups Mp12 and
+   Mp14 widened to 2 um, and Mn50 lengthened to 0.3 um. The bits and Mph
+   (1.996 V) improved, but the weak BUSYL was kicked by the stage it drives,
+   0.18 V below VQ (Mp2 at 2.156 V drain-source), and DELAY1 rose further (Mn3 and Mp3 at
+   2.169 V gate-drain at ff_cold and 2.152 V at ff_hot). The other benches
+   were not run.
+2. BUSYL returned to L = 0.15 um, BUSYB ties t3 to VDD (Mh3) and s3 to VQ
+   (Ml3) while BUSYL is high and low respectively, and Mn51 was narrowed to
+   0.42 um. ff_hot was met at 1.979 V. At ff_cold the wider pull-ups now
+   sped the bits' rise at the code-3 event and lifted THREEB's stack node n25
+   over VDD (Mn26 at 2.018 V drain-source), and Mn3 (1.998 V), Mp50
+   (1.993 V) and Mph (1.990 V) remained.
+3. Mp12 and Mp14 returned to 1 um and the precharge pfets Mpr0 and Mpr1 were
+   lengthened to 0.3 um instead. An nfet load Md1 (W = 0.42 um, L = 1 um)
+   holds DELAY1, an nfet load Mcb (W = 0.42 um, L = 0.5 um) slows BUSYN,
+   and a pfet load Mch (W = 0.42 um, L = 1 um) holds HELD while it is low.
+
+After the third attempt the stress rows read as follows.
+
+==========  ===========  ======================  ==========
+Row         ff_cold (V)  ff_cold without k1 (V)  ff_hot (V)
+==========  ===========  ======================  ==========
+stress_vgs  2.0963       1.9726                  1.9686
+stress_vgd  2.0963       1.9724                  1.9686
+stress_vds  2.8654       1.9842                  1.9686
+==========  ===========  ======================  ==========
+
+Every device of the long hold-off block is within at both corners, and so is
+every device whose size or nets changed, except Mn51. Two residues stay over 1.98 V at ff_cold.
+
+* The keeper's inner node k1 at power-up, which peaked between 2.9 V and
+  3.4 V in the four runs above (Mk1 at 2.87 V drain-source after the third). It appears on the schematic only because the inner nodes
+  carry no wiring capacitance there, and it is not patched. You must judge it
+  on the extraction of the redrawn core, where about 1 fF on each inner node
+  removes it.
+* Mn51 at 1.984 V drain-source (1.981 V before the attempts) when the latch
+  clears and BUSYN's rise lifts HELDB to 2.096 V. HELDB's pull-up must stay
+  weak for HOLD's precharge, and a slower BUSYN rise delays that precharge,
+  so this stays open after three attempts.
+
+The event bench (``signoff sim signoff/pixel.toml event --corner tt,ss_cold
+--samples 0 --schematic``) and the hold-off bench (``signoff sim
+signoff/pixel.toml holdoff --corner tt,ss_cold --samples 0 --schematic``)
+give these figures before and after the three attempts. Each pair is before,
+after.
+
+=======  ==============  ==================  ============  ===========================================
+Corner   Dead time (ns)  Trigger delay (ps)  Energy (pJ)   Codes 1, 2, 3 (ns)
+=======  ==============  ==================  ============  ===========================================
+tt       4.551, 4.614    165.8, 165.8        0.947, 0.980  21.15, 51.49, 98.91 / 21.21, 51.55, 98.98
+ss_cold  6.457, 6.542    256.5, 256.5        0.761, 0.785  27.61, 63.35, 116.93 / 27.70, 63.42, 117.01
+=======  ==============  ==================  ============  ===========================================
+
+Code 0's dead time grows by 64 ps at tt and 85 ps at ss_cold, about a third
+of it from Mn50 and Mn51 and the rest from the loads on HELD and BUSYN. The
+trigger delay does not move. Every row of both benches is met. The
+train_long bench at ff_cold counts without error, with a hold-off of
+86.42 ns and a restarted one of 86.55 ns.
