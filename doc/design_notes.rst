@@ -1708,6 +1708,11 @@ every device whose size or nets changed, except Mn51. Two residues stay over 1.9
   weak for HOLD's precharge, and a slower BUSYN rise delays that precharge,
   so this stays open after three attempts.
 
+The same bench at tt, ss_cold and ss_hot (``signoff sim signoff/pixel.toml
+stress --corner tt,ss_cold,ss_hot --samples 0 --schematic -j 2``) shows the
+keeper's power-up residue at tt (Mk1 at 3.21 V drain-source) and at ss_hot
+(2.36 V) as well. Apart from it no device exceeds 1.83 V at these corners.
+
 The event bench (``signoff sim signoff/pixel.toml event --corner tt,ss_cold
 --samples 0 --schematic``) and the hold-off bench (``signoff sim
 signoff/pixel.toml holdoff --corner tt,ss_cold --samples 0 --schematic``)
