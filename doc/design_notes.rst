@@ -1671,15 +1671,17 @@ Three attempts followed, each checked with the same stress run.
 1. BUSYL was slowed (Mn2 and Mp2 at L = 0.5 um), the bits' pull-ups Mp12 and
    Mp14 widened to 2 um, and Mn50 lengthened to 0.3 um. The bits and Mph
    (1.996 V) improved, but the weak BUSYL was kicked by the stage it drives,
-   0.18 V below VQ (Mp2 at 2.156 V drain-source), and DELAY1 rose further (Mn3 and Mp3 at
-   2.169 V gate-drain at ff_cold and 2.152 V at ff_hot). The other benches
-   were not run.
+   0.18 V below VQ (Mp2 at 2.156 V drain-source), and DELAY1 rose further
+   (Mn3 and Mp3 at 2.169 V gate-drain at ff_cold and 2.152 V at ff_hot). The
+   other benches were not run.
 2. BUSYL returned to L = 0.15 um, BUSYB ties t3 to VDD (Mh3) and s3 to VQ
    (Ml3) while BUSYL is high and low respectively, and Mn51 was narrowed to
    0.42 um. ff_hot was met at 1.979 V. At ff_cold the wider pull-ups now
    sped the bits' rise at the code-3 event and lifted THREEB's stack node n25
    over VDD (Mn26 at 2.018 V drain-source), and Mn3 (1.998 V), Mp50
-   (1.993 V) and Mph (1.990 V) remained.
+   (1.993 V) and Mph (1.990 V) remained. The event, holdoff and train_long
+   benches met every row, with code 0's dead time at 4.572 ns at tt and
+   6.481 ns at ss_cold.
 3. Mp12 and Mp14 returned to 1 um and the precharge pfets Mpr0 and Mpr1 were
    lengthened to 0.3 um instead. An nfet load Md1 (W = 0.42 um, L = 1 um)
    holds DELAY1, an nfet load Mcb (W = 0.42 um, L = 0.5 um) slows BUSYN,
