@@ -88,10 +88,12 @@ set pairs {
             low  Mn24  n    1    0.15 HX    BUSYN VQ      VSS
         }
         buffer {
-            low  Mn50  n    1    0.15 BUSYN HELD  VQ      VSS
+            low  Mn50  n    1    0.3  BUSYN HELD  VQ      VSS
             ^    Mp50  p    0.42 0.15 BUSYN HELD  VDD     VDD
-            low  Mn51  n    0.5  0.15 HELDB BUSYN VQ      VSS
+            high Mch   p    0.42 1    VDD   HELD  VDD     VDD
+            low  Mn51  n    0.42 0.15 HELDB BUSYN VQ      VSS
             v    Mp51  p    0.42 0.3  HELDB BUSYN VDD     VDD
+            low  Mcb   n    0.42 0.5  VQ    BUSYN VQ      VSS
         }
         holdoff {
             high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
@@ -110,6 +112,9 @@ set pairs {
             high LMt4  p    0.42 2    lt4   VQ    VDD     VDD
             low  LMn3  n    0.42 0.15 DELAY1 BUSYL ls3    VSS
             v    LMp3  p    0.42 0.15 DELAY1 BUSYL lt3    VDD
+            low  LMl3  n    0.42 0.15 ls3   BUSYB VQ      VSS
+            ^    LMh3  p    0.42 0.15 lt3   BUSYB VDD     VDD
+            low  LMd1  n    0.42 1    VQ    DELAY1 VQ     VSS
             low  LMn4  n    0.42 0.15 BUSYD DELAY1 ls4    VSS
             v    LMp4  p    0.42 0.15 BUSYD DELAY1 lt4    VDD
         }
@@ -152,8 +157,8 @@ set pairs {
             v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
         }
         code {
-            high LMpr1 p    0.42 0.15 CODE1 PRECHARGEB VDD VDD
-            high LMpr0 p    0.42 0.15 CODE0 PRECHARGEB VDD VDD
+            high LMpr1 p    0.42 0.3  CODE1 PRECHARGEB VDD VDD
+            high LMpr0 p    0.42 0.3  CODE0 PRECHARGEB VDD VDD
             low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
             high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
             low  LMev1 n    1    0.15 ly1   EVAL  lx1     VSS
