@@ -992,6 +992,36 @@ at 75b43b9, 4cfff4c and 4cf8856, and with ``--corner ss_cold`` at 4cf8856,
 each also with ``--schematic``.
 
 
+Long codes against the corners
+------------------------------
+
+Cause: with the extracted ramp the long part of the hold-off (from the end of
+the code-0 hold-off to RCH) grew 36% from tt to ss_cold, and code 1 at
+ss_cold came to 1.38 times its typical figure, against the 35% that its row
+allows. A hand run that timed the ramp at tt and ss_cold showed the three
+causes: the ramp's slope fell 15% at ss_cold, the receiver's trip did not
+fall with the supply (1.16 V at tt and 1.19 V at ss_cold, measured where DONE
+rose), and START and the ramp's first nanoseconds lagged by 0.8 ns and 1.7 ns.
+The slope follows the VBP leg, whose mirror nfet Mnp (W = 0.5 um, L = 10 um)
+differs in length from the bias diode (L = 20 um) and so drifts from IBIAS
+over the corners.
+
+Fix: the receiver's pfet is strong against a weak nfet (W = 4 um, L = 0.25 um
+against W = 0.42 um, L = 2.4 um, each about 1 um2), so its trip sits near
+VDD - |Vtp| and falls with the supply, which shortens the ramp at the slow
+corners. Mnp takes the diode's own geometry (W = 1 um, L = 20 um), so the
+VBP leg follows IBIAS. The units are doubled to W = 1 um, L = 2 um, and Cramp
+is 3.6 um square, which brings code 3 back to about 100 ns at tt. Units
+of the VBP diode's own geometry (W = 2 um, L = 4 um) were tried too and
+spread more (code 1 1.49 times from tt to ss_cold), so they were not kept.
+On the extraction code 1 now gives 22.1 ns at tt and 29.4 ns at ss_cold
+(1.33 times), code 2 46.3 ns and 56.4 ns, and code 3 100.3 ns and 110.7 ns.
+
+Figures: ``signoff sim signoff/pixel.toml holdoff --corner tt,ss_cold,ff_hot
+--samples 0`` on the extraction, before and after each step, with the ramp,
+START and DONE saved in a copy of the bench.
+
+
 Corners
 =======
 
