@@ -14,7 +14,8 @@ pixel returns to VQ rather than to ground, so its nodes swing from VQ to VDD
 and a small overshoot past a rail stays within the rating.
 
 A bias mirror takes a 500 nA reference on IBIAS and feeds the sink, the
-hold-off and the recharge timer. A MIM charge injector on the anode, driven
+hold-off and the recharge timer. Two static inputs HO1 and HO0 select a
+longer hold-off against afterpulsing. A MIM charge injector on the anode, driven
 by FIRE, lets a tester fire electrical avalanches in the dark, and the
 self-test logic counts them.
 
@@ -69,6 +70,34 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
    design of revision 06466c4.
 
+Hold-off codes
+--------------
+
+HO1 and HO0 select the hold-off. Code 0 is the hold-off described above, and
+every row of the specification is judged at code 0. Codes 1, 2 and 3 keep the
+pixel blind for longer, so that carriers trapped in the avalanche are
+released while the SPAD is still below breakdown. A timer of their own
+starts when the code-0 hold-off ends. A copy of the VBP bias current charges
+a MIM capacitor from VQ into a receiver whose pfet is strong, so that its
+trip follows VDD - |Vtp| and the ramp shortens with the supply, as the
+slope does. Codes 1, 2 and 3 run on five, two and one unit of about 0.5 uA.
+RCH and its timer wait until the receiver trips. Nothing of the timer sits on
+HOLD or on its receiver, so code 0 times exactly as before.
+
+While the pixel is busy at codes 1 to 3 the sink Mq is switched off at its VQ
+end and the keeper stack at its VS end, so the anode stays within a few
+percent of its top and the SPAD stays below breakdown until RCH starts. A
+photon during RCH restarts a full hold-off at every code.
+
+The code is sampled when BUSY rises and held until the event ends, so a
+change of HO1 or HO0 during an event takes effect at the next one. Each input
+drives the gate of an nfet whose source is on VQ and whose drain reaches a
+precharged node through a cascode with its gate at VDD. No device spans an
+input and VDD, and the inputs draw no static current. You can drive them from
+logic that returns to VSS.
+
+@@CODES_TABLE@@
+
 Ports and supplies
 ------------------
 
@@ -88,6 +117,9 @@ Ports and supplies
    * - FIRE
      - input
      - test strobe, one injected event per rising edge
+   * - HO1, HO0
+     - input
+     - hold-off code, static, from logic referenced to VSS
    * - IBIAS
      - input
      - reference current, 500 nA into the pin
@@ -161,6 +193,18 @@ The results use five corners.
      - 85 C
      - low
 
+Quench return rail
+------------------
+
+VQ is a supply of its own. It takes the current of the three bias diodes and
+the charge that the pixel's logic returns at each event, besides the
+avalanche charge. Every nfet source returns to VQ and VSS is bulk and
+substrate only, so VQ must be held by a low-impedance source shared by the
+array. VHV is VQ plus the SPAD's breakdown plus the excess bias, so you must
+move VHV with VQ if you move VQ.
+
+@@VQ_TABLE@@
+
 Power-up and power-down
 -----------------------
 
@@ -190,17 +234,44 @@ You must lower VHV below breakdown before you use FIRE, for example by 3 V at
 can rise, would lift an anode that is already near VQ + vex and overstress
 Mc.
 
-The self-test logic fires 100 injections 80 ns apart from a 100 MHz clock and
-opens a window for each. Each run opens with one clock cycle of FIRE low, so
-that a start edge during a FIRE pulse still gives the first window a FIRE
-edge of its own. Edges of OUT are counted in the OUT domain by a
-2-bit Gray counter and synchronized into the clock domain. A window with one
-edge is a hit, and a window with more is an extra. The level of OUT is also
-sampled on the falling clock edge 15 ns after each FIRE rises, and a window
-whose OUT is still high there is late, because the pixel has not re-armed.
-A pixel whose recharge switch is open is restored by the sink alone. Its OUT
-stayed high for 21 ns to 33 ns after an injection in development runs of
-such a copy at the five corners, so it fails as late (``make dead-recharge``).
+The self-test logic fires 100 injections from a 100 MHz clock and opens a
+window for each. It takes the hold-off code on its code input at the start
+edge, and the window and the re-arm sample follow the code as the table
+below gives. You must give it the code that HO1 and HO0 carry. Each run opens
+with one window of FIRE low, so that a start edge during a FIRE pulse still
+gives the first window a FIRE edge of its own, and a start soon after an
+injection does not find the pixel busy at a long code. Edges of OUT are
+counted in the OUT domain by a 2-bit Gray counter and synchronized into the
+clock domain. A window with one edge is a hit, and a window with more is an
+extra. The level of OUT is also sampled on the falling clock edge at the
+re-arm sample, and a window whose OUT is still high there is late, because
+the pixel has not re-armed. A pixel whose recharge switch is open is restored
+by the sink alone, so it fails as late at code 0 (``make dead-recharge``),
+and a pixel whose long timer never ends fails as late at its code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Window
+     - Re-arm sample after FIRE
+     - Longest dead time it allows for
+   * - 0
+     - 80 ns
+     - 15 ns
+     - 10 ns
+   * - 1
+     - 100 ns
+     - 35 ns
+     - 27 ns
+   * - 2
+     - 140 ns
+     - 85 ns
+     - 68 ns
+   * - 3
+     - 220 ns
+     - 155 ns
+     - 135 ns
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +291,12 @@ such a copy at the five corners, so it fails as late (``make dead-recharge``).
    * - det
      - input
      - the pixel's OUT
+   * - code[1:0]
+     - input
+     - the hold-off code on HO1 and HO0, taken at the start edge
    * - fire
      - output
-     - to the pixel's FIRE, high for 20 ns every 80 ns
+     - to the pixel's FIRE, high for 20 ns at the start of each window
    * - count[6:0]
      - output
      - windows with exactly one edge
@@ -236,17 +310,20 @@ such a copy at the five corners, so it fails as late (``make dead-recharge``).
 Layout
 ------
 
-The quench core (cascode, sink, keeper, recharge and discriminator) is drawn
-by ``layout/quench_core.tcl`` from the kit's device generators and measures
-37.2 um by 30.5 um. It has zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, and it matches its schematic in LVS. Mc sits alone in
-its isolated p-well over deep n-well, with its body tied to VS and the deep
-n-well to VDD through its n-well ring. The other devices stand in two pairs
-of rows, nfets below and pfets above, with shared tap strips. The hold-off
-copy Mst, the receiver pair on HOLD and Chold stand side by side with their
-gates in one direction, and so do Crch, its receiver and the timing nfet,
-because their gradients set the hold-off and RCH times. Every port is
-labelled on metal2. The bias mirror and the injector are not drawn.
+The quench core (cascode, sink, keeper, recharge, discriminator and the
+long hold-off timer, 159 devices) is drawn by ``layout/quench_core.tcl``
+from the kit's device generators and measures @@CORE_SIZE@@. It has zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, and it
+matches its schematic in LVS. Mc sits alone in its isolated p-well over deep
+n-well, with its body tied to VS and the deep n-well to VDD through its
+n-well ring. The other devices stand in four pairs of rows, nfets below and
+pfets above, with shared tap strips, and the long hold-off block fills the
+upper two pairs. The hold-off copy Mst, the receiver pair on HOLD and Chold
+stand side by side with their gates in one direction, and so do Crch, its
+receiver and the timing nfet, and the long timer's current units, its
+capacitor and its receiver, because their gradients set the hold-off and RCH
+times. Every port is labelled on metal2. The bias mirror and the injector
+are not drawn.
 
 .. figure:: quench_core_layout.png
    :width: 500

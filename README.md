@@ -8,6 +8,10 @@ nfet, timed by a current-starved delay, restores the anode, and an inverter
 discriminator turns the cascode source into a digital pulse. A bias mirror
 takes a 500 nA reference, and a MIM charge injector with a SystemVerilog
 self-test lets a production tester fire electrical avalanches in the dark.
+Two static inputs HO[1:0] select the hold-off against afterpulsing: code 0
+gives the shortest dead time, and codes 1, 2 and 3 add a timer of their own
+for about 20, 50 and 100 ns of dead time at typical. Every nfet source
+returns to the 0.1 V rail VQ, so every node swings between VQ and VDD.
 
 ```
               VHV = vbd + vex + VQ
@@ -24,10 +28,11 @@ self-test lets a production tester fire electrical avalanches in the dark.
         |  logic pull-downs on VQ                |
         |  discriminator -> DET -> busy latch,   |
         |  hold-off (VBN, Chold), RCH timer      |
+        |  long_holdoff (VBP, Cramp) <- HO1, HO0 |
         +-----------------+----------------------+
                           OUT          BUSY ------------> test_injector
-  IBIAS 500 nA -> [bias_mirror] -> VBN, VBQ, VBP
-  clk, rst_n, start, OUT -> [self_test] -> FIRE, count[6:0], done, pass
+  IBIAS 500 nA -> [bias_mirror] -> VBN, VBQ, VBP   (diodes on VQ)
+  clk, rst_n, start, code, OUT -> [self_test] -> FIRE, count[6:0], done, pass
 ```
 
 ## Results
@@ -113,7 +118,8 @@ Run the tests:
 | `make signoff` | signs off `signoff/pixel.toml` and `signoff/core.toml`, as CI does |
 | `make schematic` | every pixel bench at every corner on the core's schematic, into `build/schematic`, and 30 mismatch samples of the event bench, into `build/schematic_mismatch` |
 | `make crossed` | the crossed corners of `benches/crossed.toml`, outside CI, into `build/crossed` |
-| `make dead-recharge` | the self-test of a copy without the recharge switch, which must read pass = 0 |
+| `make dead-recharge` | the self-test of a copy without the recharge switch at the five corners, each of which must read pass = 0 |
+| `make vq-range` | the pixel's rows with VQ at 0.05 V and 0.15 V, outside CI, into `build/vq_range` |
 | `make logic` | the self-test's logic bench and reset test in Icarus |
 | `make flow` | the self-test through the stock OpenROAD flow on sky130hd, into `build/flow` |
 | `make count-loss` | photon trains at two random rates on transistors against the array model, outside CI, into `doc/count_loss_points.csv` |
@@ -127,7 +133,7 @@ The datasheet is in `doc/datasheet.rst`, the reviews in
 
 | Folder | Contents |
 |---|---|
-| `cells/` | SPICE subcircuits, one block a file; `pixel.spice` is the top level |
+| `cells/` | SPICE subcircuits, one block a file; `pixel.spice` is the top level, and `long_holdoff.spice` holds the hold-off codes' timer |
 | `layout/` | Magic script that draws the quench core, and the script that pictures it |
 | `benches/` | ngspice testbenches, the SPAD model, the bench fixture, post scripts, the crossed corners, the model bench and the logic benches |
 | `rtl/` | the self-test logic and a behavioural model of the pixel |
