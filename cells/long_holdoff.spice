@@ -5,60 +5,30 @@
 * the device between the node and its rail is off, because a floating stack
 * node was kicked 0.4 V over VDD by the gate below it.
 
-* buffer BUSY
+* buffer BUSY for the sink gate
 XMn1 BUSYB BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1 BUSYB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn2 BUSYL BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp2 BUSYL BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* delay BUSY for the sampling window
-* Each stage is a small inverter starved by long devices with fixed gates,
-* so no large gate switches at every event. With the long devices at the
-* output instead, the switches' edges coupled through their channels and
-* drove DELAY1 0.8 V past the rails.
-XMs3 s3 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn3 DELAY1 BUSYL s3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp3 DELAY1 BUSYL t3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt3 t3 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs4 s4 VDD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn4 BUSYD DELAY1 s4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp4 BUSYD DELAY1 t4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt4 t4 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* sampling window, from the rise of BUSY until its delayed copy follows
-* EVAL = !(BUSYB | BUSYD)
-XMn7 EVAL BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn8 EVAL BUSYD VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp7 n7 BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp8 EVAL BUSYD n7 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt7 n7 BUSYB EVAL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* precharge once BUSY and its delayed copy are both low
-* PRECHARGEB = !(BUSYB & DELAY1)
-* DELAY1 sits on top, so that each gate edge kicks the stack node away from
-* the rail it is nearest to.
-XMn9 PRECHARGEB DELAY1 n9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn10 n9 BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp9 PRECHARGEB BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp10 PRECHARGEB DELAY1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt9 n9 BUSYB PRECHARGEB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * code inputs, sampled onto precharged nodes
-* Each input drives one nfet on VQ whose drain reaches its node through the
-* sampling switch and a cascode with its gate at VDD, so no device spans an
-* input and VDD, and the switch's gate edge does not reach the node. A node
-* is precharged by one small pfet while idle and is discharged only inside
-* the sampling window, so the receivers draw no static current and a code
-* change during an event waits for the next one. BUSY stays high through a
-* restarted hold-off, which keeps the code.
-XMpr1 CODE1 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each input drives one nfet on VQ whose drain reaches its node through two
+* sampling switches and a cascode with its gate at VDD, so no device spans an
+* input and VDD, and the switches' gate edges do not reach the node. A node
+* is precharged by one small pfet while BUSY is low and is discharged only
+* while BUSY and HXB are both high, which is the code-0 hold-off. The window
+* takes two nets that switch at every event anyway, so nothing else in the
+* block switches at code 0, and a code change after HXB falls waits for the
+* next event. A restarted hold-off opens the window again without a
+* precharge, so there a changed code can set bits but never clear them.
+XMpr1 CODE1 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMev1 y1 EVAL x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcas1 CODE1 VDD y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpr0 CODE0 PRECHARGEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMev1 y1 BUSY x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhx1 z1 HXB y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas1 CODE1 VDD z1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr0 CODE0 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMev0 y0 EVAL x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcas0 CODE0 VDD y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMev0 y0 BUSY x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhx0 z0 HXB y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas0 CODE0 VDD z0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold the sampled bits, BIT1 and BIT0 high for an input at VDD
 * The keeper's pfet is only moderately weak, so that it returns a node that

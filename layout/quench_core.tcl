@@ -103,64 +103,6 @@ set pairs {
         }
     }
     {
-        delay {
-            low  LMs3  n    0.42 6    ls3   VDD   VQ      VSS
-            high LMt3  p    0.42 2    lt3   VQ    VDD     VDD
-            low  LMs4  n    0.42 6    ls4   VDD   VQ      VSS
-            high LMt4  p    0.42 2    lt4   VQ    VDD     VDD
-            low  LMn3  n    0.42 0.15 DELAY1 BUSYL ls3    VSS
-            v    LMp3  p    0.42 0.15 DELAY1 BUSYL lt3    VDD
-            low  LMn4  n    0.42 0.15 BUSYD DELAY1 ls4    VSS
-            v    LMp4  p    0.42 0.15 BUSYD DELAY1 lt4    VDD
-        }
-        busy {
-            low  LMn2  n    0.42 0.15 BUSYL BUSYB VQ      VSS
-            v    LMp2  p    0.42 0.15 BUSYL BUSYB VDD     VDD
-            low  LMn1  n    0.42 0.15 BUSYB BUSY  VQ      VSS
-            v    LMp1  p    0.42 0.15 BUSYB BUSY  VDD     VDD
-        }
-        window {
-            low  LMn7  n    0.42 0.15 EVAL  BUSYB VQ      VSS
-            v    LMp7  p    1    0.15 ln7   BUSYB VDD     VDD
-            low  LMt7  n    0.42 0.15 EVAL  BUSYB ln7     VSS
-            low  LMn8  n    0.42 0.15 EVAL  BUSYD VQ      VSS
-            v    LMp8  p    1    0.15 EVAL  BUSYD ln7     VDD
-        }
-        precharge {
-            low  LMn10 n    0.42 0.15 ln9   BUSYB VQ      VSS
-            v    LMp9  p    0.42 0.15 PRECHARGEB BUSYB VDD VDD
-            high LMt9  p    0.42 0.15 ln9   BUSYB PRECHARGEB VDD
-            low  LMn9  n    0.42 0.15 PRECHARGEB DELAY1 ln9 VSS
-            v    LMp10 p    0.42 0.15 PRECHARGEB DELAY1 VDD VDD
-        }
-        sink {
-            low  LMn18 n    0.42 0.15 SINKOFF BUSYB VQ    VSS
-            v    LMp18 p    1    0.15 ln18  BUSYB VDD     VDD
-            low  LMt18 n    0.42 0.15 SINKOFF BUSYB ln18  VSS
-            low  LMn19 n    0.42 0.15 SINKOFF ZERO VQ     VSS
-            v    LMp19 p    1    0.15 SINKOFF ZERO ln18   VDD
-            low  LMn20 n    0.42 0.15 SINKON SINKOFF VQ   VSS
-            v    LMp20 p    1    0.15 SINKON SINKOFF VDD  VDD
-        }
-        start {
-            low  LMn22 n    0.42 0.15 START HXB   VQ      VSS
-            v    LMp23 p    0.42 0.15 START HXB   ln22    VDD
-            low  LMn23 n    0.42 0.15 START ZERO  VQ      VSS
-            v    LMp22 p    0.42 0.15 ln22  ZERO  VDD     VDD
-            low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
-            low  LMn24 n    1    0.15 STARTB START VQ     VSS
-            v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
-        }
-        code {
-            high LMpr1 p    0.42 0.15 CODE1 PRECHARGEB VDD VDD
-            high LMpr0 p    0.42 0.15 CODE0 PRECHARGEB VDD VDD
-            low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
-            high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
-            low  LMev1 n    1    0.15 ly1   EVAL  lx1     VSS
-            v    LMev0 n    1    0.15 ly0   EVAL  lx0     VSS
-            low  LMcas1 n   1    0.15 CODE1 VDD   ly1     VSS
-            v    LMcas0 n   1    0.15 CODE0 VDD   ly0     VSS
-        }
         bits {
             low  LMn12 n    0.42 0.15 BIT1  CODE1 VQ      VSS
             v    LMp12 p    1    0.15 BIT1  CODE1 VDD     VDD
@@ -177,6 +119,40 @@ set pairs {
             low  LMt16 n    0.42 0.15 ZERO  BIT1  ln16    VSS
             low  LMn17 n    0.42 0.15 ZERO  BIT0  VQ      VSS
             v    LMp17 p    1    0.15 ZERO  BIT0  ln16    VDD
+        }
+        busy {
+            low  LMn1  n    0.42 0.15 BUSYB BUSY  VQ      VSS
+            v    LMp1  p    0.42 0.15 BUSYB BUSY  VDD     VDD
+        }
+        sink {
+            low  LMn18 n    0.42 0.15 SINKOFF BUSYB VQ    VSS
+            v    LMp18 p    1    0.15 ln18  BUSYB VDD     VDD
+            low  LMt18 n    0.42 0.15 SINKOFF BUSYB ln18  VSS
+            low  LMn19 n    0.42 0.15 SINKOFF ZERO VQ     VSS
+            v    LMp19 p    1    0.15 SINKOFF ZERO ln18   VDD
+            low  LMn20 n    0.42 0.15 SINKON SINKOFF VQ   VSS
+            v    LMp20 p    1    0.15 SINKON SINKOFF VDD  VDD
+        }
+        code {
+            high LMpr1 p    0.42 0.15 CODE1 BUSY  VDD     VDD
+            high LMpr0 p    0.42 0.15 CODE0 BUSY  VDD     VDD
+            low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
+            high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
+            low  LMhx1 n    1    0.15 lz1   HXB   ly1     VSS
+            v    LMhx0 n    1    0.15 lz0   HXB   ly0     VSS
+            low  LMev1 n    1    0.15 ly1   BUSY  lx1     VSS
+            v    LMev0 n    1    0.15 ly0   BUSY  lx0     VSS
+            low  LMcas1 n   1    0.15 CODE1 VDD   lz1     VSS
+            v    LMcas0 n   1    0.15 CODE0 VDD   lz0     VSS
+        }
+        start {
+            low  LMn22 n    0.42 0.15 START HXB   VQ      VSS
+            v    LMp23 p    0.42 0.15 START HXB   ln22    VDD
+            low  LMn23 n    0.42 0.15 START ZERO  VQ      VSS
+            v    LMp22 p    0.42 0.15 ln22  ZERO  VDD     VDD
+            low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
+            low  LMn24 n    1    0.15 STARTB START VQ     VSS
+            v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
         }
     }
     {
