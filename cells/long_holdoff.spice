@@ -19,19 +19,17 @@ XMp1 BUSYB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * block switches at code 0, and a code change after HXB falls waits for the
 * next event. A restarted hold-off opens the window again without a
 * precharge, so there a changed code can set bits but never clear them.
-* The HXB switch sits next to the input nfet and BUSYB ties their node to VQ
-* while idle, so an input's falling edge never kicks that node below VSS
-* under a switch's high gate. The tie is long, because it still conducts
-* for one gate delay after BUSY rises and takes charge from the code node.
+* The HXB switch sits next to the input nfet, because the BUSY switch there
+* saw an input's fall during the long hold-off kick the node below VSS under
+* its high gate. While idle the HXB switch joins that node to the next one,
+* which halves the same kick.
 XMpr1 CODE1 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMti1 x1 BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhx1 y1 HXB x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMev1 n7 BUSY y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas1 CODE1 VDD n7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpr0 CODE0 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMti0 x0 BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhx0 y0 HXB x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMev0 n9 BUSY y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas0 CODE0 VDD n9 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

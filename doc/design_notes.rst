@@ -1559,13 +1559,13 @@ Programmable hold-off
 =====================
 
 The long codes are timed by a block of their own (cells/long_holdoff.spice).
-It samples HO1 and HO0 when BUSY rises, starts a ramp when the code-0
-hold-off ends (HXB falls), and holds RCH and the RCH timer through EXTEND
-until the ramp's receiver trips. SINKON opens the sink Mq at its VQ end and
-the keeper stack at its VS end while the pixel is busy at codes 1 to 3. The
-figures below are from ``signoff sim signoff/pixel.toml holdoff --schematic
---samples 0`` at the corner named, or from hand-run copies of its deck with
-more nodes saved.
+It samples HO1 and HO0 during the code-0 hold-off, while BUSY and HXB are
+both high, starts a ramp when the code-0 hold-off ends (HXB falls), and
+holds RCH and the RCH timer through EXTEND until the ramp's receiver trips.
+SINKON opens the sink Mq at its VQ end and the keeper stack at its VS end
+while the pixel is busy at codes 1 to 3. The figures below are from
+``signoff sim signoff/pixel.toml holdoff --schematic --samples 0`` at the
+corner named, or from hand-run copies of its deck with more nodes saved.
 
 Long timer starved by its own switch
 ------------------------------------
@@ -1721,3 +1721,73 @@ discriminator changed. It stays with the long hold-off block removed and
 with either keeper switch, each of the two recharge changes alone gave
 297.4 ps, and the figure depends on the time step (319.3 ps and 326.2 ps
 with 10 ps steps), so the cause is not yet found.
+
+Energy per event with the long hold-off
+---------------------------------------
+
+Cause: on the first drawing of the block the energy per event at ff_hot was
+2.21 pJ against 2 pJ (``signoff sim signoff/pixel.toml event --corner ff_hot
+--samples 0`` at 2d5e431). The block's BUSY buffer, its starved delay on
+BUSY, the sampling window EVAL and the precharge gate switched at every event
+even at code 0, and their nets (BUSYB, BUSYL, DELAY1, BUSYD, EVAL and
+PRECHARGEB) carried about 0.2 pJ of it on the extraction.
+
+Fix: the code is now sampled during the code-0 hold-off. The window is
+BUSY and HXB both high, made by two series switches in each input's stack,
+and the precharge pfets take BUSY at their gates, so the delay, its second
+BUSY buffer, the window gate and the precharge gate are gone. The code must
+be settled before HXB falls and is held until BUSY falls. Nothing in the
+block switches at code 0 apart from BUSYB and the gates on BUSY and HXB. The
+lower pair of the block's rows now holds, from the left, the sampled bits,
+the ZERO gate, the BUSY buffer, the sink gate, the code inputs and the START
+gate, so the code inputs and the START gate stand over the RCH receiver and
+near the BUSY driver. The device table holds 138 transistors, and the core
+measures 3061 um2.
+
+Three arrangements of the switches were run. The figures are from ``signoff
+sim signoff/pixel.toml BENCH --corner CORNER --samples 0`` on the extraction
+at each revision.
+
+===========================================  =========  =========  =========
+Figure                                       253d369    9e09c9f    A1.348MPT3
+===========================================  =========  =========  =========
+Energy at ff_hot (pJ)                        1.890      1.977      1.893
+Energy at ff_cold (pJ)                       1.631      1.718      1.635
+Energy at tt (pJ)                            1.343      1.402      1.348
+Stress, worst terminal pair at ff_cold (V)   2.046      1.976      1.973
+Stress, worst terminal pair at ff_hot (V)    2.035      1.977      1.979
+===========================================  =========  =========  =========
+
+* At 253d369 the BUSY switch sat next to the input nfet. When HXB fell with
+  the code node low and the input low (the power-up state), its edge kicked
+  the two lower stack nodes to -0.055 V under the BUSY switch's gate at VDD,
+  2.046 V gate-source on Mev0 at ff_cold.
+* At 9e09c9f the HXB switch sat next to the input nfet and a long nfet on
+  BUSYB (W = 0.42 um, L = 0.5 um) tied its node to VQ while idle. The stress
+  bench passed, but at code 0 the tie discharged the two lower stack nodes
+  after every event, and each window shared the code nodes' charge with them
+  again, which added 0.09 pJ at ff_hot.
+* A1.348MPT3 keeps the HXB switch next to the input nfet without the tie. At
+  code 0 the stack nodes stay charged between events. While idle the HXB
+  switch joins the two lower stack nodes, so an input's fall kicks them by
+  about half as much as the single node of 253d369. At ff_hot HO0's fall
+takes them to -0.001 V against -0.068 V, which leaves the HXB switch Mhx0 at
+1.979 V gate-source, under the 1.98 V rating by only 1 mV.
+
+A restarted hold-off opens the window again without a precharge, so a code
+changed during an event can set bits at a restart but never clear them.
+
+Drawing the new rows
+--------------------
+
+Cause: with the code inputs at the left end of their pair, HXB's track in
+the channel below the pair ran over the column of Mp30, whose gate track (KX)
+the drawing places at a fixed depth outside the packed tracks, and the two
+tracks overlapped, so LVS found HXB shorted to KX. With the code inputs over
+the RCH receiver, the HXB switches' gate pad stood 0.31 um from an HXB gate
+pad of the receiver, and the two via1 cuts violated via.2.
+
+Fix: the code inputs stand right of Mp30's column, and the HXB switches come
+before the BUSY switches in the row, which moves their gate pad 1 um away.
+The stress bench saves a fixed list of nodes, so the new stack nodes between
+the BUSY switch and the cascode take the names n7 and n9 from that list.

@@ -138,8 +138,6 @@ set pairs {
             high LMpr0 p    0.42 0.15 CODE0 BUSY  VDD     VDD
             low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
             high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
-            low  LMti1 n    0.42 0.5  lx1   BUSYB VQ      VSS
-            v    LMti0 n    0.42 0.5  lx0   BUSYB VQ      VSS
             low  LMhx1 n    1    0.15 ly1   HXB   lx1     VSS
             v    LMhx0 n    1    0.15 ly0   HXB   lx0     VSS
             low  LMev1 n    1    0.15 ln7   BUSY  ly1     VSS
