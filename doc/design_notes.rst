@@ -1774,6 +1774,13 @@ Stress, worst terminal pair at ff_hot (V)    2.035      1.977      1.979
 takes them to -0.001 V against -0.068 V, which leaves the HXB switch Mhx0 at
 1.979 V gate-source, under the 1.98 V rating by only 1 mV.
 
+At 719c8e0 the other rows hold on the extraction. Code 0's dead time is
+5.38 ns at ff_hot, 5.32 ns at ff_cold and 6.58 ns at tt, and the trigger
+delay 162 ps, 167 ps and 195 ps. The long codes give 19.6 ns, 47.1 ns and
+87.5 ns at tt, 27.6 ns, 62.4 ns and 109.7 ns at ss_cold and 16.6 ns,
+44.3 ns and 86.4 ns at ff_hot, in order and with at most 5.2 % excess bias,
+and the train at ss_cold counts without error.
+
 A restarted hold-off opens the window again without a precharge, so a code
 changed during an event can set bits at a restart but never clear them.
 
