@@ -1749,7 +1749,7 @@ sim signoff/pixel.toml BENCH --corner CORNER --samples 0`` on the extraction
 at each revision.
 
 ===========================================  =========  =========  =========
-Figure                                       253d369    9e09c9f    A1.348MPT3
+Figure                                       253d369    9e09c9f    719c8e0
 ===========================================  =========  =========  =========
 Energy at ff_hot (pJ)                        1.890      1.977      1.893
 Energy at ff_cold (pJ)                       1.631      1.718      1.635
@@ -1767,12 +1767,12 @@ Stress, worst terminal pair at ff_hot (V)    2.035      1.977      1.979
   bench passed, but at code 0 the tie discharged the two lower stack nodes
   after every event, and each window shared the code nodes' charge with them
   again, which added 0.09 pJ at ff_hot.
-* A1.348MPT3 keeps the HXB switch next to the input nfet without the tie. At
+* 719c8e0 keeps the HXB switch next to the input nfet without the tie. At
   code 0 the stack nodes stay charged between events. While idle the HXB
   switch joins the two lower stack nodes, so an input's fall kicks them by
   about half as much as the single node of 253d369. At ff_hot HO0's fall
-takes them to -0.001 V against -0.068 V, which leaves the HXB switch Mhx0 at
-1.979 V gate-source, under the 1.98 V rating by only 1 mV.
+  takes them to -0.001 V against -0.068 V, which leaves the HXB switch Mhx0
+  at 1.979 V gate-source, under the 1.98 V rating by only 1 mV.
 
 At 719c8e0 the other rows hold on the extraction. Code 0's dead time is
 5.38 ns at ff_hot, 5.32 ns at ff_cold and 6.58 ns at tt, and the trigger
