@@ -135,7 +135,7 @@ XCramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * The feedback pfet pulls the ramp to VDD once the receiver has tripped, so
 * the slow ramp crosses the trip only once and at a fast edge. It is long,
 * so that the ramp's final rise does not pull RAMPB below VQ.
-XMn41 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn41 RAMPB RAMP VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp41 RAMPB RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp42 RAMP RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -8,9 +8,7 @@
 
 * busy latch, set by DET level, reset by the end of RCH
 * DET still high when the reset lifts sets the latch again, which restarts
-* the hold-off for a photon that arrived during RCH. Mch loads HELD while it
-* is low, because HELDN's fall pulled HELD 0.12 V below VQ at the injector's
-* DET edge.
+* the hold-off for a photon that arrived during RCH.
 XMn10 HELD KX VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn11 HELD HELDN VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp10 n10 KX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,18 +17,14 @@ XMn12 HELDN DET VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XMn13 HELDN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp12 n12 DET VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp13 HELDN HELD n12 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMch VDD HELD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffered latch for the precharge
 * HELDB rises slowly through its weak pull-up, so the precharge pfet turns
 * off while the copy already draws its current, and its gate charge does not
-* lift HOLD above VDD. BUSYN falls slowly through the long Mn50 into the
-* load Mcb, and Mn51 is narrow, because a fast fall pulled HELDB 0.1 V below
-* VQ while HOLD was at VDD.
-XMn50 BUSYN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lift HOLD above VDD.
+XMn50 BUSYN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp50 BUSYN HELD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcb VQ BUSYN VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn51 HELDB BUSYN VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn51 HELDB BUSYN VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold-off ramp on Chold

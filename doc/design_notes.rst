@@ -1021,6 +1021,32 @@ Figures: ``signoff sim signoff/pixel.toml holdoff --corner tt,ss_cold,ff_hot
 --samples 0`` on the extraction, before and after each step, with the ramp,
 START and DONE saved in a copy of the bench.
 
+After the sampler moved into the code-0 hold-off and the latch buffer's loads
+came in, code 1 read 20.19 ns at tt and 27.55 ns at ss_cold on the
+extraction, 1.36 times. A weaker receiver nfet (L = 4 um for 2.4 um) moves the
+trip closer to VDD - |Vtp| once more, and gives 22.45 ns at tt and 30.14 ns
+at ss_cold (1.34 times), with codes 2 and 3 at 1.19 and 1.11 times. The rows
+of the codes are set at 35% around these typical figures of the extraction.
+Code 1 at ss_cold keeps only 0.17 ns to its bound, and its rows are not
+judged over mismatch.
+
+
+Loads on the latch buffer against the extraction
+------------------------------------------------
+
+The loads on HELD and BUSYN and the slower Mn50 and narrower Mn51 (see
+"Device stress with the long hold-off") closed kicks that the core's
+schematic showed at ff_cold. On the extraction the same nets carry their
+wiring, and without those loads the stress bench at ff_cold and ff_hot reads
+1.9786 V at most (Mhx0 at ff_hot, gate-source), while with them the code-0
+dead time at ss_cold grew from 9.29 ns to 9.50 ns and the energy at ff_hot
+from 1.92 pJ to 1.94 pJ. The loads were removed, so the latch buffer is as it
+was before the long hold-off, and the stress rows are met on the extraction.
+
+Figures: ``signoff sim signoff/pixel.toml stress --corner ff_cold,ff_hot
+--samples 0`` and ``signoff sim signoff/pixel.toml event holdoff --corner
+tt,ss_cold,ff_hot --samples 0``, with and without the loads.
+
 
 Corners
 =======

@@ -88,12 +88,10 @@ set pairs {
             low  Mn24  n    1    0.15 HX    BUSYN VQ      VSS
         }
         buffer {
-            low  Mn50  n    1    0.3  BUSYN HELD  VQ      VSS
+            low  Mn50  n    1    0.15 BUSYN HELD  VQ      VSS
             ^    Mp50  p    0.42 0.15 BUSYN HELD  VDD     VDD
-            high Mch   p    0.42 1    VDD   HELD  VDD     VDD
-            low  Mn51  n    0.42 0.15 HELDB BUSYN VQ      VSS
+            low  Mn51  n    0.5  0.15 HELDB BUSYN VQ      VSS
             v    Mp51  p    0.42 0.3  HELDB BUSYN VDD     VDD
-            low  Mcb   n    0.42 0.5  VQ    BUSYN VQ      VSS
         }
         holdoff {
             high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
@@ -191,7 +189,7 @@ set pairs {
             high LMw2  p    0.42 0.15 RAMP  SELECT2B ldrain2 VDD
             high LMw3  p    0.42 0.15 RAMP  SELECT1B ldrain3 VDD
             high Cramp cap  3.6  3.6  RAMP  -     VSS     -
-            low  LMn41 n    0.42 2.4  RAMPB RAMP  VQ      VSS
+            low  LMn41 n    0.42 4    RAMPB RAMP  VQ      VSS
             ^    LMp41 p    4    0.25 RAMPB RAMP  VDD     VDD
             high LMp42 p    0.42 1    RAMP  RAMPB VDD     VDD
             high LMpf  p    1    0.15 RAMPB START VDD     VDD
