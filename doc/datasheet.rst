@@ -89,14 +89,67 @@ end and the keeper stack at its VS end, so the anode stays within a few
 percent of its top and the SPAD stays below breakdown until RCH starts. A
 photon during RCH restarts a full hold-off at every code.
 
-The code is sampled when BUSY rises and held until the event ends, so a
-change of HO1 or HO0 during an event takes effect at the next one. Each input
-drives the gate of an nfet whose source is on VQ and whose drain reaches a
-precharged node through a cascode with its gate at VDD. No device spans an
+The code is sampled during the code-0 hold-off, while BUSY and HXB are both
+high, and held until the event ends, so a change of HO1 or HO0 later in an
+event takes effect at the next one. A photon in RCH that restarts the
+hold-off opens the window again without a new precharge, so a code changed
+during such an event can set a bit there but not clear it. You should change
+the code while the pixel is idle. Each input drives the gate of an nfet
+whose source is on VQ and whose drain reaches a precharged node through two
+sampling switches and a cascode with its gate at VDD. No device spans an
 input and VDD, and the inputs draw no static current. You can drive them from
 logic that returns to VSS.
 
-@@CODES_TABLE@@
+.. list-table:: Dead time of each code on the extracted core, pixel run
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Idle current, tt
+     - Afterpulsing, estimate
+   * - 0
+     - 6.58 ns
+     - 9.29 ns
+     - 9.16 ns
+     - 5.33 ns
+     - 5.38 ns
+     - 1.27 uA
+     - 0.05%
+   * - 1
+     - 22.45 ns
+     - 30.14 ns
+     - 29.01 ns
+     - 18.34 ns
+     - 20.74 ns
+     - 1.27 uA
+     - 0.003% to 0.02%
+   * - 2
+     - 55.13 ns
+     - 65.68 ns
+     - 64.77 ns
+     - 48.92 ns
+     - 58.83 ns
+     - 1.27 uA
+     - under 0.005%
+   * - 3
+     - 102.22 ns
+     - 113.23 ns
+     - 114.76 ns
+     - 94.53 ns
+     - 113.92 ns
+     - 1.27 uA
+     - under 0.001%
+
+The rows of the project's own configuration hold each long code within 35%
+of its typical figure at every corner, the codes in order, and the SPAD's
+excess bias when RCH starts under 10% of vex (5.2% at worst). The
+afterpulsing column is an estimate of the array model (see "Afterpulsing"
+below) from a trap-release model anchored at a published pixel, for trap
+lifetimes from 5 ns to 20 ns. It is not measured.
 
 Ports and supplies
 ------------------
@@ -312,7 +365,7 @@ Layout
 
 The quench core (cascode, sink, keeper, recharge, discriminator and the
 long hold-off timer, 159 devices) is drawn by ``layout/quench_core.tcl``
-from the kit's device generators and measures @@CORE_SIZE@@. It has zero
+from the kit's device generators and measures 48.3 um by 63.3 um (3,053 um2). It has zero
 DRC errors in the kit's KLayout deck and in Magic's full rules, and it
 matches its schematic in LVS. Mc sits alone in its isolated p-well over deep
 n-well, with its body tied to VS and the deep n-well to VDD through its
@@ -794,6 +847,33 @@ and the range over 16,384 pixels grows to about 122 ps in proportion.
 Between dies and conditions the delay moves by 217 ps, from 164.3 ps at
 ff_hot to 381.2 ps at ss_cold, which is an offset common to the array that
 the system's calibration removes.
+
+Hold-off codes and afterpulsing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model takes each code's long hold-off as the difference between the
+code's dead time and code 0's at the same corner, from the hold-off bench,
+and adds it to the pixel's blind interval and to its restarted hold-off. The
+count loss of each code at tt follows.
+
+@@MODEL_CODES@@
+
+Afterpulsing is estimated from one trap level. Carriers trapped in the
+avalanche are released with a lifetime tau, a carrier released while the
+SPAD is still below breakdown is lost, and one released after the re-arm
+fires it with a probability that grows about in proportion to the excess
+bias. So P(T, V) = P_ref (V / V_ref) exp(-(T - T_ref) / tau), anchored at
+0.08% for an 8 ns dead time at 4.4 V of excess bias, the pixel with
+cascoded quenching and active recharge in Lindner, Time-resolved
+Single-photon Detector Arrays for High Resolution Near-infrared Optical
+Tomography, section 2.5.3. That pixel's trapped charge is taken for this
+one, which its smaller anode swing makes pessimistic. The same thesis,
+section 4.2.3, reports no measurable afterpulsing at a 50 ns dead time. The
+trap lifetime of the SPAD that you connect is not known here, so the table
+gives the estimate for 5, 10 and 20 ns. Each afterpulse adds P / (1 - P)
+counts per count.
+
+@@MODEL_AFTERPULSING@@
 
 You can print these tables from any sign-off run:
 

@@ -466,8 +466,8 @@ changed for each.
      - medium
      - A timer of its own (cells/long_holdoff.spice): copies of the VBP
        bias on a MIM capacitor with a regenerating receiver, started when
-       the code-0 hold-off ends. The code is sampled while BUSY rises and
-       held until the event ends.
+       the code-0 hold-off ends. The code is sampled during the code-0
+       hold-off and held until the event ends.
      - Code 0's rows unchanged; ``holdoff`` at every corner (rows
        holdoff_code1 to 3 and holdoff_order); ``stress``, which changes the
        code inside a long hold-off.
