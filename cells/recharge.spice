@@ -77,7 +77,7 @@ XMnj nk HXC nw VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMpw nk EXTENDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnw nw EXTENDB VQ VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMtw nw STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCrch KRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XCrch KRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 XMn30 KX KRAMP VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp30 KX KRAMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

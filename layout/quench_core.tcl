@@ -61,7 +61,7 @@ set pairs {
             v    Mk3   n    0.42 5    k3    VDD   k2      VSS
         }
         timer {
-            low  Crch  cap  4.9  4.9  KRAMP -     VSS     -
+            low  Crch  cap  5.0  5.0  KRAMP -     VSS     -
             low  Mnk   n    0.42 1.3  KRAMP VDD   nk      VSS
             low  Mn30  n    0.5  0.15 KX    KRAMP VQ      VSS
             v    Mp30  p    2    0.15 KX    KRAMP VDD     VDD
