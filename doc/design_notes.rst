@@ -1048,6 +1048,37 @@ Figures: ``signoff sim signoff/pixel.toml stress --corner ff_cold,ff_hot
 tt,ss_cold,ff_hot --samples 0``, with and without the loads.
 
 
+Photon late in RCH at ff_cold on the redrawn core
+-------------------------------------------------
+
+Cause: the clean-clone run of .ci/run at revision 568f60f missed the
+function row at ff_cold with one count error. The photon 0.15 ns before the
+end of RCH was merged into the previous pulse, because OUT was released only
+43 ps before RCH ended (55 ps on the former drawing, 73 ps needed). This is
+the mechanism of the open item crossed_late_release, now at a locked corner.
+
+Fix: Crch is 5.0 um square instead of 4.9 um, so RCH lasts about 4% longer
+and OUT is released 73 ps before it ends at ff_cold, where the photon counts
+again (``signoff sim signoff/pixel.toml train --corner ff_cold,ff_hot
+--samples 0``). Crch at 5.1 um left the layout script no clear place for the
+riser of the timer's stack node nw, so 5.0 um was taken. The dead time at
+ss_cold grows from 9.29 ns to 9.44 ns.
+
+
+Model bench at ss_cold with the long hold-off
+---------------------------------------------
+
+The same clean-clone run found the model bench failing at ss_cold. Its
+forced KRAMP ramp, the slower of the two, reads a net current of -148 uA
+between 0.67 V and 1.57 V, where the timer's own current is about 30 uA, so
+the two ramps no longer separate into a current and a capacitance. The other
+four corners give the model's parameters as before. Holding the long block's
+ZERO at code 0 in that run did not change it, so the cause lies elsewhere in
+the timer's new hold devices or in a restart within the forced run, and it
+was not found before this revision. The row stays open with the four corners'
+figures.
+
+
 Corners
 =======
 
