@@ -386,10 +386,17 @@ are not drawn.
 Results
 -------
 
-Every figure names the run that made it and the netlist it was taken on.
-Worst is over the five corners, and the mismatch rows take 30 fixed-seed
-samples at tt. The jitter row is an estimate from .noise, because ngspice's
-devices are silent in a transient.
+Every figure names the run that made it and the netlist it was taken on. In
+the pixel run the quench core is its extraction from the drawing
+(capacitance only), and the bias mirror and the injector, which are not
+drawn, are schematics. signoff's own table reads "met on the schematic" for
+these rows, because in a configuration of kind models any row whose netlist
+still holds a schematic block is labelled so, while its run folders show the
+core taken from its extraction. Worst is over the five corners. The locked
+mismatch rows take 30 fixed-seed samples at tt, and the project's own row on
+the trigger delay 30 at ss_cold. Rows marked "own row" are the project's own,
+in ``signoff/pixel.toml``. The jitter row is an estimate from .noise,
+because ngspice's devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -398,210 +405,28 @@ devices are silent in a transient.
      - Command
      - Netlist
    * - pixel
-     - ``signoff run signoff/pixel.toml`` at revision 06466c4
+     - ``signoff run signoff/pixel.toml --only spec`` at revision @@REV@@
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
-     - ``signoff run signoff/core.toml`` at revision 06466c4
+     - ``signoff run signoff/core.toml`` at revision @@REV@@
      - the same, with the core's DRC and LVS
-   * - schematic
-     - ``make schematic`` at revision 06466c4
-     - every block as a schematic, with no wire loads in the core
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted worst, pixel run
-     - Extracted tt, pixel run
-     - Schematic worst, schematic run
-     - Schematic tt, schematic run
+     - Worst, with its corner
+     - Netlist
      - Status
-   * - Dead time at 2.5 V excess bias
-     - 10 ns
-     - 9.03 ns (ss_cold)
-     - 6.48 ns
-     - 6.47 ns (ss_hot)
-     - 4.57 ns
-     - met
-   * - Dead time, stretch goal at typical
-     - 8 ns
-     -
-     - 6.48 ns
-     -
-     - 4.57 ns
-     - met
-   * - Dead time of the drawn core alone
-     - 10 ns
-     - 9.03 ns (ss_cold, core run)
-     - 6.48 ns (core run)
-     -
-     -
-     - met
-   * - Dead-time mismatch, sigma/mean
-     - 4%
-     -
-     - 0.85%
-     -
-     - 1.05%
-     - met
-   * - Trigger delay
-     - 400 ps
-     - 381 ps (ss_cold)
-     - 208 ps
-     - 298 ps (ss_cold)
-     - 174 ps
-     - met
-   * - Trigger-delay mismatch, sigma
-     - 30 ps
-     -
-     - 2.2 ps
-     -
-     - 1.4 ps
-     - met
-   * - Energy per event from VDD
-     - 2 pJ
-     - 1.67 pJ (ff_hot)
-     - 1.19 pJ
-     - 1.23 pJ (ff_hot)
-     - 0.85 pJ
-     - met
-   * - Quiescent current, bias included
-     - 2 uA
-     -
-     - 1.25 uA
-     -
-     - 1.25 uA
-     - met
-   * - Peak Vgs of every MOS device
-     - 1.98 V
-     - 2.028 V (ff_cold)
-     - 1.84 V
-     -
-     -
-     - open
-   * - Peak Vgd of every MOS device
-     - 1.98 V
-     - 2.022 V (ff_cold)
-     - 1.88 V
-     -
-     -
-     - open
-   * - Peak Vds of every MOS device
-     - 1.98 V
-     - 2.034 V (ff_hot)
-     - 1.84 V
-     -
-     -
-     - open
-   * - Self-test detected, of 100
-     - 100
-     - 100 (every corner)
-     - 100
-     - 100 (every corner)
-     - 100
-     - met
-   * - Self-test pass flag
-     - 1
-     - 1 (every corner)
-     - 1
-     - 1 (every corner)
-     - 1
-     - met
-   * - Injected against optical dead time
-     - 5%
-     - 1.70% (ss_cold)
-     - 0.08%
-     - 1.25% (ff_cold)
-     - 0.37%
-     - met
-   * - Photon train count errors
-     - 0
-     - 0 (every corner)
-     - 0
-     - 1 (ff_cold)
-     - 0
-     - met
-   * - Power-up sequence arms the pixel
-     - 1
-     - 1 (every corner)
-     - 1
-     - 1 (every corner)
-     - 1
-     - met
-   * - Trigger jitter, estimate from .noise
-     - none
-     - 0.198 ps (ss_cold)
-     - 0.088 ps
-     - 0.179 ps (ss_cold)
-     - 0.091 ps
-     - printed
-   * - Array model against the transistors, dead time
-     - 5%
-     - 0.67% (ss_hot)
-     - 0.60%
-     -
-     -
-     - met
-   * - Logic bench failures
-     - 0
-     -
-     - 0 (Icarus)
-     -
-     -
-     - met
-   * - Unknown outputs after reset
-     - 0
-     -
-     - 0 (Icarus)
-     -
-     -
-     - met
-   * - Flow routing and antenna violations
-     - 0
-     -
-     - 0 (routed)
-     -
-     -
-     - met
-   * - Flow setup slack, slow
-     - at least 0 ns
-     -
-     - 2.68 ns (routed)
-     -
-     -
-     - met
-   * - Flow hold slack, slow
-     - at least 0 ns
-     -
-     - 0.60 ns (routed)
-     -
-     -
-     - met
-   * - Flow setup slack, fast
-     - at least 0 ns
-     -
-     - 3.25 ns (routed)
-     -
-     -
-     - met
-   * - Flow hold slack, fast
-     - at least 0 ns
-     -
-     - 0.11 ns (routed)
-     -
-     -
-     - met
+@@TABLE@@
 
-On the core's schematic the photon 0.15 ns before the end of RCH is merged
-at ff_cold, which gives the one count error of the schematic run. The
-function rows are judged on the extracted core, where every corner counts
-without error, and the same mechanism is the open item of the crossed
-corners below.
-
-The array model, the logic bench, the reset test and the flow are described
-in their own sections below.
+The drawn core's dead time alone (core run) is @@CORE@@. The array model's
+row is open at ss_cold, where the model bench's forced timer ramp fails
+since the long hold-off was added (see the design notes). The other four
+corners agree within 0.75% in the clean-clone run of ``.ci/run`` at revision
+568f60f.
 
 .. figure:: corner_timing.png
    :width: 560
@@ -610,31 +435,28 @@ in their own sections below.
    extracted core. Drawn by ``doc/plots.py`` through ``make plots`` from
    ``build/signoff/pixel/spec/values.csv`` of the pixel run.
 
-The stress rows miss only at the fast corners, by kicks of 30 mV to 55 mV
-past a rail at a 1.98 V supply. The kicks come from the injector's set stack
-at two FIRE edges 2 ns apart, from HOLD as the hold-off copy forms its
-channel, and from the precharge pfet while HELDB overshoots. At tt and at
-both slow corners every device stays within its rating, and the anode and VS
-stay above 0.07 V in test mode. The three attempts on the stress rows are
-recorded in ``doc/design_notes.rst``. On the schematic the stress figures
-are not comparable, because the keeper stack's inner nodes, with junction
-capacitance only, jump during the supply ramp.
+Every device stays within its 1.98 V rating at every corner on the
+extracted core. The closest are the long block's HXB switch Mhx0 at ff_hot
+(@@STRESS@@ gate-source, when HO0 falls while the pixel is idle) and the
+injector's gate drivers. Every nfet source returns to VQ, so every node swings
+between VQ and VDD, and the fourth attempt on the stress rows, which closed
+them, is recorded in ``doc/design_notes.rst``.
 
-Mismatch is judged at tt. At ss_cold the 30 fixed-seed samples give a
-trigger-delay sigma of 15.4 ps around the nominal 381 ps, with two samples
-over 400 ps (406 ps and 420 ps), and a dead-time sigma of 1.0% of the mean
-(``signoff sim signoff/pixel.toml event --corner ss_cold --samples 30`` at
-revision 06466c4). The specification bounds the sigma, 30 ps, rather than
-the tail.
+The project's own row on the trigger delay holds each of 30 fixed-seed
+samples at ss_cold, where the delay is longest, to 400 ps. With the input
+nfet at 4.5 um and the cascode at 6 um, VS reaches its plateau sooner and
+the sigma there fell from 15.4 ps to under 10 ps (@@YIELD@@ at worst in the
+pixel run).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
 transistors at 1.62 V, the passives against the transistors and the skewed
 processes) are recorded in the design notes. Every injection there is
-detected with its dead time within 2.7% of the optical one, and the dead time
-stays under 8.4 ns. At ff_cold_vlow, ss_cold_rclow and sf_cold OUT is
-released 93 ps to 367 ps after RCH ends, so a photon in the last 0.15 ns of
-RCH is merged into the previous pulse. The idle current reaches 2.55 uA at
-ff_hot_rchigh through leakage.
+detected with its dead time within 2.7% of the optical one. At
+ff_cold_vlow, ss_cold_rclow and sf_cold OUT is released after RCH ends, so a
+photon in the last 0.15 ns of RCH is merged into the previous pulse (open
+item crossed_late_release). The idle current reaches 2.55 uA at
+ff_hot_rchigh through leakage. These runs were made on the drawn core before
+the hold-off codes were added, and were not repeated on this revision.
 
 Array model
 -----------

@@ -505,6 +505,24 @@ run at ff_hot printed one
 "time reversal" error of the Icarus shim, which voids that corner's rows in
 signoff but not the verdict that the target reads from the log.
 
+The target was run again at b8bc178, with the long hold-off's switch Mqs in
+series with the sink and the VBP mirror nfet at the bias diode's geometry,
+which feeds the VBQ diode. It rejected the copy at every corner.
+
+=========  ==========  ======  ==================================
+Corner     detected    pass    BUSY falls after the injection (ns)
+=========  ==========  ======  ==================================
+tt         100         0       33.8
+ss_cold    50          0       49.2
+ss_hot     50          0       55.7
+ff_cold    100         0       22.7
+ff_hot     100         0       31.3
+=========  ==========  ======  ==================================
+
+The later changes of the long block's sampler and timer, of Crch and of the
+latch buffer do not touch the sink's path, and the target was not run again
+after them.
+
 
 Probes into the drawn core
 --------------------------

@@ -37,62 +37,34 @@ returns to the 0.1 V rail VQ, so every node swings between VQ and VDD.
 
 ## Results
 
-Every figure names the run that made it and the netlist it was taken on.
-Worst is over the five corners of `signoff/pixel.limits.toml`, and the
-mismatch rows take 30 fixed-seed samples at tt. The jitter row is an
-estimate from .noise, because ngspice's devices are silent in a transient.
+Every figure names the run that made it and the netlist it was taken on. In
+the pixel run the quench core is its extraction from the drawing
+(capacitance only), and the bias mirror and the injector, which are not
+drawn, are schematics. signoff's own table reads "met on the schematic" for
+these rows, because in a configuration of kind models any row whose netlist
+still holds a schematic block is labelled so, while its run folders show the
+core taken from its extraction. Worst is over the five corners of
+`signoff/pixel.limits.toml`. The locked mismatch rows take 30 fixed-seed
+samples at tt, and the project's own row on the trigger delay 30 at ss_cold.
+Rows marked "own row" are the project's own, in `signoff/pixel.toml`, since
+the specification gives no figure for them. The jitter row is an estimate
+from .noise, because ngspice's devices are silent in a transient.
 
 | Run | Command | Netlist |
 |---|---|---|
-| pixel | `signoff run signoff/pixel.toml` at revision 06466c4 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
-| core | `signoff run signoff/core.toml` at revision 06466c4 | the same, with the core's DRC and LVS |
-| schematic | `make schematic` at revision 06466c4 | every block as a schematic, with no wire loads in the core |
+| pixel | `signoff run signoff/pixel.toml --only spec` at revision @@REV@@ | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
+| core | `signoff run signoff/core.toml` at revision @@REV@@ | the same, with the core's DRC and LVS |
 
-| Row | Limit | Extracted worst, pixel run | Extracted tt, pixel run | Schematic worst, schematic run | Schematic tt, schematic run | Status |
-|---|---|---|---|---|---|---|
-| Dead time at 2.5 V excess bias | 10 ns | 9.03 ns (ss_cold) | 6.48 ns | 6.47 ns (ss_hot) | 4.57 ns | met |
-| Dead time, stretch goal at typical | 8 ns |  | 6.48 ns |  | 4.57 ns | met |
-| Dead time of the drawn core alone | 10 ns | 9.03 ns (ss_cold, core run) | 6.48 ns (core run) |  |  | met |
-| Dead-time mismatch, sigma/mean | 4% |  | 0.85% |  | 1.05% | met |
-| Trigger delay | 400 ps | 381 ps (ss_cold) | 208 ps | 298 ps (ss_cold) | 174 ps | met |
-| Trigger-delay mismatch, sigma | 30 ps |  | 2.2 ps |  | 1.4 ps | met |
-| Energy per event from VDD | 2 pJ | 1.67 pJ (ff_hot) | 1.19 pJ | 1.23 pJ (ff_hot) | 0.85 pJ | met |
-| Quiescent current, bias included | 2 uA |  | 1.25 uA |  | 1.25 uA | met |
-| Peak Vgs of every MOS device | 1.98 V | 2.028 V (ff_cold) | 1.84 V |  |  | open |
-| Peak Vgd of every MOS device | 1.98 V | 2.022 V (ff_cold) | 1.88 V |  |  | open |
-| Peak Vds of every MOS device | 1.98 V | 2.034 V (ff_hot) | 1.84 V |  |  | open |
-| Self-test detected, of 100 | 100 | 100 (every corner) | 100 | 100 (every corner) | 100 | met |
-| Self-test pass flag | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
-| Injected against optical dead time | 5% | 1.70% (ss_cold) | 0.08% | 1.25% (ff_cold) | 0.37% | met |
-| Photon train count errors | 0 | 0 (every corner) | 0 | 1 (ff_cold) | 0 | met |
-| Power-up sequence arms the pixel | 1 | 1 (every corner) | 1 | 1 (every corner) | 1 | met |
-| Trigger jitter, estimate from .noise | none | 0.198 ps (ss_cold) | 0.088 ps | 0.179 ps (ss_cold) | 0.091 ps | printed |
-| Array model against the transistors, dead time | 5% | 0.67% (ss_hot) | 0.60% |  |  | met |
-| Logic bench failures | 0 |  | 0 (Icarus) |  |  | met |
-| Unknown outputs after reset | 0 |  | 0 (Icarus) |  |  | met |
-| Flow routing and antenna violations | 0 |  | 0 (routed) |  |  | met |
-| Flow setup slack, slow | at least 0 ns |  | 2.68 ns (routed) |  |  | met |
-| Flow hold slack, slow | at least 0 ns |  | 0.60 ns (routed) |  |  | met |
-| Flow setup slack, fast | at least 0 ns |  | 3.25 ns (routed) |  |  | met |
-| Flow hold slack, fast | at least 0 ns |  | 0.11 ns (routed) |  |  | met |
-
-On the core's schematic the photon 0.15 ns before the end of RCH is merged
-at ff_cold, which gives the one count error of the schematic run. The
-function rows are judged on the extracted core, where every corner counts
-without error, and the same mechanism is the open item of the crossed
-corners.
+@@TABLE@@
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
-full rules, matches its schematic in LVS, and measures 37.2 um by 30.5 um.
-The stress rows miss only at the fast corners, by kicks of 30 mV to 55 mV
-past a rail at a 1.98 V supply, and stay open with the record of three
-attempts in `doc/design_notes.rst`. On the schematic the stress figures are
-not comparable, because the keeper stack's inner nodes, with junction
-capacitance only, jump during the supply ramp. The array model's count loss
-and pile-up, the logic bench's cases and the flow are described in the
-datasheet, which also shows an optical event at tt, the dead time and
-trigger delay at each corner, and the count rate against the photon rate as
-plots that `make plots` redraws.
+full rules, matches its schematic in LVS, and measures 48.3 um by 63.3 um
+with 159 devices. Its dead time alone (core run) is @@CORE@@. The array
+model's agreement at ss_cold is open: its bench's forced timer ramp fails
+there since the long hold-off was added, and the other four corners agree
+within 0.75%. The datasheet gives the hold-off codes, VQ's current and
+range, the array model's count loss, pile-up and afterpulsing estimate, and
+the plots that `make plots` redraws.
 
 ## Use
 
