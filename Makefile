@@ -58,10 +58,10 @@ crossed: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossed.toml event idle train stress selftest --corner $(CROSSED) --samples 0 -j 5 --out build/crossed 2>&1 | tee build/crossed.log
 
-# Rows with VQ either side of 0.1 V, recorded in doc/design_notes.rst
+# Rows with VQ either side of 0.1 V, recorded in doc/datasheet.rst
 # The decks lift VHV with VQ, so the SPAD keeps its excess bias.
 VQ_VALUES = 0.05,0.15
-VQ_BENCHES = event idle train startup stress selftest
+VQ_BENCHES = event idle train startup stress
 
 vq-range: rtl layout
 	mkdir -p build

@@ -378,7 +378,7 @@ cause and the run that shows it.
      - Every nfet source returns to VQ, the hold-off switch and the bias
        diodes included, with the copies resized to keep their currents
        (H1). SETN1, RSTP and ACCN1 are tied while their devices are off.
-       The worst device on the extraction fell to 1.972 V at ff_cold.
+       The worst device on the extraction is at @@STRESS@@ (pixel run).
      - ``stress`` at ff_cold and ff_hot, with the worst device and node
        printed.
    * - E2
@@ -413,7 +413,9 @@ cause and the run that shows it.
        per event. ``make vq-range`` runs the rows with VQ at 0.05 V and
        0.15 V, with VHV lifted by VQ.
      - ``idle`` and ``event`` at every corner; ``make vq-range``, recorded
-       in the design notes and the datasheet.
+       in the datasheet. Every row holds at 0.1 V, and at 0.05 V the stress
+       and energy rows miss at the fast corners, at 0.15 V the dead time at
+       ss_cold.
    * - E5
      - signoff's table reads "met on the schematic" for rows that were
        simulated on the extracted core, because the bias mirror and the
