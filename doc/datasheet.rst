@@ -112,35 +112,35 @@ logic that returns to VSS.
      - Idle current, tt
      - Afterpulsing, estimate
    * - 0
-     - 6.58 ns
-     - 9.29 ns
-     - 9.16 ns
-     - 5.33 ns
-     - 5.38 ns
+     - 6.68 ns
+     - 9.44 ns
+     - 9.32 ns
+     - 5.40 ns
+     - 5.46 ns
      - 1.27 uA
      - 0.05%
    * - 1
-     - 22.45 ns
-     - 30.14 ns
-     - 29.01 ns
-     - 18.34 ns
-     - 20.74 ns
+     - 22.60 ns
+     - 30.36 ns
+     - 29.27 ns
+     - 18.46 ns
+     - 20.88 ns
      - 1.27 uA
      - 0.003% to 0.02%
    * - 2
-     - 55.13 ns
-     - 65.68 ns
-     - 64.77 ns
-     - 48.92 ns
-     - 58.83 ns
+     - 55.34 ns
+     - 65.95 ns
+     - 65.08 ns
+     - 49.11 ns
+     - 59.01 ns
      - 1.27 uA
      - under 0.005%
    * - 3
-     - 102.22 ns
-     - 113.23 ns
-     - 114.76 ns
-     - 94.53 ns
-     - 113.92 ns
+     - 102.45 ns
+     - 113.50 ns
+     - 115.09 ns
+     - 94.72 ns
+     - 114.14 ns
      - 1.27 uA
      - under 0.001%
 
@@ -256,7 +256,28 @@ substrate only, so VQ must be held by a low-impedance source shared by the
 array. VHV is VQ plus the SPAD's breakdown plus the excess bias, so you must
 move VHV with VQ if you move VQ.
 
-@@VQ_TABLE@@
+.. list-table:: VQ at 0.1 V from the pixel run, and its range from ``make vq-range`` at revision 9005a1c
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - DC current into VQ at tt
+     - 1.39 uA
+   * - Charge per optical event from the logic, tt
+     - 0.76 pC
+   * - Charge per optical event from the logic, worst
+     - 0.97 pC (ff_hot)
+   * - Rows with VQ at 0.05 V
+     - stress missed at ff_cold and ff_hot (2.041 V at worst), energy
+       2.01 pJ at ff_hot; the other rows met
+   * - Rows with VQ at 0.15 V
+     - dead time 10.27 ns at ss_cold; the other rows met
+
+The run of ``make vq-range`` took the event, idle, train, startup and stress
+benches at the five corners, and not the self-test. Every row holds at 0.1 V
+and none of the two values 50 mV away keeps all of them, so you must hold
+VQ closer to 0.1 V than that. A low VQ takes the rest margin from the stress
+rows at 1.98 V, and a high VQ slows the logic at 1.62 V.
 
 Power-up and power-down
 -----------------------
@@ -405,11 +426,11 @@ because ngspice's devices are silent in a transient.
      - Command
      - Netlist
    * - pixel
-     - ``signoff run signoff/pixel.toml --only spec`` at revision @@REV@@
+     - ``signoff run signoff/pixel.toml --only spec`` at revision 9005a1c
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
-     - ``signoff run signoff/core.toml`` at revision @@REV@@
+     - ``signoff run signoff/core.toml`` at revision 9005a1c
      - the same, with the core's DRC and LVS
 
 .. list-table::
@@ -420,9 +441,208 @@ because ngspice's devices are silent in a transient.
      - Worst, with its corner
      - Netlist
      - Status
-@@TABLE@@
+   * - Dead time at 2.5 V excess bias
+     - at most 10 ns
+     - 9.44 ns (ss_cold)
+     - extracted
+     - met
+   * - Dead time, stretch goal at typical
+     - at most 8 ns
+     - 6.68 ns
+     - extracted
+     - met
+   * - Dead-time mismatch, sigma/mean, tt
+     - at most 4%
+     - 0.84%
+     - extracted
+     - met
+   * - Trigger delay
+     - at most 400 ps
+     - 320 ps (ss_cold)
+     - extracted
+     - met
+   * - Trigger-delay mismatch, sigma, tt
+     - at most 30 ps
+     - 2.0 ps
+     - extracted
+     - met
+   * - Trigger delay, each of 30 samples at ss_cold (own row)
+     - at most 400 ps
+     - 344 ps (ss_cold sample 12)
+     - extracted
+     - met
+   * - Energy per event from VDD
+     - at most 2 pJ
+     - 1.93 pJ (ff_hot)
+     - extracted
+     - met
+   * - Quiescent current, bias included
+     - at most 2 uA
+     - 1.27 uA
+     - extracted
+     - met
+   * - Peak Vgs of every MOS device
+     - at most 1.98 V
+     - 1.9792 V (ff_hot)
+     - extracted
+     - met
+   * - Peak Vgd of every MOS device
+     - at most 1.98 V
+     - 1.9796 V (ff_hot)
+     - extracted
+     - met
+   * - Peak Vds of every MOS device
+     - at most 1.98 V
+     - 1.9695 V (ff_cold)
+     - extracted
+     - met
+   * - Self-test detected, of 100
+     - 100 pulses
+     - 100 (tt)
+     - extracted
+     - met
+   * - Self-test pass flag
+     - at least 1
+     - 1 (tt)
+     - extracted
+     - met
+   * - Injected against optical dead time
+     - at most 5 %
+     - 1.06% (ss_cold)
+     - extracted
+     - met
+   * - Photon train count errors, tt
+     - at most 0
+     - 0
+     - extracted
+     - met
+   * - Photon train count errors
+     - at most 0
+     - 0 (tt)
+     - extracted
+     - met
+   * - Power-up sequence arms the pixel
+     - at least 1
+     - 1 (tt)
+     - extracted
+     - met
+   * - Trigger jitter, estimate from .noise
+     - none
+     - 0.1 ps (ss_cold)
+     - extracted
+     - printed
+   * - Array model against the transistors, dead time
+     - at most 5 %
+     - not measured
+     - model and extracted
+     - open
+   * - Logic bench failures
+     - at most 0
+     - 0
+     - Icarus
+     - met
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     - Icarus
+     - met
+   * - Flow routing and antenna violations
+     - at most 0
+     - 0
+     - routed
+     - met
+   * - Flow setup slack, slow
+     - at least 0 ns
+     - 2.69 ns
+     - routed
+     - met
+   * - Flow hold slack, slow
+     - at least 0 ns
+     - 0.59 ns
+     - routed
+     - met
+   * - Flow setup slack, fast
+     - at least 0 ns
+     - 3.15 ns
+     - routed
+     - met
+   * - Flow hold slack, fast
+     - at least 0 ns
+     - 0.11 ns
+     - routed
+     - met
+   * - Dead time at code 1 (own row)
+     - at least 14.69 and at most 30.51 ns
+     - 30.36 ns (ss_cold)
+     - extracted
+     - met
+   * - Dead time at code 2 (own row)
+     - at least 35.97 and at most 74.71 ns
+     - 65.95 ns (ss_cold)
+     - extracted
+     - met
+   * - Dead time at code 3 (own row)
+     - at least 66.59 and at most 138.3 ns
+     - 115.09 ns (ss_hot)
+     - extracted
+     - met
+   * - Codes in order (own row)
+     - at least 1
+     - 1 (tt)
+     - extracted
+     - met
+   * - Excess bias at RCH start, code 1 (own row)
+     - at most 10 %
+     - 4.95% (ss_hot)
+     - extracted
+     - met
+   * - Excess bias at RCH start, code 2 (own row)
+     - at most 10 %
+     - 5.18% (ss_hot)
+     - extracted
+     - met
+   * - Excess bias at RCH start, code 3 (own row)
+     - at most 10 %
+     - 5.16% (ss_hot)
+     - extracted
+     - met
+   * - Quiescent current at code 1 (own row)
+     - at most 2 uA
+     - 1.27 uA
+     - extracted
+     - met
+   * - Quiescent current at code 2 (own row)
+     - at most 2 uA
+     - 1.27 uA
+     - extracted
+     - met
+   * - Quiescent current at code 3 (own row)
+     - at most 2 uA
+     - 1.27 uA
+     - extracted
+     - met
+   * - Photon train count errors at code 3 (own row)
+     - at most 0
+     - 0 (tt)
+     - extracted
+     - met
+   * - Self-test pass flag at code 1 (own row)
+     - at least 1
+     - 1 (tt hocode=1)
+     - extracted
+     - met
+   * - Self-test pass flag at code 2 (own row)
+     - at least 1
+     - 1 (tt hocode=2)
+     - extracted
+     - met
+   * - Self-test pass flag at code 3 (own row)
+     - at least 1
+     - 1 (tt hocode=3)
+     - extracted
+     - met
 
-The drawn core's dead time alone (core run) is @@CORE@@. The array model's
+The drawn core's dead time alone (core run) is 9.44 ns at ss_cold and 6.68 ns at tt. The array model's
 row is open at ss_cold, where the model bench's forced timer ramp fails
 since the long hold-off was added (see the design notes). The other four
 corners agree within 0.75% in the clean-clone run of ``.ci/run`` at revision
@@ -437,7 +657,7 @@ corners agree within 0.75% in the clean-clone run of ``.ci/run`` at revision
 
 Every device stays within its 1.98 V rating at every corner on the
 extracted core. The closest are the long block's HXB switch Mhx0 at ff_hot
-(@@STRESS@@ gate-source, when HO0 falls while the pixel is idle) and the
+(1.9792 V gate-source, when HO0 falls while the pixel is idle) and the
 injector's gate drivers. Every nfet source returns to VQ, so every node swings
 between VQ and VDD, and the fourth attempt on the stress rows, which closed
 them, is recorded in ``doc/design_notes.rst``.
@@ -445,7 +665,7 @@ them, is recorded in ``doc/design_notes.rst``.
 The project's own row on the trigger delay holds each of 30 fixed-seed
 samples at ss_cold, where the delay is longest, to 400 ps. With the input
 nfet at 4.5 um and the cascode at 6 um, VS reaches its plateau sooner and
-the sigma there fell from 15.4 ps to under 10 ps (@@YIELD@@ at worst in the
+the sigma there fell from 15.4 ps to under 10 ps (344 ps at worst in the
 pixel run).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
@@ -678,7 +898,44 @@ code's dead time and code 0's at the same corner, from the hold-off bench,
 and adds it to the pixel's blind interval and to its restarted hold-off. The
 count loss of each code at tt follows.
 
-@@MODEL_CODES@@
+.. list-table:: Count loss of each code at tt, percent of photons (model)
+   :header-rows: 1
+
+   * - Code
+     - Dead time
+     - 1 MHz
+     - 10 MHz
+     - 30 MHz
+     - 50 MHz
+     - 100 MHz
+   * - 0
+     - 6.64
+     - 0.59
+     - 5.69
+     - 15.99
+     - 25.01
+     - 43.01
+   * - 1
+     - 22.56
+     - 2.14
+     - 18.21
+     - 41.08
+     - 54.81
+     - 72.95
+   * - 2
+     - 55.29
+     - 5.18
+     - 35.76
+     - 63.50
+     - 75.13
+     - 87.00
+   * - 3
+     - 102.40
+     - 9.24
+     - 50.91
+     - 76.42
+     - 84.90
+     - 92.56
 
 Afterpulsing is estimated from one trap level. Carriers trapped in the
 avalanche are released with a lifetime tau, a carrier released while the
@@ -695,7 +952,34 @@ trap lifetime of the SPAD that you connect is not known here, so the table
 gives the estimate for 5, 10 and 20 ns. Each afterpulse adds P / (1 - P)
 counts per count.
 
-@@MODEL_AFTERPULSING@@
+.. list-table:: Afterpulsing at tt, percent of counts (model estimate)
+   :header-rows: 1
+
+   * - Code
+     - Dead time (ns)
+     - Lifetime 5 ns
+     - Lifetime 10 ns
+     - Lifetime 20 ns
+   * - 0
+     - 6.68
+     - 0.0592
+     - 0.0519
+     - 0.0485
+   * - 1
+     - 22.60
+     - 0.00245
+     - 0.0106
+     - 0.0219
+   * - 2
+     - 55.34
+     - 3.51e-06
+     - 0.0004
+     - 0.00426
+   * - 3
+     - 102.45
+     - 2.84e-10
+     - 3.6e-06
+     - 0.000404
 
 You can print these tables from any sign-off run:
 

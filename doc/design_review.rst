@@ -378,7 +378,7 @@ cause and the run that shows it.
      - Every nfet source returns to VQ, the hold-off switch and the bias
        diodes included, with the copies resized to keep their currents
        (H1). SETN1, RSTP and ACCN1 are tied while their devices are off.
-       The worst device on the extraction is at @@STRESS@@ (pixel run).
+       The worst device on the extraction is at 1.9792 V (pixel run).
      - ``stress`` at ff_cold and ff_hot, with the worst device and node
        printed.
    * - E2

@@ -52,14 +52,55 @@ from .noise, because ngspice's devices are silent in a transient.
 
 | Run | Command | Netlist |
 |---|---|---|
-| pixel | `signoff run signoff/pixel.toml --only spec` at revision @@REV@@ | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
-| core | `signoff run signoff/core.toml` at revision @@REV@@ | the same, with the core's DRC and LVS |
+| pixel | `signoff run signoff/pixel.toml --only spec` at revision 9005a1c | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
+| core | `signoff run signoff/core.toml` at revision 9005a1c | the same, with the core's DRC and LVS |
 
-@@TABLE@@
+| Row | Limit | Worst, with its corner | Netlist | Status |
+|---|---|---|---|---|
+| Dead time at 2.5 V excess bias | at most 10 ns | 9.44 ns (ss_cold) | extracted | met |
+| Dead time, stretch goal at typical | at most 8 ns | 6.68 ns | extracted | met |
+| Dead-time mismatch, sigma/mean, tt | at most 4% | 0.84% | extracted | met |
+| Trigger delay | at most 400 ps | 320 ps (ss_cold) | extracted | met |
+| Trigger-delay mismatch, sigma, tt | at most 30 ps | 2.0 ps | extracted | met |
+| Trigger delay, each of 30 samples at ss_cold (own row) | at most 400 ps | 344 ps (ss_cold sample 12) | extracted | met |
+| Energy per event from VDD | at most 2 pJ | 1.93 pJ (ff_hot) | extracted | met |
+| Quiescent current, bias included | at most 2 uA | 1.27 uA | extracted | met |
+| Peak Vgs of every MOS device | at most 1.98 V | 1.9792 V (ff_hot) | extracted | met |
+| Peak Vgd of every MOS device | at most 1.98 V | 1.9796 V (ff_hot) | extracted | met |
+| Peak Vds of every MOS device | at most 1.98 V | 1.9695 V (ff_cold) | extracted | met |
+| Self-test detected, of 100 | 100 pulses | 100 (tt) | extracted | met |
+| Self-test pass flag | at least 1 | 1 (tt) | extracted | met |
+| Injected against optical dead time | at most 5 % | 1.06% (ss_cold) | extracted | met |
+| Photon train count errors, tt | at most 0 | 0 | extracted | met |
+| Photon train count errors | at most 0 | 0 (tt) | extracted | met |
+| Power-up sequence arms the pixel | at least 1 | 1 (tt) | extracted | met |
+| Trigger jitter, estimate from .noise | none | 0.1 ps (ss_cold) | extracted | printed |
+| Array model against the transistors, dead time | at most 5 % | not measured | model and extracted | open |
+| Logic bench failures | at most 0 | 0 | Icarus | met |
+| Unknown outputs after reset | at most 0 | 0 | Icarus | met |
+| Flow routing and antenna violations | at most 0 | 0 | routed | met |
+| Flow setup slack, slow | at least 0 ns | 2.69 ns | routed | met |
+| Flow hold slack, slow | at least 0 ns | 0.59 ns | routed | met |
+| Flow setup slack, fast | at least 0 ns | 3.15 ns | routed | met |
+| Flow hold slack, fast | at least 0 ns | 0.11 ns | routed | met |
+| Dead time at code 1 (own row) | at least 14.69 and at most 30.51 ns | 30.36 ns (ss_cold) | extracted | met |
+| Dead time at code 2 (own row) | at least 35.97 and at most 74.71 ns | 65.95 ns (ss_cold) | extracted | met |
+| Dead time at code 3 (own row) | at least 66.59 and at most 138.3 ns | 115.09 ns (ss_hot) | extracted | met |
+| Codes in order (own row) | at least 1 | 1 (tt) | extracted | met |
+| Excess bias at RCH start, code 1 (own row) | at most 10 % | 4.95% (ss_hot) | extracted | met |
+| Excess bias at RCH start, code 2 (own row) | at most 10 % | 5.18% (ss_hot) | extracted | met |
+| Excess bias at RCH start, code 3 (own row) | at most 10 % | 5.16% (ss_hot) | extracted | met |
+| Quiescent current at code 1 (own row) | at most 2 uA | 1.27 uA | extracted | met |
+| Quiescent current at code 2 (own row) | at most 2 uA | 1.27 uA | extracted | met |
+| Quiescent current at code 3 (own row) | at most 2 uA | 1.27 uA | extracted | met |
+| Photon train count errors at code 3 (own row) | at most 0 | 0 (tt) | extracted | met |
+| Self-test pass flag at code 1 (own row) | at least 1 | 1 (tt hocode=1) | extracted | met |
+| Self-test pass flag at code 2 (own row) | at least 1 | 1 (tt hocode=2) | extracted | met |
+| Self-test pass flag at code 3 (own row) | at least 1 | 1 (tt hocode=3) | extracted | met |
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, matches its schematic in LVS, and measures 48.3 um by 63.3 um
-with 159 devices. Its dead time alone (core run) is @@CORE@@. The array
+with 159 devices. Its dead time alone (core run) is 9.44 ns at ss_cold and 6.68 ns at tt. The array
 model's agreement at ss_cold is open: its bench's forced timer ramp fails
 there since the long hold-off was added, and the other four corners agree
 within 0.75%. The datasheet gives the hold-off codes, VQ's current and
