@@ -52,3 +52,9 @@ CwVBN vbn 0 1f
 CwVBQ vbq 0 1f
 CwVBP vbp 0 1f
 Cout out 0 20f
+
+* Start from the idle state
+* The operating point may otherwise settle with the busy latch set and the
+* code nodes discharged, which switches the sink off and holds VS high. A
+* pixel that powers up in order starts idle (startup bench).
+.ic v(xcore.xlong.code1)={vdd} v(xcore.xlong.code0)={vdd} v(xcore.xrecharge.held)={vq}

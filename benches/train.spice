@@ -6,6 +6,7 @@
 * case photons, placed after a calibration event
 .param tb=51.5n tc=100n td=140n te=180n
 .csparam supply={vdd}
+.csparam excess={vex}
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
@@ -33,7 +34,7 @@ set num_threads=1
 let half = supply / 2
 
 * calibrate RCH and BUSY on the first photon
-save v(out) v(vdd) v(xspad.state) v(busy)
+save v(out) v(vdd) v(xspad.state) v(busy) v(anode)
 + v(xcore.xrecharge.rch)
 tran 100p 30n
 meas tran onset when v(xspad.state)=0.5 rise=1
@@ -77,6 +78,33 @@ if (restartfall gt 0) and (restartrise gt restartfall)
   echo "restarted_holdoff_ns = $&restarted"
 else
   echo "train: no restarted hold-off after the photon in RCH"
+end
+
+* dead time of each photon in RCH, from its own onset
+let level = v(anode)[0] + 0.1 * excess
+let onset_early = -1
+let busy_early = -1
+let restored_early = -1
+meas tran onset_early when v(xspad.state)=0.5 rise=1 from=$tc
+meas tran busy_early when v(busy)=$&half fall=1 from=$&onset_early
+meas tran restored_early when v(anode)=$&level fall=last from=$&onset_early to=112.01e-9
+if (onset_early gt 0) and (busy_early gt onset_early) and (restored_early gt onset_early)
+  let dead_early = (max(busy_early, restored_early) - onset_early) * 1e9
+  echo "rch_early_dead_time_ns = $&dead_early"
+else
+  echo "train: the photon early in RCH gives no complete event"
+end
+let onset_late = -1
+let busy_late = -1
+let restored_late = -1
+meas tran onset_late when v(xspad.state)=0.5 rise=1 from=$td
+meas tran busy_late when v(busy)=$&half fall=1 from=$&onset_late
+meas tran restored_late when v(anode)=$&level fall=last from=$&onset_late to=152.01e-9
+if (onset_late gt 0) and (busy_late gt onset_late) and (restored_late gt onset_late)
+  let dead_late = (max(busy_late, restored_late) - onset_late) * 1e9
+  echo "rch_late_dead_time_ns = $&dead_late"
+else
+  echo "train: the photon late in RCH gives no complete event"
 end
 
 * expected counts, window by window

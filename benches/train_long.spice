@@ -6,6 +6,7 @@
 * case photons, placed after a calibration event
 .param tb=2u tc=2.1u td=2.2u te=2.3u tf=2.4u tg=2.5u th=2.6u
 .csparam supply={vdd}
+.csparam excess={vex}
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
@@ -27,7 +28,7 @@ set num_threads=1
 let half = supply / 2
 
 * calibrate RCH and BUSY on the first photon
-save v(out) v(vdd) v(xspad.state) v(busy)
+save v(out) v(vdd) v(xspad.state) v(busy) v(anode)
 + v(xcore.xrecharge.rch)
 tran 100p 200n
 meas tran onset when v(xspad.state)=0.5 rise=1
@@ -68,7 +69,7 @@ alterparam tf = $tf
 alterparam tg = $tg
 alterparam th = $th
 reset
-save v(out) v(vdd) v(xcore.xrecharge.rch)
+save v(out) v(vdd) v(xcore.xrecharge.rch) v(xspad.state) v(busy) v(anode)
 tran 100p $&tstop
 
 * restarted hold-off, from the end of the RCH that the photon landed in to
@@ -83,6 +84,33 @@ if (restartfall gt 0) and (restartrise gt restartfall)
   echo "restarted_holdoff_ns = $&restarted"
 else
   echo "train_long: no restarted hold-off after the photon in RCH"
+end
+
+* dead time of each photon in RCH, from its own onset
+let level = v(anode)[0] + 0.1 * excess
+let onset_early = -1
+let busy_early = -1
+let restored_early = -1
+meas tran onset_early when v(xspad.state)=0.5 rise=1 from=$td
+meas tran busy_early when v(busy)=$&half fall=1 from=$&onset_early
+meas tran restored_early when v(anode)=$&level fall=last from=$&onset_early to=$te
+if (onset_early gt 0) and (busy_early gt onset_early) and (restored_early gt onset_early)
+  let dead_early = (max(busy_early, restored_early) - onset_early) * 1e9
+  echo "rch_early_dead_time_ns = $&dead_early"
+else
+  echo "train_long: the photon early in RCH gives no complete event"
+end
+let onset_late = -1
+let busy_late = -1
+let restored_late = -1
+meas tran onset_late when v(xspad.state)=0.5 rise=1 from=$tf
+meas tran busy_late when v(busy)=$&half fall=1 from=$&onset_late
+meas tran restored_late when v(anode)=$&level fall=last from=$&onset_late to=$tg
+if (onset_late gt 0) and (busy_late gt onset_late) and (restored_late gt onset_late)
+  let dead_late = (max(busy_late, restored_late) - onset_late) * 1e9
+  echo "rch_late_dead_time_ns = $&dead_late"
+else
+  echo "train_long: the photon late in RCH gives no complete event"
 end
 
 * expected counts, window by window

@@ -1,5 +1,5 @@
 * Inverter discriminator
-.subckt discriminator VS DET OUT VQ VDD VSS
+.subckt discriminator VS DETN DET OUT VQ VDD VSS
 
 * low-threshold input inverter
 * A strong nfet against a pull-up starved by a long pfet puts the trip about
@@ -10,13 +10,13 @@
 * follows the thresholds of Mn1 and of the cascode. Mn1 is wide to shorten
 * that fall and its own spread, and the pull-up grows with it to keep the
 * trip and the release of OUT before the end of RCH.
-XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn1 DETN VS VQ VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* detection to the one-shot, light load on DETN
-XMn2 DET DETN VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp2 DET DETN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* detection to the one-shot, low trip
+XMn2 DET DETN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 DET DETN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output driver for the 20 fF next stage
 XMn3 OUT DETN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,9 +10,8 @@
 XMfirein FIREC FIRE VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMfirecas FIREX VDD FIREC VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMfireload FIREX VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMbusyin BUSYC BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XMbusycas BUSYX VDD BUSYC VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XMbusyload BUSYX VQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbusyx_n BUSYX BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbusyx_p BUSYX BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Buffer the inputs
 XMfirei_n FIREI FIREX VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -193,7 +192,6 @@ CwFIREC FIREC VSS 1f
 CwFIREX FIREX VSS 1f
 CwFIREI FIREI VSS 1f
 CwFIREB FIREB VSS 1f
-CwBUSYC BUSYC VSS 1f
 CwBUSYX BUSYX VSS 1f
 CwBUSYB BUSYB VSS 1f
 CwBUSYI BUSYI VSS 1f

@@ -70,6 +70,18 @@ def test_three_photon_case():
     assert "train: photon at 50.000 ns expected 0 seen 0" in info
 
 
+def test_named_run_is_read(tmp_path):
+    write_run(tmp_path, [(10 * NS, 1), (30 * NS, 1)], pulses([11 * NS]))
+    (tmp_path / "train.raw").rename(tmp_path / "sustained.raw")
+    (tmp_path / "train.schedule").rename(tmp_path / "sustained.schedule")
+    assert figures(run_post(tmp_path, "--name", "sustained")) == {"count_errors": 1, "edges_total": 1}
+
+
+def test_named_run_without_its_files_fails(tmp_path):
+    write_run(tmp_path, [(10 * NS, 1)], pulses([11 * NS]))
+    assert_fails(run_post(tmp_path, "--name", "sustained"), "sustained.schedule")
+
+
 def test_missed_count(tmp_path):
     write_run(tmp_path, [(10 * NS, 1), (30 * NS, 1)], pulses([11 * NS]))
     assert figures(run_post(tmp_path)) == {"count_errors": 1, "edges_total": 1}

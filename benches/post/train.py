@@ -82,9 +82,9 @@ def rising_edges(time, out, supply):
     return edges
 
 
-def measure(folder):
-    raw = os.path.join(folder, "train.raw")
-    schedule = os.path.join(folder, "train.schedule")
+def measure(folder, name="train"):
+    raw = os.path.join(folder, f"{name}.raw")
+    schedule = os.path.join(folder, f"{name}.schedule")
 
     # Read schedule and waveforms
     photons = read_schedule(schedule)
@@ -157,11 +157,12 @@ def report(results, total):
 def main():
     parser = argparse.ArgumentParser(description="Count missed and extra OUT edges of a photon train.")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--name", default="train", help="stem of the raw file and the schedule (default: train)")
     options = parser.parse_args()
 
     try:
         folder = run_folder(options.dir)
-        results, total = measure(folder)
+        results, total = measure(folder, options.name)
     except PostError as error:
         print(f"train: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,213 @@
+* Sustained photon train bench
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/fixture.spice
+
+
+* Place the photons
+* A calibration photon at 10 ns, a train of 20 photons at the spacing that
+* the dead-time row allows from t0, then six pairs from u1 whose second photon
+* lands between the anode's restore and BUSY's fall. The second photons wait
+* far beyond the run until the calibration has placed them.
+.param spacing=10n t0=50n u1=270n pair=40n
+.param d1=10u d2=10u d3=10u d4=10u d5=10u d6=10u
+.csparam supply={vdd}
+.csparam excess={vex}
+.csparam spacing={spacing}
+.csparam t0={t0}
+.csparam u1={u1}
+.csparam pair={pair}
+Vvdd vddsrc 0 {vdd}
+Vhv hvsrc 0 {vbd + vex + vq}
+Vib ibset 0 1
+Vfire firesrc 0 0
+Vho1 ho1src 0 0
+Vho0 ho0src 0 0
+Vphoton photon 0 pwl(0 0
++ 10n 0 10.02n 1 10.22n 1 10.24n 0
++ {t0} 0 {t0 + 20p} 1 {t0 + 220p} 1 {t0 + 240p} 0
++ {t0 + 1 * spacing} 0 {t0 + 1 * spacing + 20p} 1 {t0 + 1 * spacing + 220p} 1 {t0 + 1 * spacing + 240p} 0
++ {t0 + 2 * spacing} 0 {t0 + 2 * spacing + 20p} 1 {t0 + 2 * spacing + 220p} 1 {t0 + 2 * spacing + 240p} 0
++ {t0 + 3 * spacing} 0 {t0 + 3 * spacing + 20p} 1 {t0 + 3 * spacing + 220p} 1 {t0 + 3 * spacing + 240p} 0
++ {t0 + 4 * spacing} 0 {t0 + 4 * spacing + 20p} 1 {t0 + 4 * spacing + 220p} 1 {t0 + 4 * spacing + 240p} 0
++ {t0 + 5 * spacing} 0 {t0 + 5 * spacing + 20p} 1 {t0 + 5 * spacing + 220p} 1 {t0 + 5 * spacing + 240p} 0
++ {t0 + 6 * spacing} 0 {t0 + 6 * spacing + 20p} 1 {t0 + 6 * spacing + 220p} 1 {t0 + 6 * spacing + 240p} 0
++ {t0 + 7 * spacing} 0 {t0 + 7 * spacing + 20p} 1 {t0 + 7 * spacing + 220p} 1 {t0 + 7 * spacing + 240p} 0
++ {t0 + 8 * spacing} 0 {t0 + 8 * spacing + 20p} 1 {t0 + 8 * spacing + 220p} 1 {t0 + 8 * spacing + 240p} 0
++ {t0 + 9 * spacing} 0 {t0 + 9 * spacing + 20p} 1 {t0 + 9 * spacing + 220p} 1 {t0 + 9 * spacing + 240p} 0
++ {t0 + 10 * spacing} 0 {t0 + 10 * spacing + 20p} 1 {t0 + 10 * spacing + 220p} 1 {t0 + 10 * spacing + 240p} 0
++ {t0 + 11 * spacing} 0 {t0 + 11 * spacing + 20p} 1 {t0 + 11 * spacing + 220p} 1 {t0 + 11 * spacing + 240p} 0
++ {t0 + 12 * spacing} 0 {t0 + 12 * spacing + 20p} 1 {t0 + 12 * spacing + 220p} 1 {t0 + 12 * spacing + 240p} 0
++ {t0 + 13 * spacing} 0 {t0 + 13 * spacing + 20p} 1 {t0 + 13 * spacing + 220p} 1 {t0 + 13 * spacing + 240p} 0
++ {t0 + 14 * spacing} 0 {t0 + 14 * spacing + 20p} 1 {t0 + 14 * spacing + 220p} 1 {t0 + 14 * spacing + 240p} 0
++ {t0 + 15 * spacing} 0 {t0 + 15 * spacing + 20p} 1 {t0 + 15 * spacing + 220p} 1 {t0 + 15 * spacing + 240p} 0
++ {t0 + 16 * spacing} 0 {t0 + 16 * spacing + 20p} 1 {t0 + 16 * spacing + 220p} 1 {t0 + 16 * spacing + 240p} 0
++ {t0 + 17 * spacing} 0 {t0 + 17 * spacing + 20p} 1 {t0 + 17 * spacing + 220p} 1 {t0 + 17 * spacing + 240p} 0
++ {t0 + 18 * spacing} 0 {t0 + 18 * spacing + 20p} 1 {t0 + 18 * spacing + 220p} 1 {t0 + 18 * spacing + 240p} 0
++ {t0 + 19 * spacing} 0 {t0 + 19 * spacing + 20p} 1 {t0 + 19 * spacing + 220p} 1 {t0 + 19 * spacing + 240p} 0
++ {u1} 0 {u1 + 20p} 1 {u1 + 220p} 1 {u1 + 240p} 0
++ {u1 + d1} 0 {u1 + d1 + 20p} 1 {u1 + d1 + 220p} 1 {u1 + d1 + 240p} 0
++ {u1 + pair} 0 {u1 + pair + 20p} 1 {u1 + pair + 220p} 1 {u1 + pair + 240p} 0
++ {u1 + pair + d2} 0 {u1 + pair + d2 + 20p} 1 {u1 + pair + d2 + 220p} 1 {u1 + pair + d2 + 240p} 0
++ {u1 + 2 * pair} 0 {u1 + 2 * pair + 20p} 1 {u1 + 2 * pair + 220p} 1 {u1 + 2 * pair + 240p} 0
++ {u1 + 2 * pair + d3} 0 {u1 + 2 * pair + d3 + 20p} 1 {u1 + 2 * pair + d3 + 220p} 1 {u1 + 2 * pair + d3 + 240p} 0
++ {u1 + 3 * pair} 0 {u1 + 3 * pair + 20p} 1 {u1 + 3 * pair + 220p} 1 {u1 + 3 * pair + 240p} 0
++ {u1 + 3 * pair + d4} 0 {u1 + 3 * pair + d4 + 20p} 1 {u1 + 3 * pair + d4 + 220p} 1 {u1 + 3 * pair + d4 + 240p} 0
++ {u1 + 4 * pair} 0 {u1 + 4 * pair + 20p} 1 {u1 + 4 * pair + 220p} 1 {u1 + 4 * pair + 240p} 0
++ {u1 + 4 * pair + d5} 0 {u1 + 4 * pair + d5 + 20p} 1 {u1 + 4 * pair + d5 + 220p} 1 {u1 + 4 * pair + d5 + 240p} 0
++ {u1 + 5 * pair} 0 {u1 + 5 * pair + 20p} 1 {u1 + 5 * pair + 220p} 1 {u1 + 5 * pair + 240p} 0
++ {u1 + 5 * pair + d6} 0 {u1 + 5 * pair + d6 + 20p} 1 {u1 + 5 * pair + d6 + 220p} 1 {u1 + 5 * pair + d6 + 240p} 0)
+
+.control
+set num_threads=1
+let half = supply / 2
+
+* Calibrate on the first photon
+save v(anode) v(busy) v(xspad.state) v(xcore.xrecharge.rch) v(out)
+tran 50p 40n
+let onset = -1
+let restored = -1
+let busyfall = -1
+let rchfall = -1
+let outfall = -1
+meas tran onset when v(xspad.state)=0.5 rise=1
+let armed = v(anode)[0]
+let level = armed + 0.1 * excess
+meas tran restored when v(anode)=$&level fall=last from=$&onset
+meas tran busyfall when v(busy)=$&half fall=1 from=$&onset
+meas tran rchfall when v(xcore.xrecharge.rch)=$&half fall=1 from=$&onset
+meas tran outfall when v(out)=$&half fall=1 from=$&onset
+let calibrated = (onset gt 0) and (restored gt onset) and (busyfall gt onset) and (rchfall gt onset) and (outfall gt onset)
+set level = "$&level"
+
+if calibrated
+  let first = (max(restored, busyfall) - onset) * 1e9
+  let from = (restored - onset) * 1e9
+  let rchend = (rchfall - onset) * 1e9
+  let to = (busyfall - onset) * 1e9
+  echo "sustained: first event dead time $&first ns, anode restored $&from ns, RCH ends $&rchend ns, BUSY falls $&to ns after onset"
+
+  * Place each second photon in the armed tail, onset to onset
+  let gap = busyfall - restored
+  let lead = onset - 10e-9
+  let position = vector(6)
+  let index = 0
+  while index < 6
+    let position[index] = restored - lead - 10e-9 + (0.05 + 0.18 * index) * gap
+    let index = index + 1
+  end
+  let q1 = position[0]
+  let q2 = position[1]
+  let q3 = position[2]
+  let q4 = position[3]
+  let q5 = position[4]
+  let q6 = position[5]
+  alterparam d1 = $&q1
+  alterparam d2 = $&q2
+  alterparam d3 = $&q3
+  alterparam d4 = $&q4
+  alterparam d5 = $&q5
+  alterparam d6 = $&q6
+  set q1 = "$&q1"
+  set q2 = "$&q2"
+  set q3 = "$&q3"
+  set q4 = "$&q4"
+  set q5 = "$&q5"
+  set q6 = "$&q6"
+  set lead = "$&lead"
+  let outlow = outfall - 10e-9
+  set outlow = "$&outlow"
+  reset
+
+  * Run the train and the pairs
+  let tstop = u1 + 6 * pair
+  save v(anode) v(busy) v(xspad.state) v(out) v(vdd)
+  tran 100p $&tstop
+  echo "sustained: train and pairs done"
+
+  * Time every event of the train up to the next photon
+  let dead = vector(20)
+  let measured = 1
+  let index = 0
+  while index < 20
+    let count = index + 2
+    let until = t0 + (index + 1) * spacing
+    let onsetk = -1
+    let busyk = -1
+    let restoredk = -1
+    meas tran onsetk when v(xspad.state)=0.5 rise=$&count
+    meas tran busyk when v(busy)=$&half fall=1 from=$&onsetk
+    meas tran restoredk when v(anode)=$level fall=last from=$&onsetk to=$&until
+    let ok = (onsetk gt 0) and (busyk gt onsetk) and (restoredk gt onsetk) and (max(busyk, restoredk) lt until)
+    if ok
+      let dead[index] = (max(busyk, restoredk) - onsetk) * 1e9
+      let value = dead[index]
+      echo "sustained: train photon $&count dead time $&value ns"
+    else
+      echo "sustained: train photon $&count is not re-armed before the next photon"
+      let measured = 0
+    end
+    let index = index + 1
+  end
+
+  * Time the second photon of every pair from its own onset
+  let armed_dead = vector(6)
+  let index = 0
+  while index < 6
+    let count = 23 + 2 * index
+    let until = u1 + (index + 1) * pair
+    let onsetk = -1
+    let busyk = -1
+    let restoredk = -1
+    meas tran onsetk when v(xspad.state)=0.5 rise=$&count
+    meas tran busyk when v(busy)=$&half fall=1 from=$&onsetk
+    meas tran restoredk when v(anode)=$level fall=last from=$&onsetk to=$&until
+    let ok = (onsetk gt 0) and (busyk gt onsetk) and (restoredk gt onsetk) and (max(busyk, restoredk) lt until)
+    if ok
+      let armed_dead[index] = (max(busyk, restoredk) - onsetk) * 1e9
+      let value = armed_dead[index]
+      let after = (onsetk - u1 - index * pair - $lead) * 1e9
+      echo "sustained: photon $&after ns after the first onset, in the armed tail, dead time $&value ns"
+    else
+      echo "sustained: the photon of pair $&index in the armed tail gives no complete event"
+      let measured = 0
+    end
+    let index = index + 1
+  end
+
+  * Expected counts
+  * Every photon of the train counts. A second photon of a pair counts only
+  * once OUT has fallen after the first, and merges into its pulse before.
+  echo "# photon time and expected OUT edges until the next photon" > sustained.schedule
+  echo "photon 10.01e-9 1" >> sustained.schedule
+  let index = 0
+  while index < 20
+    let when = t0 + index * spacing + 10e-12
+    echo "photon $&when 1" >> sustained.schedule
+    let index = index + 1
+  end
+  compose position values $q1 $q2 $q3 $q4 $q5 $q6
+  let index = 0
+  while index < 6
+    let start = u1 + index * pair + 10e-12
+    let second = start + position[index]
+    let counted = position[index] gt $outlow
+    echo "photon $&start 1" >> sustained.schedule
+    echo "photon $&second $&counted" >> sustained.schedule
+    let index = index + 1
+  end
+  set filetype=ascii
+  write sustained.raw v(out) v(vdd)
+
+  if measured
+    let longest = vecmax(dead)
+    let spread = vecmax(abs(dead - dead[0])) / dead[0] * 100
+    let armed_longest = vecmax(armed_dead)
+    echo "dead_time_max_ns = $&longest"
+    echo "dead_time_spread_pct = $&spread"
+    echo "armed_dead_time_max_ns = $&armed_longest"
+  end
+else
+  echo "sustained: the calibration photon gives no complete event"
+end
+.endc
+.end
