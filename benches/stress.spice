@@ -104,7 +104,9 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.vs xcore.det xcore.hxb xcore.extend xcore.extendb xcore.sinkon
 + xcore.xquench.k0 xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
 + xcore.xquench.nq
-+ xcore.xdiscriminator.detn xcore.xdiscriminator.n1
++ xcore.detn xcore.xdiscriminator.n1
++ xcore.xrecharge.n11 xcore.xrecharge.n20 xcore.xrecharge.nr
++ xcore.xrecharge.f xcore.xrecharge.fb xcore.xrecharge.nf xcore.xrecharge.ne
 + xcore.xrecharge.held xcore.xrecharge.heldn
 + xcore.xrecharge.n10 xcore.xrecharge.n12
 + xcore.xrecharge.busyn

@@ -63,12 +63,14 @@ let half = supply / 2
 
 * Calibrate on the first photon
 save v(anode) v(busy) v(xspad.state) v(xcore.xrecharge.rch) v(out)
++ v(xcore.xrecharge.hold) v(xcore.xrecharge.kramp)
 tran 50p 40n
 let onset = -1
 let restored = -1
 let busyfall = -1
 let rchfall = -1
 let outfall = -1
+let tout = -1
 meas tran onset when v(xspad.state)=0.5 rise=1
 let armed = v(anode)[0]
 let level = armed + 0.1 * excess
@@ -76,7 +78,8 @@ meas tran restored when v(anode)=$&level fall=last from=$&onset
 meas tran busyfall when v(busy)=$&half fall=1 from=$&onset
 meas tran rchfall when v(xcore.xrecharge.rch)=$&half fall=1 from=$&onset
 meas tran outfall when v(out)=$&half fall=1 from=$&onset
-let calibrated = (onset gt 0) and (restored gt onset) and (busyfall gt onset) and (rchfall gt onset) and (outfall gt onset)
+meas tran tout when v(out)=$&half rise=1 from=$&onset
+let calibrated = (onset gt 0) and (restored gt onset) and (busyfall gt onset) and (rchfall gt onset) and (outfall gt onset) and (tout gt onset)
 set level = "$&level"
 
 if calibrated
@@ -86,13 +89,34 @@ if calibrated
   let to = (busyfall - onset) * 1e9
   echo "sustained: first event dead time $&first ns, anode restored $&from ns, RCH ends $&rchend ns, BUSY falls $&to ns after onset"
 
+  * Time the timing nodes' return to 95% of their rest level after RCH
+  let holdrest = v(xcore.xrecharge.hold)[0]
+  let ramprest = v(xcore.xrecharge.kramp)[0]
+  let holdback = -1
+  let rampback = -1
+  let holdlevel = 0.95 * holdrest
+  let ramplevel = 0.95 * ramprest
+  meas tran holdback when v(xcore.xrecharge.hold)=$&holdlevel rise=last
+  meas tran rampback when v(xcore.xrecharge.kramp)=$&ramplevel rise=last
+  let holdready = (holdback - rchfall) * 1e9
+  let rampready = (rampback - rchfall) * 1e9
+  echo "sustained: HOLD back $&holdready ns and KRAMP back $&rampready ns after RCH ends"
+
   * Place each second photon in the armed tail, onset to onset
-  let gap = busyfall - restored
+  * A photon whose own trigger comes before OUT has fallen merges into the
+  * first pulse, so three land before that boundary and three after it, each
+  * clear of it by 0.1 ns.
   let lead = onset - 10e-9
+  let trigger = tout - onset
+  let boundary = outfall - trigger
+  let early_end = max(boundary - 0.1e-9, restored + 0.1e-9)
+  let late_start = boundary + 0.1e-9
+  let late_end = busyfall
   let position = vector(6)
   let index = 0
-  while index < 6
-    let position[index] = restored - lead - 10e-9 + (0.05 + 0.18 * index) * gap
+  while index < 3
+    let position[index] = restored + (0.1 + 0.4 * index) * (early_end - restored) - onset
+    let position[index + 3] = late_start + (0.1 + 0.4 * index) * (late_end - late_start) - onset
     let index = index + 1
   end
   let q1 = position[0]
@@ -114,8 +138,7 @@ if calibrated
   set q5 = "$&q5"
   set q6 = "$&q6"
   set lead = "$&lead"
-  let outlow = outfall - 10e-9
-  set outlow = "$&outlow"
+  set early = "3"
   reset
 
   * Run the train and the pairs
@@ -175,8 +198,7 @@ if calibrated
   end
 
   * Expected counts
-  * Every photon of the train counts. A second photon of a pair counts only
-  * once OUT has fallen after the first, and merges into its pulse before.
+  * Every photon counts but the first three second photons, which merge.
   echo "# photon time and expected OUT edges until the next photon" > sustained.schedule
   echo "photon 10.01e-9 1" >> sustained.schedule
   let index = 0
@@ -190,7 +212,7 @@ if calibrated
   while index < 6
     let start = u1 + index * pair + 10e-12
     let second = start + position[index]
-    let counted = position[index] gt $outlow
+    let counted = index ge $early
     echo "photon $&start 1" >> sustained.schedule
     echo "photon $&second $&counted" >> sustained.schedule
     let index = index + 1

@@ -1,5 +1,5 @@
 * Inverter discriminator
-.subckt discriminator VS DETN DET OUT VQ VDD VSS
+.subckt discriminator VS DET OUT VQ VDD VSS
 
 * low-threshold input inverter
 * A strong nfet against a pull-up starved by a long pfet puts the trip about
@@ -15,10 +15,10 @@ XMp1 DETN VS n1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMp0 n1 VQ VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detection to the one-shot, low trip
-XMn2 DET DETN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2 DET DETN VQ VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp2 DET DETN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output driver for the 20 fF next stage
-XMn3 OUT DETN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn3 OUT DETN VQ VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp3 OUT DETN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends discriminator

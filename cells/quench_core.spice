@@ -6,7 +6,7 @@
 
 .subckt quench_core ANODE OUT BUSY HO1 HO0 VBN VBQ VBP VQ VDD VSS
 Xquench ANODE VS VBQ SINKON VQ VDD VSS cascode_quench
-Xrecharge VS DETN DET BUSY HXB EXTEND EXTENDB STARTB VBN VBP VQ VDD VSS recharge
+Xrecharge VS DET BUSY HXB EXTEND EXTENDB STARTB VBN VBP VQ VDD VSS recharge
 Xlong HO1 HO0 BUSY HXB EXTEND EXTENDB STARTB SINKON VBP VQ VDD VSS long_holdoff
-Xdiscriminator VS DETN DET OUT VQ VDD VSS discriminator
+Xdiscriminator VS DET OUT VQ VDD VSS discriminator
 .ends quench_core

@@ -25,16 +25,18 @@ set pairs {
             low  Mqs   n    2    0.15 nq    SINKON VQ     VSS
             v    Mks   n    0.42 0.15 k0    SINKON VS     VSS
             low  Mq    n    0.42 2.3  VS    VBQ   nq      VSS
-            high Mr    n    1.5  0.15 VS    RCH   VQ      VSS
+            low  Mh    n    0.42 1    VS    RCH   VQ      VSS
+            high Mr    n    2.5  0.15 VS    RCH   nr      VSS
+            high Mrs   n    2.5  0.15 nr    FB    VQ      VSS
         }
         discriminator {
-            low  Mn1   nlvt 4.5  0.15 DETN  VS    VQ      VSS
-            v    Mp1   p    0.5  0.15 DETN  VS    n1      VDD
-            high Mp0   p    0.5  0.5  n1    VQ    VDD     VDD
-            low  Mn3   n    1    0.15 OUT   DETN  VQ      VSS
+            low  Mn1   nlvt 6    0.15 DETN  VS    VQ      VSS
+            v    Mp1   p    1    0.15 DETN  VS    n1      VDD
+            high Mp0   p    1    0.5  n1    VQ    VDD     VDD
+            low  Mn3   nlvt 1    0.15 OUT   DETN  VQ      VSS
             v    Mp3   p    3    0.15 OUT   DETN  VDD     VDD
-            low  Mn2   n    0.42 0.15 DET   DETN  VQ      VSS
-            v    Mp2   p    0.84 0.15 DET   DETN  VDD     VDD
+            low  Mn2   nlvt 1    0.15 DET   DETN  VQ      VSS
+            v    Mp2   p    1    0.15 DET   DETN  VDD     VDD
         }
         latch {
             low  Mn12  n    1    0.15 HELDN DET   VQ      VSS
@@ -43,8 +45,11 @@ set pairs {
             ^    Mp13  p    2    0.15 HELDN HELD  n12     VDD
             low  Mn11  n    0.5  0.15 HELD  HELDN VQ      VSS
             v    Mp11  p    2    0.15 HELD  HELDN n10     VDD
-            low  Mn10  n    1    0.15 HELD  KX    VQ      VSS
+            low  Mn10  n    1    0.15 HELD  KX    n11     VSS
             ^    Mp10  p    2    0.15 n10   KX    VDD     VDD
+            low  Mn14  n    0.42 0.15 n11   DETB  VQ      VSS
+            ^    Mp14  p    0.42 0.15 n10   DETB  VDD     VDD
+            high Mt14  p    0.42 0.15 n11   DETB  HELD    VDD
         }
         busy {
             low  Mn54  n    1    0.15 BUSY  HELDN VQ      VSS
@@ -61,8 +66,8 @@ set pairs {
             v    Mk3   n    0.42 5    k3    VDD   k2      VSS
         }
         timer {
-            low  Crch  cap  5.0  5.0  KRAMP -     VSS     -
-            low  Mnk   n    0.42 1.3  KRAMP VDD   nk      VSS
+            low  Crch  cap  2.8  2.8  KRAMP -     VSS     -
+            low  Mnk   n    0.42 2.0  KRAMP VDD   nk      VSS
             low  Mn30  n    0.5  0.15 KX    KRAMP VQ      VSS
             v    Mp30  p    2    0.15 KX    KRAMP VDD     VDD
             high Mpk   p    2    0.15 KRAMP HXC   VDD     VDD
@@ -79,27 +84,45 @@ set pairs {
             low  Mn42  n    0.5  0.15 RCH   EXTEND VQ     VSS
             v    Mt42  n    0.42 0.15 RCH   EXTEND n42    VSS
         }
+        holdoff {
+            high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
+            high Mpr   p    1    0.15 HOLD  HXB   VDD     VDD
+            low  Mns   n    2    0.15 nstarve HELD nramp  VSS
+            low  Mnh   n    2    0.15 nramp HXB   VQ      VSS
+            low  Mst   n    2.3  1.4  HOLD  VBN   nstarve VSS
+            low  Mn20  n    1    1    HX    HOLD  n20     VSS
+            v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
+            low  Ms20  n    1    0.15 n20   HXB   VQ      VSS
+            low  Chold cap  1    1    HOLD  -     VSS     -
+        }
         receiver {
             low  Mn22  n    0.5  0.15 HXC   HXB   VQ      VSS
             ^    Mp24  p    2    0.15 HXC   HXB   VDD     VDD
-            high Mp22  p    0.42 0.15 HX    HXB   VDD     VDD
+            high Mp22  p    1    0.15 n22   HXB   VDD     VDD
+            high Mpc   p    1    0.15 HX    BUSYN n22     VDD
             low  Mn21  n    1    0.15 HXB   HX    VQ      VSS
             v    Mp23  p    1    0.15 HXB   HX    VDD     VDD
             low  Mn24  n    1    0.15 HX    BUSYN VQ      VSS
+            low  Me2   n    1    0.15 HX    DET   ne      VSS
+            low  Me1   n    1    0.15 ne    F     VQ      VSS
+            low  Mex   n    1    0.15 ne    KX    VQ      VSS
+        }
+        flag {
+            low  Mf1   n    0.42 0.15 FB    HX    nf      VSS
+            ^    Mf0   p    0.42 0.15 FB    HX    VDD     VDD
+            low  Mf2   n    0.42 0.15 nf    DETB  VQ      VSS
+            low  Mdn   n    0.42 0.15 DETB  DET   VQ      VSS
+            v    Mdp   p    1    0.15 DETB  DET   VDD     VDD
+            low  Mkn   n    0.42 0.15 nf    F     VQ      VSS
+            ^    Mkp   p    0.42 0.5  FB    F     VDD     VDD
+            low  Mfn   n    0.42 0.15 F     FB    VQ      VSS
+            v    Mfp   p    0.42 0.15 F     FB    VDD     VDD
         }
         buffer {
             low  Mn50  n    1    0.15 BUSYN HELD  VQ      VSS
-            ^    Mp50  p    0.42 0.15 BUSYN HELD  VDD     VDD
+            ^    Mp50  p    1    0.15 BUSYN HELD  VDD     VDD
             low  Mn51  n    0.5  0.15 HELDB BUSYN VQ      VSS
             v    Mp51  p    0.42 0.3  HELDB BUSYN VDD     VDD
-        }
-        holdoff {
-            high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
-            low  Mns   n    1    0.15 nstarve HELD VQ     VSS
-            low  Mst   n    1.9  1.4  HOLD  VBN   nstarve VSS
-            low  Mn20  n    1    1    HX    HOLD  VQ      VSS
-            v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
-            low  Chold cap  1    1    HOLD  -     VSS     -
         }
     }
     {
@@ -674,9 +697,12 @@ for {set channel 0} {$channel <= $count} {incr channel} {
     foreach {net track} $tracks($channel,above) {
         set level($channel,$net) [expr {$y - $channel_gap - $track * $pitch}]
     }
+    # A gate beyond a tall device also clears the tracks on its side
     foreach key [array names far $channel,*] {
         set net [lindex [split $key ,] 1]
-        set level($key) [expr {[dict exists $sides $channel $net above] ? $y - $far($key) - $channel_gap : $bottom + $far($key) + $channel_gap}]
+        set reach_above [expr {max($far($key), $tally($channel,above) * $pitch)}]
+        set reach_below [expr {max($far($key), ($tally($channel,below) + $tally($channel,both)) * $pitch)}]
+        set level($key) [expr {[dict exists $sides $channel $net above] ? $y - $reach_above - $channel_gap : $bottom + $reach_below + $channel_gap}]
     }
     if {$channel < $count} {
         set gate_edge($channel) [expr {$side($channel) > 0 ? $y + $row_height($channel) : $y}]
@@ -763,6 +789,49 @@ puts "drawing the deep n-well"
 lassign $deep left row right start finish
 rect dnwell $left [at $row $start] $right [at $row $finish]
 sky130::deep_nwell_draw
+
+# Check the metal1 straps against each other and against the pads
+# The tracks are packed by heuristics, and a metal1 strap that passes over
+# another net's via, or runs beside another net's strap, would short the two
+# nets without any DRC error. Straps run from each terminal to its track.
+set strap_list {}
+foreach {net kind px row inset} $terminals {
+    if {$kind ne "plate"} {
+        set channel [expr {$kind eq "gate" ? $gate_channel($row) : $diffusion_channel($row)}]
+        set half [expr {$kind eq "tap" ? 0.13 : 0.085}]
+        lappend strap_list [list $net $px $level($channel,$net) [at $row $inset] $half]
+    }
+}
+foreach strap $strap_list {
+    lassign $strap net px y py half
+    foreach other $strap_list {
+        lassign $other name ox oy opy ohalf
+        if {$name eq $net} {
+            continue
+        }
+        if {abs($ox - $px) < 0.4 && $oy > min($y, $py) - 0.16 && $oy < max($y, $py) + 0.16} {
+            error "the strap of $net at x = $px crosses the pad of $name at ($ox, $oy)"
+        }
+        if {abs($ox - $px) < $half + $ohalf + 0.14 && min($oy, $opy) < max($y, $py) && max($oy, $opy) > min($y, $py)} {
+            error "the strap of $net at x = $px runs beside the strap of $name at x = $ox"
+        }
+    }
+}
+
+# Check the metal2 tracks of each channel against each other
+foreach key [array names level] {
+    lassign [split $key ,] channel net
+    lassign $span($key) left right
+    foreach other [array names level $channel,*] {
+        if {$other eq $key} {
+            continue
+        }
+        lassign $span($other) other_left other_right
+        if {abs($level($other) - $level($key)) < 0.44 && $other_left < $right + 0.14 && $left < $other_right + 0.14} {
+            error "the track of $net in channel $channel meets the track of [lindex [split $other ,] 1]"
+        }
+    }
+}
 
 # Draw the metal2 tracks
 puts "drawing [array size level] tracks"
