@@ -45,14 +45,9 @@ set pairs {
             ^    Mp13  p    2    0.15 HELDN HELD  n12     VDD
             low  Mn11  n    0.5  0.15 HELD  HELDN VQ      VSS
             v    Mp11  p    2    0.15 HELD  HELDN n10     VDD
-            low  Mn10  n    1    0.15 HELD  KX    n11     VSS
-            ^    Mp10  p    2    0.15 n10   KX    VDD     VDD
-            low  Mn14  n    0.42 0.15 n11   DETB  VQ      VSS
-            ^    Mp14  p    0.42 0.15 n10   DETB  VDD     VDD
-            high Mt14  p    0.42 0.15 n11   DETB  HELD    VDD
         }
         busy {
-            low  Mn54  n    1    0.15 BUSY  HELDN VQ      VSS
+            low  Mn54  n    2    0.15 BUSY  HELDN VQ      VSS
             v    Mp54  p    1    0.15 BUSY  HELDN VDD     VDD
         }
         wide {
@@ -66,11 +61,12 @@ set pairs {
             v    Mk3   n    0.42 5    k3    VDD   k2      VSS
         }
         timer {
-            low  Crch  cap  2.8  2.8  KRAMP -     VSS     -
+            low  Crch  cap  3.0  3.0  KRAMP -     VSS     -
             low  Mnk   n    0.42 2.0  KRAMP VDD   nk      VSS
             low  Mn30  n    0.5  0.15 KX    KRAMP VQ      VSS
             v    Mp30  p    2    0.15 KX    KRAMP VDD     VDD
             high Mpk   p    2    0.15 KRAMP HXC   VDD     VDD
+            high Mpl   p    1    0.15 KRAMP HELD  VDD     VDD
             low  Mnj   n    1    0.15 nk    HXC   nw      VSS
             ^    Mpj   p    0.42 0.15 nk    HXC   VDD     VDD
             high Mpw   p    1    0.15 nk    EXTENDB VDD   VDD
@@ -84,12 +80,14 @@ set pairs {
             low  Mn42  n    0.5  0.15 RCH   EXTEND VQ     VSS
             v    Mt42  n    0.42 0.15 RCH   EXTEND n42    VSS
         }
+    }
+    {
         holdoff {
             high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
             high Mpr   p    1    0.15 HOLD  HXB   VDD     VDD
             low  Mns   n    2    0.15 nstarve HELD nramp  VSS
             low  Mnh   n    2    0.15 nramp HXB   VQ      VSS
-            low  Mst   n    2.3  1.4  HOLD  VBN   nstarve VSS
+            low  Mst   n    2.5  1.0  HOLD  VBN   nstarve VSS
             low  Mn20  n    1    1    HX    HOLD  n20     VSS
             v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
             low  Ms20  n    1    0.15 n20   HXB   VQ      VSS
@@ -107,22 +105,27 @@ set pairs {
             low  Me1   n    1    0.15 ne    F     VQ      VSS
             low  Mex   n    1    0.15 ne    KX    VQ      VSS
         }
+        reset {
+            low  Mn10  n    1    0.15 HELD  KX    n11     VSS
+            ^    Mp10  p    2    0.15 n10   KX    VDD     VDD
+            low  Mn14  n    1    0.15 n11   F     VQ      VSS
+            high Mt14  p    0.42 0.15 n11   F     HELD    VDD
+        }
         flag {
-            low  Mf1   n    0.42 0.15 FB    HX    nf      VSS
-            ^    Mf0   p    0.42 0.15 FB    HX    VDD     VDD
-            low  Mf2   n    0.42 0.15 nf    DETB  VQ      VSS
-            low  Mdn   n    0.42 0.15 DETB  DET   VQ      VSS
-            v    Mdp   p    1    0.15 DETB  DET   VDD     VDD
-            low  Mkn   n    0.42 0.15 nf    F     VQ      VSS
-            ^    Mkp   p    0.42 0.5  FB    F     VDD     VDD
-            low  Mfn   n    0.42 0.15 F     FB    VQ      VSS
-            v    Mfp   p    0.42 0.15 F     FB    VDD     VDD
+            high Mfa   p    2    0.15 nfa   HXB   VDD     VDD
+            low  Mfr   n    0.42 0.15 F     HXB   VQ      VSS
+            high Mfb   p    2    0.15 F     DET   nfa     VDD
+            low  Mkd   n    0.42 0.15 nkd   DET   VQ      VSS
+            low  Mkn   n    0.42 0.15 F     FB    nkd     VSS
+            ^    Mkp   p    0.42 0.5  F     FB    VDD     VDD
+            low  Mfn   n    1    0.15 FB    F     VQ      VSS
+            v    Mfp   p    1    0.15 FB    F     VDD     VDD
         }
         buffer {
             low  Mn50  n    1    0.15 BUSYN HELD  VQ      VSS
             ^    Mp50  p    1    0.15 BUSYN HELD  VDD     VDD
             low  Mn51  n    0.5  0.15 HELDB BUSYN VQ      VSS
-            v    Mp51  p    0.42 0.3  HELDB BUSYN VDD     VDD
+            v    Mp51  p    0.42 0.15 HELDB BUSYN VDD     VDD
         }
     }
     {
