@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
+import netnames  # noqa: E402
 import rawfile  # noqa: E402
 from model import countloss, pileup  # noqa: E402
 from model.deadtime import RAMP_START, RESTORED, ParameterError, Pixel  # noqa: E402
@@ -31,7 +32,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              "set ngbehavior=hsa"]
 
 # ngspice lines that void a run
-FAILURE = re.compile(r"\berror\b|aborted|timestep too small|no such vector|singular matrix",
+FAILURE = re.compile(r"\berror\b|aborted|timestep too small|no such vector|singular matrix|is not available",
                      re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -124,9 +125,12 @@ class Corner:
         self.half = self.vdd / 2
 
         # Nets of the drawn core are flattened into names such as xrecharge_hold
-        text = self.netlist.read_text(encoding="latin-1")
-        self.separator = "_" if re.search(r"\bxrecharge_hold\b", text, re.IGNORECASE) else "."
+        self.text = self.netlist.read_text(encoding="latin-1")
+        self.spad = (ROOT / "benches" / "spad.spice").read_text()
         self.fixture = self.read_fixture()
+        self.nodes = self.circuit_nodes(self.fixture, "the netlist under test")
+        self.separator = "_" if "xcore.xrecharge_hold" in self.nodes else "."
+        progress(f"{self.name}: {len(self.nodes)} nodes in the netlist under test")
         (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     def net(self, block, name):
@@ -141,16 +145,32 @@ class Corner:
             lines.append(line)
         return "\n".join(lines)
 
+    def circuit_nodes(self, fixture, title):
+        try:
+            return netnames.node_names(self.text, self.spad, fixture)
+        except netnames.NetlistError as error:
+            raise BenchError(f"{title}: {error}") from None
+
+    def check_names(self, title, fixture, sources, control):
+        """Raise unless every node that a deck forces or reads is a node of its circuit.
+
+        ngspice gives a source on a name that the netlist lacks a new node of
+        its own, without a warning, so a stale name would force nothing.
+        """
+        nodes = self.circuit_nodes(fixture, title)
+        try:
+            forced = [node for line in netnames.logical_lines(sources) for node in netnames.connections(line)[0]]
+        except netnames.NetlistError as error:
+            raise BenchError(f"{title}: {error}") from None
+        absent = netnames.missing(forced + netnames.probes(control), nodes)
+        if absent:
+            raise BenchError(f"{title}: no node {', '.join(absent)} in the netlist under test")
+
     def deck(self, title, body, control, spad=True):
         fixture = self.fixture
         if not spad:
             fixture = "\n".join(line for line in fixture.splitlines() if not line.lower().startswith("xspad "))
-        return "\n".join([
-            f"* {title}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {ROOT / 'benches' / 'spad.spice'}",
-            fixture,
+        sources = "\n".join([
             "Vvdd vddsrc 0 {vdd}",
             "Vhv hvsrc 0 {vbd + vex + 0.1}",
             "Vib ibset 0 1",
@@ -158,6 +178,15 @@ class Corner:
             "Vho1 ho1src 0 0",
             "Vho0 ho0src 0 0",
             body,
+        ])
+        self.check_names(title, fixture, sources, control)
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'benches' / 'spad.spice'}",
+            fixture,
+            sources,
             ".control",
             "set num_threads=1",
             "set filetype=ascii",
@@ -224,7 +253,7 @@ def ramp_pair(corner, name, node, forcing, start, stop, output=None, rising=True
     for speed, slope in (("fast", fast), ("slow", RAMP_SLOPE / 10)):
         ramp, finish = forced_ramp(start, stop, slope)
         step = min(20e-12, abs(stop - start) / slope / 200)
-        body = "\n".join(forcing + [f"{force} {node} 0 {ramp}", "Vphoton photon 0 0"])
+        body = "\n".join(forcing + [f"{force} {node} 0 {ramp}"] + (["Vphoton photon 0 0"] if spad else []))
         control = "\n".join([
             f"save v({node}) i({force})" + (f" v({output})" if output else ""),
             f"tran {step:.3g} {finish + 0.2e-9:.6g}",
@@ -451,7 +480,8 @@ def build_pixel(corner):
     progress(f"{corner.name}: HOLD trips at {hold_trip:.4f} V, copy {copy_current * 1e6:.3f} uA, "
              f"{hold_capacitance * 1e15:.2f} fF")
 
-    hxb = corner.net("recharge", "hxb")
+    # HXB is a port of the recharge block, so its net takes the core's name
+    hxb = "xcore.hxb"
     kramp = corner.net("recharge", "kramp")
     timer_trip, timer_current, timer_capacitance = ramp_node(
         corner, "timer", kramp, [f"vforce_hxb {hxb} 0 0.1"],

@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import subprocess
 import sys
 from dataclasses import asdict
@@ -582,3 +583,86 @@ def test_afterpulses_add_a_geometric_series():
 def test_bad_afterpulsing_inputs_fail(call):
     with pytest.raises(ValueError):
         call()
+
+
+# node names of the decks
+EXTRACTION = """\
+.subckt quench_core ANODE OUT BUSY HO1 HO0 VBN VBQ VBP VQ VDD VSS
+X1 hxb xrecharge_hx VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X2 hxb xrecharge_hx VQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 xrecharge_hxc hxb VQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X4 xrecharge_kramp xrecharge_hxc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+X5 xrecharge_hold xrecharge_held VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+X6 OUT xdiscriminator_detn VQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C1 ANODE VSS 0.1f
+C2 BUSY det 0.1f
+C3 xrecharge_rch xrecharge_kx 0.1f
+.ends quench_core
+.subckt bias_mirror IBIAS VBN VBQ VBP VQ VDD VSS
+R1 IBIAS VBN 1k
+.ends bias_mirror
+.subckt test_injector ANODE FIRE BUSY VQ VDD VSS
+C1 ANODE plate 150f
+.ends test_injector
+"""
+
+SCHEMATIC = ["cascode_quench", "recharge", "long_holdoff", "discriminator", "quench_core", "bias_mirror",
+             "test_injector"]
+
+
+def bench_corner(folder, netlist):
+    (folder / "header.spice").write_text("* models\n")
+    (folder / "cells.spice").write_text(netlist)
+    return BENCH.Corner({
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+        "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "1.8", "SIGNOFF_VEX": "2.5",
+        "SIGNOFF_VBD": "20", "SIGNOFF_CORNER": "tt"})
+
+
+def test_bench_names_the_nets_of_an_extraction(tmp_path):
+    corner = bench_corner(tmp_path, EXTRACTION)
+    assert corner.separator == "_"
+    assert corner.net("recharge", "kramp") == "xcore.xrecharge_kramp"
+    body = "vforce_hxb xcore.hxb 0 0.1\nvforce_kramp xcore.xrecharge_kramp 0 1.8"
+    deck = corner.deck("Forced KRAMP", body, "save v(xcore.xrecharge_kx) v(out)\ntran 20p 1n")
+    assert "vforce_hxb xcore.hxb 0 0.1" in deck
+
+
+@pytest.mark.parametrize("body, control, absent", [
+    # HXB is a port of the recharge block, so an extraction has no net of that name inside it
+    ("vforce_hxb xcore.xrecharge_hxb 0 0.1", "tran 20p 1n", "xcore.xrecharge_hxb"),
+    ("Vphoton photon 0 0", "save v(xcore.xrecharge_hlod)\ntran 20p 1n", "xcore.xrecharge_hlod"),
+    ("vforce_rch xcore.xrecharge.rch 0 0.1", "tran 20p 1n", "xcore.xrecharge.rch"),
+    ("Vphoton photon 0 0", "tran 20p 1n\nmeas tran x find v(xcore.xrecharge.kramp) at=1n", "xcore.xrecharge.kramp"),
+])
+def test_bench_refuses_a_name_missing_from_an_extraction(tmp_path, body, control, absent):
+    corner = bench_corner(tmp_path, EXTRACTION)
+    with pytest.raises(BENCH.BenchError, match=f"no node {re.escape(absent)} in the netlist"):
+        corner.deck("Planted name", body, control)
+
+
+def test_bench_names_the_nets_of_the_schematic(tmp_path):
+    netlist = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in SCHEMATIC)
+    corner = bench_corner(tmp_path, netlist)
+    assert corner.separator == "."
+    forced = [corner.net("recharge", name) for name in ("held", "hold", "kramp", "rch")]
+    forced += [corner.net("discriminator", "detn"), "xcore.hxb", "anode"]
+    read = [corner.net("recharge", name) for name in ("hx", "kx")] + ["xcore.det", "out", "busy", "xspad.state"]
+    body = "\n".join(f"vforce{index} {node} 0 0.1" for index, node in enumerate(forced))
+    corner.deck("Every bench name", body, "save " + " ".join(f"v({node})" for node in read))
+
+    # The schematic keeps the block's level, and HXB is still the core's net
+    with pytest.raises(BENCH.BenchError, match="no node xcore.xrecharge.hxb"):
+        corner.deck("Port inside its block", "vforce_hxb xcore.xrecharge.hxb 0 0.1", "tran 20p 1n")
+
+
+def test_bench_without_the_spad_has_no_photon_node(tmp_path):
+    corner = bench_corner(tmp_path, EXTRACTION)
+    corner.deck("With the SPAD", "Vphoton photon 0 0", "tran 20p 1n")
+    with pytest.raises(BENCH.BenchError, match="no node photon"):
+        corner.deck("Without the SPAD", "Vphoton photon 0 0", "tran 20p 1n", spad=False)
+
+
+def test_bench_fails_on_a_missing_vector_warning():
+    with pytest.raises(BENCH.BenchError, match="is not available"):
+        BENCH.check_log("Warning from checkvalid: vector xcore.hxb is not available or has zero length.", "timer")
