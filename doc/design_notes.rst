@@ -1086,16 +1086,45 @@ ss_cold grows from 9.29 ns to 9.44 ns.
 Model bench at ss_cold with the long hold-off
 ---------------------------------------------
 
-The same clean-clone run found the model bench failing at ss_cold. Its
-forced KRAMP ramp, the slower of the two, reads a net current of -148 uA
-between 0.67 V and 1.57 V, where the timer's own current is about 30 uA, so
-the two ramps no longer separate into a current and a capacitance. The other
-four corners give the model's parameters as before. Holding the long block's
-ZERO at code 0 in that run did not change it, so the cause lies elsewhere in
-the timer's new hold devices or in a restart within the forced run, and it
-was not found before this revision. The row stays open with the four corners'
-figures.
+Cause: the same clean-clone run found the model bench failing at ss_cold. Its
+forced KRAMP ramp, the slower of the two, read a net current of -148 uA
+between 0.67 V and 1.57 V, where the timer's own current is about 23 uA, so
+the two ramps no longer separated into a current and a capacitance. The bench
+held HXB low through a source on xcore.xrecharge_hxb. HXB is a port of the
+recharge block, so its net is xcore.hxb in the extraction, and in the
+schematic too, where a port is no node of its own inside the instance.
+ngspice gave the source a new node of its own without a warning, so HXB was
+never forced and stayed where the power-up had left it. At tt the core came
+up with HXB low, and the timer ran. Only when KRAMP crossed KX's trip did HXB
+rise, HXC fall and Mpk pull KRAMP up against the forced ramp, which lies
+below the levels that the bench uses. At ss_cold the core came up with HXB
+high, so the timer's stack was off and Mpk fought the ramp from its start,
+70 uA at 1.42 V and 171 uA at 25 ns.
 
+Fix: the bench forces xcore.hxb. Before each of its decks runs, it now reads
+the netlist under test, names every node as ngspice does (xcore.xrecharge_hold
+in the extraction, xcore.xrecharge.hold in the schematic, and the parent's
+name for a port), and fails when a forced or read node is not among them.
+``signoff sim signoff/pixel.toml model --samples 0 -j 2`` then gives these
+errors of the model's dead time against the transistors.
+
+=======  ==============  ==================  =========
+Corner   Model (ns)      Transistors (ns)    Error (%)
+=======  ==============  ==================  =========
+tt       6.636           6.683               0.711
+ss_cold  9.363           9.438               0.804
+ss_hot   9.249           9.320               0.759
+ff_cold  5.370           5.395               0.465
+ff_hot   5.434           5.462               0.503
+=======  ==============  ==================  =========
+
+In a plain deck ngspice treats a missing node in three ways. A ``save``
+passes it over in silence, a ``meas`` fails with "no such vector", and a
+``let`` or an ``if`` fails with an invalid right-hand side and a warning that
+the vector is not available. signoff voids a run on the last two. The post
+scripts fail on a node that the raw file lacks, so a ``--high`` node of the
+stress bench that is missing from the run stops it. No plain deck forces an
+inner node, which is the case that passes in silence.
 
 Corners
 =======
