@@ -1118,13 +1118,15 @@ ff_cold  5.370           5.395               0.465
 ff_hot   5.434           5.462               0.503
 =======  ==============  ==================  =========
 
-In a plain deck ngspice treats a missing node in three ways. A ``save``
-passes it over in silence, a ``meas`` fails with "no such vector", and a
-``let`` or an ``if`` fails with an invalid right-hand side and a warning that
-the vector is not available. signoff voids a run on the last two. The post
-scripts fail on a node that the raw file lacks, so a ``--high`` node of the
-stress bench that is missing from the run stops it. No plain deck forces an
-inner node, which is the case that passes in silence.
+In a plain deck ngspice treats a missing node in four ways, and its exit
+status is 0 in each. A ``save`` passes it over in silence. A ``meas`` fails
+with "no such vector", a ``let`` with an invalid right-hand side, and a
+``print`` or an ``if`` warns that the vector is not available and goes on,
+the ``if`` as if false. signoff voids a run on each of these messages. The
+post scripts fail on a node that the raw file lacks, so a ``--high`` node of
+the stress bench that is missing from the run stops it. No plain deck forces
+an inner node, which is the case that passes in silence.
+
 
 Corners
 =======
