@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge clean plots logic flow count-loss vq-range
+.PHONY: all rtl layout layout-png test typical signoff schematic crossed dead-recharge stuck-timer clean plots logic flow count-loss vq-range
 
 all: rtl layout
 
@@ -97,6 +97,39 @@ dead-recharge:
 			echo "dead-recharge: MISS at $$corner, the self-test passes a pixel without Mr ($$figures)"; missed=1; \
 		else \
 			echo "dead-recharge: MISS at $$corner, the bench printed no verdict"; missed=1; \
+		fi; \
+	done; \
+	exit $$missed
+
+# Self-test at code 3 of a copy whose long timer is stuck
+# The copy's first current unit is off, so the code-3 timer never ends and
+# the self-test must read pass = 0 at every listed corner. A run takes about
+# 15 minutes a corner, so the target stays outside CI, where the fault is
+# aimed at the hold-off bench's code-3 row.
+STUCK_TIMER = build/stuck_timer
+STUCK_TIMER_CORNERS = tt,ss_hot
+STUCK_TIMER_RUNS = $(STUCK_TIMER)/build/signoff/pixel.sim.selftest_long/spec/selftest_long
+
+stuck-timer:
+	@echo "stuck-timer: copying the project to $(STUCK_TIMER)"
+	rm -rf $(STUCK_TIMER)
+	mkdir -p $(STUCK_TIMER)
+	git ls-files | tar cf - -T - | tar xf - -C $(STUCK_TIMER)
+	@echo "stuck-timer: turning off the long timer's first current unit in the copy"
+	cd $(STUCK_TIMER) && patch -p1 < tests/faults/stuck_long_timer.patch
+	cd $(STUCK_TIMER) && $(MAKE) rtl
+	@echo "stuck-timer: running the self-test at code 3 at $(STUCK_TIMER_CORNERS)"
+	-cd $(STUCK_TIMER) && $(SIGNOFF) sim signoff/pixel.toml selftest_long --corner $(STUCK_TIMER_CORNERS) --at hocode=3 --samples 0 --schematic -j 2
+	@missed=0; \
+	for corner in $$(echo $(STUCK_TIMER_CORNERS) | tr , ' '); do \
+		log=$(STUCK_TIMER_RUNS)/$${corner}_hocode_3/run.log; \
+		figures=$$(grep -h -E "^(detected|pass) = " $$log 2>/dev/null | tr '\n' ' '); \
+		if grep -q -E "^pass = 0$$" $$log 2>/dev/null; then \
+			echo "stuck-timer: $$corner rejects the copy ($$figures)"; \
+		elif grep -q -E "^pass = " $$log 2>/dev/null; then \
+			echo "stuck-timer: MISS at $$corner, the self-test passes a pixel whose code-3 timer is stuck ($$figures)"; missed=1; \
+		else \
+			echo "stuck-timer: MISS at $$corner, the bench printed no verdict"; missed=1; \
 		fi; \
 	done; \
 	exit $$missed

@@ -132,6 +132,7 @@ Run the tests:
 | `make schematic` | every pixel bench at every corner on the core's schematic, into `build/schematic`, and 30 mismatch samples of the event bench, into `build/schematic_mismatch` |
 | `make crossed` | the crossed corners of `benches/crossed.toml`, outside CI, into `build/crossed` |
 | `make dead-recharge` | the self-test of a copy without the recharge switch at the five corners, each of which must read pass = 0 |
+| `make stuck-timer` | the self-test at code 3 of a copy whose long timer is stuck, outside CI, at tt and ss_hot, each of which must read pass = 0 |
 | `make vq-range` | the pixel's rows with VQ at 0.05 V and 0.15 V, outside CI, into `build/vq_range` |
 | `make logic` | the self-test's logic bench and reset test in Icarus |
 | `make flow` | the self-test through the stock OpenROAD flow on sky130hd, into `build/flow` |
