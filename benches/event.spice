@@ -33,6 +33,7 @@ save v(out) v(anode) v(busy) v(xspad.state)
 tran 50p 45n
 write event.raw
 echo "event: single event done"
+let points = length(time)
 
 * onset and armed level
 meas tran onset when v(xspad.state)=0.5 rise=1
@@ -71,6 +72,7 @@ set holdoff = "$&holdoff"
 set energy = "$&energy"
 set vqcharge = "$&logicq"
 set half = "$&half"
+set points = "$&points"
 
 * events after others
 * The second photon comes 0.5 us after the first, then each gap shrinks, so
@@ -97,6 +99,8 @@ save v(out) v(anode) v(busy) v(xspad.state)
 + v(xcore.xrecharge.rch)
 tran 50p $&tstop
 echo "event: history run done"
+let points = $points + length(time)
+set points = "$&points"
 
 * dead time of every event up to the next photon
 compose photons values $photons
@@ -175,6 +179,7 @@ alterparam t8 = $&p8
 reset
 save v(out) v(xspad.state)
 tran 50p $&tstop
+let points = $points + length(time)
 let count = $count + 1
 let onsetnext = -1
 let toutnext = -1
@@ -191,5 +196,9 @@ if $measured and (onsetnext gt 0) and (toutnext gt onsetnext) and (fired lt 1000
 else
   echo "event: a photon gave no complete event or the one after the dead time did not fire"
 end
+
+* Report the cost of the three runs
+echo "event: $&points time points (budget 10000), run time on the next line (budget 50 s)"
+rusage totalcputime
 .endc
 .end

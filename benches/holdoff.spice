@@ -45,6 +45,8 @@ set iq1 = "$&iq1"
 set iq2 = "$&iq2"
 set iq3 = "$&iq3"
 set busyidle = "$&busy_max"
+let points = length(time)
+set points = "$&points"
 
 * one optical event at each code, the code changed while idle
 alterparam ta = 30n
@@ -57,6 +59,7 @@ alterparam t3 = 220n
 reset
 save v(anode) v(busy) v(hv) v(xspad.state) v(xcore.xrecharge.rch)
 tran 50p 380n
+let points = $points + length(time)
 echo "holdoff: event run done"
 
 * dead time as the event bench takes it, excess bias when RCH starts
@@ -127,5 +130,9 @@ if $busyidle lt $&half
 else
   echo "holdoff: BUSY rose while idle"
 end
+
+* Report the cost of the run
+echo "holdoff: $&points time points (budget 12000), run time on the next line (budget 70 s)"
+rusage totalcputime
 .endc
 .end

@@ -39,5 +39,10 @@ if drift <= 2
 else
   echo "idle: current not settled"
 end
+
+* Report the cost of the run
+let points = length(time)
+echo "idle: $&points time points (budget 1500), run time on the next line (budget 10 s)"
+rusage totalcputime
 .endc
 .end

@@ -44,10 +44,14 @@ meas tran anode_bias find v(anode) at=$&tbias
 set vs_trip = "$&vs_trip"
 set vs_bias = "$&vs_bias"
 set anode_bias = "$&anode_bias"
+let points = length(time)
+set points = "$&points"
 
 * time the optical edge through the trip
 save v(xcore.vs) v(xspad.state)
 tran 5p 3n
+let points = $points + length(time)
+set points = "$&points"
 meas tran onset when v(xspad.state)=0.5 rise=1
 meas tran tedge when v(xcore.vs)=$vs_trip rise=1
 let vs_rate = deriv(v(xcore.vs))
@@ -128,5 +132,9 @@ if sigma_vs > 0
     echo "rms_ps = $&rms"
   end
 end
+
+* Report the cost of the run
+echo "jitter: $points time points (budget 10000), run time on the next line (budget 100 s)"
+rusage totalcputime
 .endc
 .end

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,10 @@ SPAD_CAPACITANCE = 80e-15
 RAMP_SLOPE = 0.5e9
 AVALANCHE_EDGE = 250e-12
 
+# cost of one corner, printed beside the run's own
+BUDGET_SECONDS = 120
+BUDGET_POINTS = 20000
+
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 
@@ -35,6 +40,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|no such vector|singular matrix|is not available",
                      re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\S*)", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -69,6 +75,16 @@ def read_measures(text):
             except ValueError:
                 raise BenchError(f"garbled measure line '{line.strip()[:80]}'") from None
     return values
+
+
+def time_points(text):
+    """Time points of every analysis that an ngspice log reports."""
+    total = 0
+    for count in ROWS.findall(text):
+        if not count.isdigit():
+            raise BenchError(f"garbled data row count '{count[:20]}'")
+        total += int(count)
+    return total
 
 
 # waveforms
@@ -123,6 +139,7 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.half = self.vdd / 2
+        self.points = 0
 
         # Nets of the drawn core are flattened into names such as xrecharge_hold
         self.text = self.netlist.read_text(encoding="latin-1")
@@ -210,6 +227,7 @@ class Corner:
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit status {result.returncode}")
         check_log(log, name)
+        self.points += time_points(log)
         return log
 
     def plots(self, name, vector):
@@ -550,6 +568,9 @@ def main():
         reference = measure_reference(corner)
         progress(f"{corner.name}: reference dead time {reference['dead_time'] * 1e9:.4f} ns")
         report(pixel, reference)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        progress(f"{corner.name}: {corner.points} time points (budget {BUDGET_POINTS}) and "
+                 f"{usage.ru_utime + usage.ru_stime:.1f} s of CPU in ngspice (budget {BUDGET_SECONDS} s)")
     except (BenchError, ParameterError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

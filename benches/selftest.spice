@@ -114,5 +114,10 @@ if optical_measured and injected_measured
 else
   echo "selftest: dead times not compared, optical measured $&optical_measured, injected measured $&injected_measured"
 end
+
+* Report the cost of the run
+let points = length(time)
+echo "selftest: $&points time points (budget 80000), run time on the next line (budget 750 s)"
+rusage totalcputime
 .endc
 .end

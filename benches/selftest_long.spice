@@ -72,5 +72,10 @@ if finished
 else
   echo "selftest_long: logic not done at the end of the run"
 end
+
+* Report the cost of the run
+let points = length(time)
+echo "selftest_long: $&points time points (budget 45000), run time on the next line (budget 450 s)"
+rusage totalcputime
 .endc
 .end

@@ -101,5 +101,10 @@ else
   end
 end
 echo "armed = $&armed"
+
+* Report the cost of the run
+let points = length(time)
+echo "startup: $&points time points (budget 9000), run time on the next line (budget 50 s)"
+rusage totalcputime
 .endc
 .end

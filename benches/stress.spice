@@ -148,6 +148,8 @@ save $nodes
 * Place the photon late in RCH from a run up to the primary photon at tlate
 let tcalibrate = tlate + 60e-9
 tran 1n $&tcalibrate
+let points = length(time)
+set points = "$&points"
 let half = supply / 2
 let rise = -1
 let fall = -1
@@ -168,6 +170,8 @@ if measured
   * Place the photon in mid RCH from a run up to the primary photon at tmiddle
   let tcalibrate = tmiddle + 60e-9
   tran 1n $&tcalibrate
+  let points = $points + length(time)
+  set points = "$&points"
   let half = supply / 2
   let rise = -1
   let fall = -1
@@ -191,6 +195,8 @@ if measured
   tran 1n $&tstop
   write stress.raw
   listing e > stress.lst
+  let points = $points + length(time)
+  set points = "$&points"
 
   * Report where the photons in RCH landed
   let half = supply / 2
@@ -254,5 +260,9 @@ if measured
 else
   echo "stress: no RCH pulse after a primary photon"
 end
+
+* Report the cost of the runs
+echo "stress: $points time points (budget 50000), run time on the next line (budget 250 s)"
+rusage totalcputime
 .endc
 .end

@@ -48,6 +48,8 @@ let settled = outfall - onset
 echo "train: RCH from $&rise to $&fall s, OUT low at $&settled s, BUSY low at $&rearm s after onset"
 let normal = rise * 1e9
 set normal = "$&normal"
+let points = length(time)
+set points = "$&points"
 
 * place a photon in hold-off, early in RCH, in RCH's last 0.2 ns and at re-arm
 let tb = 50.01e-9 + 1.5e-9
@@ -64,6 +66,7 @@ alterparam td = $td
 alterparam te = $te
 reset
 tran 100p 215n
+let points = $points + length(time)
 
 * restarted hold-off, from the end of the RCH that the photon landed in
 * to the next RCH
@@ -97,5 +100,9 @@ echo "photon $te 1" >> train.schedule
 echo "photon 192.01e-9 1" >> train.schedule
 set filetype=ascii
 write train.raw v(out) v(vdd)
+
+* Report the cost of the run
+echo "train: $&points time points (budget 4000), run time on the next line (budget 30 s)"
+rusage totalcputime
 .endc
 .end

@@ -41,6 +41,8 @@ let spacing = 1.1 * rearm + 5e-9
 echo "train_long: RCH from $&rise to $&fall s, BUSY low at $&rearm s after onset"
 let normal = rise * 1e9
 set normal = "$&normal"
+let points = length(time)
+set points = "$&points"
 
 * place a photon late in the long hold-off, one after the next event, one
 * early in RCH, which restarts the hold-off, one after the restarted event,
@@ -70,6 +72,7 @@ alterparam th = $th
 reset
 save v(out) v(vdd) v(xcore.xrecharge.rch)
 tran 100p $&tstop
+let points = $points + length(time)
 
 * restarted hold-off, from the end of the RCH that the photon landed in to
 * the next RCH
@@ -97,5 +100,9 @@ echo "photon $tg 1" >> train.schedule
 echo "photon $th 1" >> train.schedule
 set filetype=ascii
 write train.raw v(out) v(vdd)
+
+* Report the cost of the run
+echo "train_long: $&points time points (budget 13000), run time on the next line (budget 80 s)"
+rusage totalcputime
 .endc
 .end

@@ -666,3 +666,11 @@ def test_bench_without_the_spad_has_no_photon_node(tmp_path):
 def test_bench_fails_on_a_missing_vector_warning():
     with pytest.raises(BENCH.BenchError, match="is not available"):
         BENCH.check_log("Warning from checkvalid: vector xcore.hxb is not available or has zero length.", "timer")
+
+
+def test_time_points_add_up_over_the_analyses():
+    text = "No. of Data Rows : 220\nmeas = 1\n No. of Data Rows : 1013\n"
+    assert BENCH.time_points(text) == 1233
+    assert BENCH.time_points("Note: no analysis\n") == 0
+    with pytest.raises(BENCH.BenchError, match="garbled data row count"):
+        BENCH.time_points("No. of Data Rows : 2.2e3\n")
