@@ -97,7 +97,12 @@ alterparam t8 = $&p8
 reset
 save v(out) v(anode) v(busy) v(xspad.state)
 + v(xcore.xrecharge.rch)
-tran 50p $&tstop
+
+* Let the step grow to 100 ps in the idle gaps
+* Without a maximum step the print step caps it at 50 ps over the 0.5 us gap.
+* A larger cap moves the anode's crossings in RCH, by up to 180 ps at 1 ns,
+* while 100 ps keeps every dead time within 6 ps of the 50 ps run.
+tran 50p $&tstop 0 100p
 echo "event: history run done"
 let points = $points + length(time)
 set points = "$&points"
@@ -178,7 +183,7 @@ alterparam t7 = $&p7
 alterparam t8 = $&p8
 reset
 save v(out) v(xspad.state)
-tran 50p $&tstop
+tran 50p $&tstop 0 100p
 let points = $points + length(time)
 let count = $count + 1
 let onsetnext = -1
