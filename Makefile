@@ -122,7 +122,7 @@ stuck-timer:
 	-cd $(STUCK_TIMER) && $(SIGNOFF) sim signoff/pixel.toml selftest_long --corner $(STUCK_TIMER_CORNERS) --at hocode=3 --samples 0 --schematic -j 2
 	@missed=0; \
 	for corner in $$(echo $(STUCK_TIMER_CORNERS) | tr , ' '); do \
-		log=$(STUCK_TIMER_RUNS)/$${corner}_hocode_3/run.log; \
+		log=$$(echo $(STUCK_TIMER_RUNS)/$${corner}_hocode_3*/run.log); \
 		figures=$$(grep -h -E "^(detected|pass) = " $$log 2>/dev/null | tr '\n' ' '); \
 		if grep -q -E "^pass = 0$$" $$log 2>/dev/null; then \
 			echo "stuck-timer: $$corner rejects the copy ($$figures)"; \
