@@ -22,18 +22,8 @@ Vho1 ho1src 0 0
 Vho0 ho0src 0 0
 Vphoton photon 0 pwl(0 0 {tphoton} 0 {tphoton + 20p} 1 {tphoton + 220p} 1 {tphoton + 240p} 0)
 
-* Clock the logic on the digital side
-* The clock reaches only Icarus, so it is made as events, and each of its
-* edges costs the analog solver one time point instead of a resolved ramp.
-* The buffer puts each edge at 5.06 ns plus whole half periods, where the
-* former 100 ps ramp crossed half supply and its bridge's 10 ps delay ended.
-Vclock clockrate 0 0
-.model clock d_osc cntl_array=[-1 1] freq_array=[1e8 1e8] duty_cycle=0.5 init_phase=0
-Aclock clockrate clock_early clock
-.model clock_delay d_buffer rise_delay=60p fall_delay=60p
-Aclockdelay clock_early clk clock_delay
-
-* Reset and start the logic
+* Clock, reset and start the logic
+Vclk clk_a 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vrst rst_a 0 pwl(0 0 20n 0 20.1n {vdd})
 Vstart start_a 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 50n} {vdd} {tstart + 50.1n} 0)
 
@@ -41,7 +31,7 @@ Vstart start_a 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 50n} {vdd} {
 * Both thresholds sit at vdd/2 because a time point inside a band between
 * them gives an unknown level, and Icarus takes 0-x-1 as two rising edges.
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-Ain [rst_a start_a out ho1src ho0src] [rst_n start det code1 code0] to_digital
+Ain [clk_a rst_a start_a out ho1src ho0src] [clk rst_n start det code1 code0] to_digital
 
 * Run the self-test RTL in Icarus
 .model self_test d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/self_test.vvp"] delay=10p
