@@ -117,7 +117,7 @@ end
 
 * Report the cost of the run
 let points = length(time)
-echo "selftest: $&points time points (budget 80000), run time on the next line (budget 750 s)"
+echo "selftest: $&points time points (budget 90000), run time on the next line (budget 800 s)"
 rusage totalcputime
 .endc
 .end
