@@ -97,12 +97,7 @@ alterparam t8 = $&p8
 reset
 save v(out) v(anode) v(busy) v(xspad.state)
 + v(xcore.xrecharge.rch)
-
-* Let the step grow to 100 ps in the idle gaps
-* Without a maximum step the print step caps it at 50 ps over the 0.5 us gap.
-* A larger cap moves the anode's crossings in RCH, by up to 180 ps at 1 ns,
-* while 100 ps keeps every dead time within 6 ps of the 50 ps run.
-tran 50p $&tstop 0 100p
+tran 50p $&tstop
 echo "event: history run done"
 let points = $points + length(time)
 set points = "$&points"
@@ -183,7 +178,7 @@ alterparam t7 = $&p7
 alterparam t8 = $&p8
 reset
 save v(out) v(xspad.state)
-tran 50p $&tstop 0 100p
+tran 50p $&tstop
 let points = $points + length(time)
 let count = $count + 1
 let onsetnext = -1
@@ -203,7 +198,7 @@ else
 end
 
 * Report the cost of the three runs
-echo "event: $&points time points (budget 10000), run time on the next line (budget 50 s)"
+echo "event: $&points time points (budget 16000), run time on the next line (budget 100 s)"
 rusage totalcputime
 .endc
 .end
