@@ -75,7 +75,7 @@ end
 
 * Report the cost of the run
 let points = length(time)
-echo "selftest_long: $&points time points (budget 45000), run time on the next line (budget 450 s)"
+echo "selftest_long: $&points time points (budget 115000), run time on the next line (budget 1200 s)"
 rusage totalcputime
 .endc
 .end
