@@ -2045,3 +2045,128 @@ Fix: the code inputs stand right of Mp30's column, and the HXB switches come
 before the BUSY switches in the row, which moves their gate pad 1 um away.
 The stress bench saves a fixed list of nodes, so the new stack nodes between
 the BUSY switch and the cascode take the names n7 and n9 from that list.
+
+
+
+Simulation cost
+===============
+
+
+Sign-off run over its time
+--------------------------
+
+Cause: CI took 49 minutes on 8 cores, against a limit of 30. The spec runs
+took 15,600 CPU seconds. The self-tests at the long codes took 4,790 s in 6
+runs, the event bench 4,360 s in 65 runs, 60 of them mismatch samples, and
+the self-test 3,490 s in 5 runs. The stress, model and jitter benches took
+1,060 s, 510 s and 410 s. The planted fault stuck_long_timer reran the
+self-test at code 3 at tt and ss_hot, two runs of 13 minutes each, after all
+the spec runs had ended.
+
+Fix: the fault stuck_long_timer now fails the hold-off bench's code-3 row,
+in five runs of about a minute, and ``make stuck-timer`` runs the self-test
+at code 3 on the same copy at tt and ss_hot, outside CI. On the stuck copy
+at tt the hold-off bench gives no complete event at code 3, so the row reads
+no value and fails. Every bench now prints its cost against a budget, as the
+next entry describes. The clock and step changes below were measured and
+left out, because each one saved no CPU time, moved the figures or voided
+a run.
+
+The table gives runs at tt. Each is a deck that ``signoff sim
+signoff/pixel.toml BENCH --corner tt --samples 0`` wrote, run by signoff or
+again by hand with the change. A run by signoff counts a few seconds of
+extraction in its CPU time.
+
+==========================================  ===========  =======  ============================
+Run at tt                                   Time points  CPU (s)  Outcome
+==========================================  ===========  =======  ============================
+Self-test, analog clock (kept)              84,343       694      optical 6.664 ns,
+                                                                  injected 6.660 ns
+Self-test, digital clock                    71,155       693      optical 6.662 ns
+Self-test, digital clock, 1 ns steps        42,901       596      both dead times 10 ps lower
+Self-test, also ``xtrtol=7``                19,625       252      injected 360 ps lower
+Self-test at code 3, analog clock (kept)    106,012      1,110    pass 1
+Self-test at code 3, digital clock          64,562       744      pass 1, but code 1 voided
+Self-test at code 3, bridged digital clock  77,515       1,097    pass 1
+Event bench, 50 ps steps (kept)             14,136       60       dead time 6.683 ns
+Event bench, up to 100 ps                   7,750        37       history within 5.4 ps
+==========================================  ===========  =======  ============================
+
+* The digital clock was a d_osc with a constant control input, through a
+  d_buffer of 60 ps, so its edges reached Icarus at 5.06 ns plus whole half
+  periods as before. At code 3 it saved 41,450 time points and a third of
+  the CPU time. At code 1 the analog solver then rejected steps that ended
+  on a clock edge after Icarus had taken the edge, at 325.06 ns, 425.06 ns
+  and on. Each of these prints "time reversal", an error that voids the
+  run, and 65 came in the first 3.7 us at tt. The analog pulse reaches
+  Icarus through a bridge 10 ps after a time point of the analog solver, so
+  the step onto its edge is short, and over the same 3 us at code 1 it gave
+  no time reversal. A d_osc driving a dac_bridge and the adc_bridge gave
+  none either, and lost the gain.
+* In the self-test at code 0 the digital clock saved time points but no CPU
+  time. Over its first 1.3 us each injection took about 300 accepted time
+  points whatever the clock, a quarter of all steps were rejected, and its
+  print step of 200 ps caps the step over the 9 us. A maximum step of 1 ns
+  moved both dead times by 10 ps.
+* With XSPICE devices in a deck ngspice lowers the truncation tolerance
+  trtol from 7 to 1. ``set xtrtol=7`` on top of the digital clock took the
+  self-test at code 3 to 35,863 time points and 374 s, and at code 1 it met
+  the same time reversals. It was not tried with the analog clock.
+* The event bench's history run spends 10,000 of its 12,700 time points on
+  the 0.5 us gap before its second photon, because its print step of 50 ps
+  caps the step. A maximum step of 100 ps kept the history's dead times
+  within 5.4 ps at tt, but moved them by up to 51 ps at ff_cold, 31 ps at
+  ff_hot and 24 ps at ss_cold, where the worst dead time then rose from
+  9.438 ns to 9.450 ns. At 1 ns they moved by 180 ps at tt. The crossing of
+  the anode in RCH is sensitive to the step there. With trtol at 1 and a
+  maximum step of 1 ns, the history's dead times came 35 ps below the 50 ps
+  run at tt, so the 50 ps run's dead times themselves depend on the step
+  control by tens of picoseconds. A d_osc on an unloaded digital node, whose
+  rate followed BUSY, did not hold the step down. That run took 2,284 time
+  points, and its history's dead times fell as at 1 ns.
+
+
+Budgets of the benches
+----------------------
+
+Each bench prints its time points and its run time at the end of its log,
+each beside its budget. You find them in the log of any run, for example
+``build/signoff/pixel/spec/event/tt/run.log``.
+
+::
+
+    event: 14136 time points (budget 16000), run time on the next line (budget 100 s)
+    Total elapsed time (seconds) = 56.544
+
+ngspice 45 takes this time from the wall clock. It equals the CPU time only
+while the run has a core to itself, and two runs sharing one core each
+report twice their CPU time. The model bench counts the time points of its
+own ngspice runs and reports their CPU time.
+
+The budgets stand above the runs of the previous entry and of ``signoff sim
+signoff/pixel.toml idle startup jitter train holdoff stress train_long
+--corner tt --samples 0``, with room for the slower corners. The event bench
+took up to 98 s and 14,595 time points at the other four corners. Nothing is
+judged on the budgets. A run that passes its budget is the place to look
+first when the sign-off grows slower.
+
+==============  ===================  ================  ====================
+Bench           Runs in a sign-off   Budget a run (s)  Budget a run (points)
+==============  ===================  ================  ====================
+selftest_long   6                    1,200             115,000
+selftest        5                    800               90,000
+event           70                   100               16,000
+stress          5                    250               50,000
+model           5                    120               20,000
+jitter          5                    100               10,000
+holdoff         10                   70                12,000
+train_long      5                    80                13,000
+startup         5                    50                9,000
+train           6                    30                4,000
+idle            5                    10                1,500
+==============  ===================  ================  ====================
+
+The event bench runs at five corners, 30 mismatch samples at tt and 30 at
+ss_cold, and five more for the fault weak_holdoff_copy. The hold-off bench
+runs five more for stuck_long_timer, and the photon train one more at tt for
+edge_set_busy.
