@@ -30,7 +30,7 @@ RAMP_SLOPE = 0.5e9
 AVALANCHE_EDGE = 250e-12
 
 # cost of one corner, printed beside the run's own
-BUDGET_SECONDS = 120
+BUDGET_SECONDS = 180
 BUDGET_POINTS = 20000
 
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",

@@ -2146,9 +2146,10 @@ own ngspice runs and reports their CPU time.
 The budgets stand above the runs of the previous entry and of ``signoff sim
 signoff/pixel.toml idle startup jitter train holdoff stress train_long
 --corner tt --samples 0``, with room for the slower corners. The event bench
-took up to 98 s and 14,595 time points at the other four corners. Nothing is
-judged on the budgets. A run that passes its budget is the place to look
-first when the sign-off grows slower.
+took up to 98 s and 14,595 time points at the other four corners, and the
+model bench 134 s of CPU in its ngspice runs at tt. Nothing is judged on
+the budgets. A run that passes its budget is the place to look first when
+the sign-off grows slower.
 
 ==============  ===================  ================  ====================
 Bench           Runs in a sign-off   Budget a run (s)  Budget a run (points)
@@ -2157,7 +2158,7 @@ selftest_long   6                    1,200             115,000
 selftest        5                    800               90,000
 event           70                   100               16,000
 stress          5                    250               50,000
-model           5                    120               20,000
+model           5                    180               20,000
 jitter          5                    100               10,000
 holdoff         10                   70                12,000
 train_long      5                    80                13,000
