@@ -29,7 +29,7 @@ SPAD_CAPACITANCE = 80e-15
 RAMP_SLOPE = 0.5e9
 AVALANCHE_EDGE = 250e-12
 
-# cost of one corner, printed beside the run's own
+# budget of one corner, printed beside its cost
 BUDGET_SECONDS = 180
 BUDGET_POINTS = 20000
 

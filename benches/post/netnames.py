@@ -1,10 +1,9 @@
-#!/usr/bin/env python3
 # Node names of a SPICE netlist
 
 import re
 
 # Nodes after the element name, by its first letter
-TWO = set("cdlrvibfhw")
+TWO = set("bcdfhilrvw")
 FOUR = set("mst")
 CONTROLLED = ("value", "vol", "cur", "poly", "table", "laplace", "freq")
 GROUND = {"0", "gnd"}
@@ -56,7 +55,7 @@ def connections(line):
     if letter in ("e", "g"):
         controlled = len(tokens) > 3 and (tokens[3].startswith(CONTROLLED) or "=" in tokens[3] or tokens[3].startswith("{"))
         count = 2 if controlled else 4
-    elif letter in TWO or letter == "b":
+    elif letter in TWO:
         count = 2
     elif letter in FOUR:
         count = 4
