@@ -100,10 +100,12 @@ from .noise, because ngspice's devices are silent in a transient.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, matches its schematic in LVS, and measures 48.3 um by 63.3 um
-with 159 devices. Its dead time alone (core run) is 9.44 ns at ss_cold and 6.68 ns at tt. The array
-model's agreement at ss_cold is open: its bench's forced timer ramp fails
-there since the long hold-off was added, and the other four corners agree
-within 0.75%. The datasheet gives the hold-off codes, VQ's current and
+with 159 devices. Its dead time alone (core run) is 9.44 ns at ss_cold and 6.68 ns at tt. In the pixel
+run the array model's bench failed at ss_cold, because it forced HXB on a
+net name that the extraction does not hold. With the bench forcing the
+core's net, `signoff sim signoff/pixel.toml model --samples 0` puts the
+model within 0.80% of the transistors at every corner, and the largest error
+is at ss_cold. The datasheet gives the hold-off codes, VQ's current and
 range, the array model's count loss, pile-up and afterpulsing estimate, and
 the plots that `make plots` redraws.
 
