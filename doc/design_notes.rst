@@ -1125,7 +1125,12 @@ with "no such vector", a ``let`` with an invalid right-hand side, and a
 the ``if`` as if false. signoff voids a run on each of these messages. The
 post scripts fail on a node that the raw file lacks, so a ``--high`` node of
 the stress bench that is missing from the run stops it. No plain deck forces
-an inner node, which is the case that passes in silence.
+an inner node, which is the case that passes in silence. A test now reads
+every node that a plain bench forces, reads or saves, and the nodes of its
+post script, against the schematic. It found nine nodes in the stress
+bench's list of saved nodes that the long block no longer has (BUSYL, S3,
+T3, DELAY1, S4, T4, BUSYD, EVAL and PRECHARGEB), which ngspice had passed
+over, and they were taken out of the list.
 
 
 Corners
