@@ -116,9 +116,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xrecharge.nk xcore.xrecharge.kx xcore.xrecharge.nw
 + xcore.xrecharge.n40 xcore.xrecharge.n42 xcore.xrecharge.rch
 + xcore.xrecharge.heldb xcore.xrecharge.hxc
-+ xcore.xlong.busyb xcore.xlong.busyl xcore.xlong.s3 xcore.xlong.t3
-+ xcore.xlong.delay1 xcore.xlong.s4 xcore.xlong.t4 xcore.xlong.busyd
-+ xcore.xlong.eval xcore.xlong.n7 xcore.xlong.n9 xcore.xlong.prechargeb
++ xcore.xlong.busyb xcore.xlong.n7 xcore.xlong.n9
 + xcore.xlong.code1 xcore.xlong.x1 xcore.xlong.y1
 + xcore.xlong.code0 xcore.xlong.x0 xcore.xlong.y0
 + xcore.xlong.bit1 xcore.xlong.bit0 xcore.xlong.zero xcore.xlong.n16
@@ -150,6 +148,8 @@ save $nodes
 * Place the photon late in RCH from a run up to the primary photon at tlate
 let tcalibrate = tlate + 60e-9
 tran 1n $&tcalibrate
+let points = length(time)
+set points = "$&points"
 let half = supply / 2
 let rise = -1
 let fall = -1
@@ -170,6 +170,8 @@ if measured
   * Place the photon in mid RCH from a run up to the primary photon at tmiddle
   let tcalibrate = tmiddle + 60e-9
   tran 1n $&tcalibrate
+  let points = $points + length(time)
+  set points = "$&points"
   let half = supply / 2
   let rise = -1
   let fall = -1
@@ -193,6 +195,8 @@ if measured
   tran 1n $&tstop
   write stress.raw
   listing e > stress.lst
+  let points = $points + length(time)
+  set points = "$&points"
 
   * Report where the photons in RCH landed
   let half = supply / 2
@@ -256,5 +260,9 @@ if measured
 else
   echo "stress: no RCH pulse after a primary photon"
 end
+
+* Report the cost of the runs
+echo "stress: $points time points (budget 50000), run time on the next line (budget 250 s)"
+rusage totalcputime
 .endc
 .end
