@@ -34,10 +34,10 @@ set half = "$&half"
 * quasi-static trip. The bias point sits where DETN is at 3/4 of the supply,
 * above the next inverter's trip, because the busy loop has no DC solution
 * once DET rises.
-save v(anode) v(xcore.vs) v(xcore.detn)
+save v(anode) v(xcore.vs) v(xcore.xdiscriminator.detn)
 tran 1n 5.5u
-meas tran tbias when v(xcore.detn)=$level fall=1 from=3.1u
-meas tran ttrip when v(xcore.detn)=$half fall=1 from=3.1u
+meas tran tbias when v(xcore.xdiscriminator.detn)=$level fall=1 from=3.1u
+meas tran ttrip when v(xcore.xdiscriminator.detn)=$half fall=1 from=3.1u
 meas tran vs_trip find v(xcore.vs) at=$&ttrip
 meas tran vs_bias find v(xcore.vs) at=$&tbias
 meas tran anode_bias find v(anode) at=$&tbias
@@ -72,14 +72,14 @@ set rise = "$&rise"
 alter Vbias dc = $anode_bias
 alter Rbias = 1k
 op
-let detn_op = v(xcore.detn)
+let detn_op = v(xcore.xdiscriminator.detn)
 let vs_op = v(xcore.vs)
 set detn_op = "$&detn_op"
 set vs_op = "$&vs_op"
 
 * gain from VS to DETN at the bias point, and its bandwidth
 ac dec 20 1e6 1e11
-let gain = mag(v(xcore.detn) / v(xcore.vs))
+let gain = mag(v(xcore.xdiscriminator.detn) / v(xcore.vs))
 set acplot = $curplot
 let gain_dc = gain[0]
 let corner = gain_dc / sqrt(2)
@@ -92,7 +92,7 @@ set fhigh = "$&fhigh"
 * 1/(2 pi 10 ns), the shortest spacing of two timed events, since slower
 * noise is a drift of the trip that the system's calibration takes out.
 delete all
-noise v(xcore.detn) Inoise dec 20 1e6 1e11
+noise v(xcore.xdiscriminator.detn) Inoise dec 20 1e6 1e11
 setplot previous
 let flow = 1 / (2 * pi * 10e-9)
 let fhigh = 0.35 / $rise

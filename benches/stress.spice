@@ -104,9 +104,10 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.vs xcore.det xcore.hxb xcore.extend xcore.extendb xcore.sinkon
 + xcore.xquench.k0 xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
 + xcore.xquench.nq
-+ xcore.detn xcore.xdiscriminator.n1
++ xcore.xdiscriminator.detn xcore.xdiscriminator.n1
 + xcore.xrecharge.n11 xcore.xrecharge.n20 xcore.xrecharge.nr
-+ xcore.xrecharge.f xcore.xrecharge.fb xcore.xrecharge.nf xcore.xrecharge.ne
++ xcore.xrecharge.f xcore.xrecharge.fb xcore.xrecharge.nfa xcore.xrecharge.nkd xcore.xrecharge.ne
++ xcore.xrecharge.n22 xcore.xrecharge.nramp
 + xcore.xrecharge.held xcore.xrecharge.heldn
 + xcore.xrecharge.n10 xcore.xrecharge.n12
 + xcore.xrecharge.busyn
@@ -128,7 +129,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xlong.ramp xcore.xlong.rampb xcore.xlong.done
 + xcore.xlong.n34
 + xinjector.firec xinjector.firex xinjector.firei
-+ xinjector.fireb xinjector.busyc xinjector.busyx
++ xinjector.fireb xinjector.busyx
 + xinjector.busyb xinjector.busyi
 + xinjector.dly1 xinjector.dly2 xinjector.dly3
 + xinjector.firedb xinjector.acc xinjector.accb

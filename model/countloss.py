@@ -16,7 +16,7 @@ def _intervals(**intervals):
             raise ValueError(f"{name}: {value!r} must be finite and not negative")
 
 
-def count_rate(photon_rate, blind, window=0.0, tail=0.0, restart=0.0, from_photon=False):
+def count_rate(photon_rate, blind, window=0.0, restart=0.0, from_photon=False):
     """Mean count rate of a pixel under Poisson photons, as a renewal process.
 
     A counted photon starts the cycle, and the pixel then passes through:
@@ -25,44 +25,35 @@ def count_rate(photon_rate, blind, window=0.0, tail=0.0, restart=0.0, from_photo
       have no effect. This part is non-paralyzable.
     - window (RCH rising to OUT low): a photon is not counted and restarts
       the hold-off. This part is paralyzable.
-    - tail (OUT low to RCH falling): a photon is counted, but its hold-off
-      starts only when RCH falls.
-    - armed: the mean wait for the next photon is 1/n.
+    - armed: from OUT low the next photon is counted and starts its own
+      cycle at once, also while RCH still runs, so the mean wait is 1/n.
 
     After a photon in the window the next window opens `restart` after RCH
     falls (this pixel, whose timer runs to its end), or `restart` after the
-    photon with from_photon=True (the textbook paralyzable counter). The
-    photon after a tail that ends u early waits the rest of the tail and the
-    restart instead of the blind time. With p = exp(-n window),
-    q = exp(-n tail) and theta = 0 for from_photon, else 1:
+    photon with from_photon=True (the textbook paralyzable counter). With
+    theta = 0 for from_photon, else 1:
 
-        window part W = theta window / p + (1/p - 1) ((1 - theta) / n + x),
-                        x = restart + theta tail
-        blind part  B = q blind + (1 - q) restart + tail - (1 - q) / n
-        count rate  m = 1 / (1/n + B + W)
+        window part W = theta window exp(n window)
+                        + (exp(n window) - 1) ((1 - theta) / n + restart)
+        count rate  m = 1 / (1/n + blind + W)
 
-    Limits: window = tail = 0 gives n / (1 + n blind), and blind = tail =
-    restart = 0 with from_photon gives n exp(-n window).
+    Limits: window = 0 gives n / (1 + n blind), and blind = restart = 0 with
+    from_photon gives n exp(-n window).
     """
     n = _rates(photon_rate)
-    _intervals(blind=blind, window=window, tail=tail, restart=restart)
+    _intervals(blind=blind, window=window, restart=restart)
     theta = 0.0 if from_photon else 1.0
 
     # window extended by restarts
     growth = np.expm1(n * window)
-    extra = restart + theta * tail
-    window_part = theta * window * (1 + growth) + growth * ((1 - theta) / n + extra)
+    window_part = theta * window * (1 + growth) + growth * ((1 - theta) / n + restart)
 
-    # blind part, shortened after a photon in the tail
-    missed_tail = -np.expm1(-n * tail)
-    blind_part = (1 - missed_tail) * blind + missed_tail * restart + tail - missed_tail / n
-
-    return 1 / (1 / n + blind_part + window_part)
+    return 1 / (1 / n + blind + window_part)
 
 
 def pixel_count_rate(photon_rate, pixel):
     """Count rate of a model.Pixel at the given photon rates."""
-    return count_rate(photon_rate, pixel.blind, pixel.window, pixel.tail, pixel.restarted_holdoff)
+    return count_rate(photon_rate, pixel.blind, pixel.window, pixel.restarted_holdoff)
 
 
 def count_loss(photon_rate, pixel):

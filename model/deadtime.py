@@ -138,11 +138,6 @@ class Pixel:
         return min(self.release_delay, self.recharge)
 
     @property
-    def tail(self):
-        """OUT low to RCH falling: a photon counts, its hold-off starts at RCH falling."""
-        return self.recharge - self.window
-
-    @property
     def restarted_holdoff(self):
         """RCH falling to the next RCH rising after a restart."""
         return self.relatch_delay + self.hold_ramp + self.receiver_delay + self.long_holdoff

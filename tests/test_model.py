@@ -103,13 +103,11 @@ def test_count_intervals_split_the_recharge():
     pixel = Pixel(**values())
     assert pixel.blind == pytest.approx(pixel.trigger + pixel.holdoff)
     assert pixel.window == pytest.approx(1.9 * NS)
-    assert pixel.tail == pytest.approx(pixel.recharge - 1.9 * NS)
     assert pixel.restarted_holdoff == pytest.approx(1.6 * NS + 1.9 * NS + 0.8 * NS, rel=1e-9)
 
-    # OUT released after RCH ends leaves no tail
+    # OUT released after RCH ends leaves the whole RCH a window
     late = Pixel(**values(release_delay=5 * NS))
     assert late.window == pytest.approx(late.recharge)
-    assert late.tail == 0
 
 
 def test_long_holdoff_adds_to_both_holdoffs():
@@ -119,7 +117,7 @@ def test_long_holdoff_adds_to_both_holdoffs():
     assert longer.restarted_holdoff - pixel.restarted_holdoff == pytest.approx(40 * NS)
     assert longer.dead_time - pixel.dead_time == pytest.approx(40 * NS)
     assert longer.blind - pixel.blind == pytest.approx(40 * NS)
-    assert longer.window == pixel.window and longer.tail == pixel.tail
+    assert longer.window == pixel.window
 
     # more blind time loses more photons at any rate
     rates = np.array([1e6, 30e6, 100e6])
@@ -147,26 +145,23 @@ def test_missing_parameter_fails():
 
 
 # count loss
-def simulate(rate, blind, window, tail, restart, from_photon, photons=200000, seed=7):
+def simulate(rate, blind, window, restart, from_photon, photons=200000, seed=7):
     """Count photons by the pixel's rules, one at a time."""
     arrivals = np.cumsum(np.random.default_rng(seed).exponential(1 / rate, photons))
     counts = 0
     index = 0
-    tail_end = -1.0
     while index < len(arrivals):
         # a counted photon
-        counted = arrivals[index]
         counts += 1
-        start = tail_end + restart if counted < tail_end else counted + blind
+        start = arrivals[index] + blind
 
         # windows until one passes with no photon
         while True:
             index = np.searchsorted(arrivals, start, side="left")
             if index < len(arrivals) and arrivals[index] < start + window:
-                start = arrivals[index] + restart if from_photon else start + window + tail + restart
+                start = arrivals[index] + restart if from_photon else start + window + restart
                 continue
             break
-        tail_end = start + window + tail
         index = np.searchsorted(arrivals, start + window, side="left")
     return counts / arrivals[-1]
 
@@ -185,7 +180,7 @@ def test_count_rate_limits():
 
 
 def test_restart_at_the_window_end_has_its_closed_form():
-    # with no tail and no restart, W = window exp(n window)
+    # with no restart, W = window exp(n window)
     rate, window = 1e8, 2 * NS
     expected = 1 / (1 / rate + window * math.exp(rate * window))
     assert countloss.count_rate(rate, 0, window=window) == pytest.approx(expected, rel=1e-12)
@@ -194,14 +189,14 @@ def test_restart_at_the_window_end_has_its_closed_form():
 @pytest.mark.parametrize("rate", [3e7, 1.2e8])
 @pytest.mark.parametrize("from_photon", [False, True])
 def test_count_rate_matches_a_photon_by_photon_count(rate, from_photon):
-    intervals = dict(blind=4 * NS, window=2 * NS, tail=0.5 * NS, restart=4.6 * NS)
+    intervals = dict(blind=4 * NS, window=2 * NS, restart=4.6 * NS)
     counted = simulate(rate, from_photon=from_photon, **intervals)
     assert countloss.count_rate(rate, from_photon=from_photon, **intervals) == pytest.approx(counted, rel=0.01)
 
 
 def test_pixel_count_rate_uses_the_pixel_intervals():
     pixel = Pixel(**values())
-    expected = countloss.count_rate(5e7, pixel.blind, pixel.window, pixel.tail, pixel.restarted_holdoff)
+    expected = countloss.count_rate(5e7, pixel.blind, pixel.window, pixel.restarted_holdoff)
     assert countloss.pixel_count_rate(5e7, pixel) == pytest.approx(expected, rel=1e-12)
     assert countloss.count_loss(5e7, pixel) == pytest.approx(1 - expected / 5e7, rel=1e-12)
 
