@@ -40,7 +40,7 @@ XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 * more current to keep the hold-off of its former 1.8 um against VSS.
 XMph HOLD HELDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr HOLD HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=2.5 L=1.0 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMns nstarve HELD nramp VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnh nramp HXB VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XChold HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1

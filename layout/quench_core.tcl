@@ -87,7 +87,7 @@ set pairs {
             high Mpr   p    1    0.15 HOLD  HXB   VDD     VDD
             low  Mns   n    2    0.15 nstarve HELD nramp  VSS
             low  Mnh   n    2    0.15 nramp HXB   VQ      VSS
-            low  Mst   n    2.5  1.0  HOLD  VBN   nstarve VSS
+            low  Mst   n    2.5  0.9  HOLD  VBN   nstarve VSS
             low  Mn20  n    1    1    HX    HOLD  n20     VSS
             v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
             low  Ms20  n    1    0.15 n20   HXB   VQ      VSS
