@@ -114,9 +114,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xrecharge.nk xcore.xrecharge.kx xcore.xrecharge.nw
 + xcore.xrecharge.n40 xcore.xrecharge.n42 xcore.xrecharge.rch
 + xcore.xrecharge.heldb xcore.xrecharge.hxc
-+ xcore.xlong.busyb xcore.xlong.busyl xcore.xlong.s3 xcore.xlong.t3
-+ xcore.xlong.delay1 xcore.xlong.s4 xcore.xlong.t4 xcore.xlong.busyd
-+ xcore.xlong.eval xcore.xlong.n7 xcore.xlong.n9 xcore.xlong.prechargeb
++ xcore.xlong.busyb xcore.xlong.window xcore.xlong.nsd xcore.xlong.n7 xcore.xlong.n9
 + xcore.xlong.code1 xcore.xlong.x1 xcore.xlong.y1
 + xcore.xlong.code0 xcore.xlong.x0 xcore.xlong.y0
 + xcore.xlong.bit1 xcore.xlong.bit0 xcore.xlong.zero xcore.xlong.n16

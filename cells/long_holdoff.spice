@@ -9,30 +9,41 @@
 XMn1 BUSYB BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1 BUSYB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* end the sampling window after the busy latch sets
+* window is BUSY inverted and slowed. Its pull-down is a long nfet with its
+* gate at VDD above a short switch on BUSY, and its stack node is tied to
+* window through the long nfet. The switch is short, because a long one,
+* whose channel forms and empties at every event, kicked window 0.11 V past
+* either rail.
+XMsu window BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 0.7 um, so that window falls 0.3 ns to 0.6 ns after the latch sets
+XMsr window VDD nsd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsd nsd BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * code inputs, sampled onto precharged nodes
 * Each input drives one nfet on VQ whose drain reaches its node through two
 * sampling switches and a cascode with its gate at VDD, so no device spans an
 * input and VDD, and the switches' gate edges do not reach the node. A node
 * is precharged by one small pfet while BUSY is low and is discharged only
-* while BUSY and HXB are both high, which is the code-0 hold-off. The window
-* takes two nets that switch at every event anyway, so nothing else in the
-* block switches at code 0, and a code change after HXB falls waits for the
-* next event. A restarted hold-off opens the window again without a
-* precharge, so there a changed code can set bits but never clear them.
-* The HXB switch sits next to the input nfet, because the BUSY switch there
-* saw an input's fall during the long hold-off kick the node below VSS under
-* its high gate. While idle the HXB switch joins that node to the next one,
-* which halves the same kick. The precharge pfets are L = 0.3 um, because a
-* faster rise of the code node pushed its bit 0.12 V over VDD through the
-* keeper's long gate.
+* while BUSY and window are both high, so an event runs at the code that its
+* latch found, and a code change after the latch has set waits for the next
+* event. A restart keeps BUSY high and window low, so it keeps the code too.
+* The window switch sits next to the input nfet, because the BUSY switch
+* there saw an input's fall during the long hold-off kick the node below VSS
+* under its high gate. While idle the window switch joins that node to the
+* next one, which halves the same kick. The window switches are 2 um wide,
+* because at 1 um a code node still stood at 0.6 V when window fell at
+* ss_cold and its keeper pulled it back high. The precharge pfets are
+* L = 0.3 um, because a faster rise of the code node pushed its bit 0.12 V
+* over VDD through the keeper's long gate.
 XMpr1 CODE1 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhx1 y1 HXB x1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhx1 y1 window x1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMev1 n7 BUSY y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas1 CODE1 VDD n7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpr0 CODE0 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhx0 y0 HXB x0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhx0 y0 window x0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMev0 n9 BUSY y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas0 CODE0 VDD n9 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

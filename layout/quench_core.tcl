@@ -10,8 +10,10 @@
 # and the contact facing down (v) or up (^). A capacitor gives its top plate
 # as drain and its bottom plate as source. Every transistor is one finger, as
 # in the schematic. Names are flat here, so the long hold-off block's devices
-# take an L before their schematic names and its stack nodes an l, to keep
-# them apart from the recharge block's.
+# take an L before their schematic names and its lowercase nets an l, to keep
+# them apart from the recharge block's. The pull-down of the long block's
+# window stands in a gap of the lower row under the precharge pfets, and its
+# pull-up at the end of the upper row, so that no other device moves.
 set pairs {
     {
         cascode {
@@ -137,9 +139,11 @@ set pairs {
             high LMpr1 p    0.42 0.3  CODE1 BUSY  VDD     VDD
             high LMpr0 p    0.42 0.3  CODE0 BUSY  VDD     VDD
             low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
+            low  LMsr  n    0.42 0.7  lwindow VDD lnsd    VSS
+            low  LMsd  n    0.42 0.15 lnsd  BUSY  VQ      VSS
             high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
-            low  LMhx1 n    1    0.15 ly1   HXB   lx1     VSS
-            v    LMhx0 n    1    0.15 ly0   HXB   lx0     VSS
+            low  LMhx1 n    2    0.15 ly1   lwindow lx1     VSS
+            v    LMhx0 n    2    0.15 ly0   lwindow lx0     VSS
             low  LMev1 n    1    0.15 ln7   BUSY  ly1     VSS
             v    LMev0 n    1    0.15 ln9   BUSY  ly0     VSS
             low  LMcas1 n   1    0.15 CODE1 VDD   ln7     VSS
@@ -153,6 +157,9 @@ set pairs {
             low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
             low  LMn24 n    1    0.15 STARTB START VQ     VSS
             v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
+        }
+        window {
+            high LMsu  p    0.42 0.15 lwindow BUSY VDD    VDD
         }
     }
     {
