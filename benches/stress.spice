@@ -25,12 +25,21 @@
 * Time the long hold-off codes
 * Code 3 is set while idle, and code 1 replaces it inside the hold-off of the
 * photon at tlong, so that event keeps code 3 and the next one runs at code 1.
+* Code 2 then replaces code 1 inside the hold-off of the photon at tnext, and
+* code 1 replaces code 2 inside that of the photon at tthird. Both swaps come
+* 2.5 ns after their photon, after the code is latched and before the code-0
+* hold-off ends, where a sampling window open until HXB fell merged the codes.
 * Each falling input edge undershoots VSS.
 .param tcode3 = {tmiddle + 100n}
 .param tlong = {tcode3 + 100n}
 .param tcode1 = {tlong + 40n}
 .param tnext = {tlong + 250n}
-.param tcode0 = {tnext + 100n}
+.param tswap = {tnext + 2.5n}
+.param tsecond = {tnext + 150n}
+.param tthird = {tsecond + 250n}
+.param tswapback = {tthird + 2.5n}
+.param tfourth = {tthird + 250n}
+.param tcode0 = {tfourth + 100n}
 
 * Time the test mode with VHV 3 V below breakdown
 .param tlower = {tcode0 + 200n}
@@ -66,6 +75,9 @@
 .csparam tbiason={tbiason}
 .csparam tlong={tlong}
 .csparam tnext={tnext}
+.csparam tsecond={tsecond}
+.csparam tthird={tthird}
+.csparam tfourth={tfourth}
 .csparam tcode0={tcode0}
 .csparam tstop={tstop}
 
@@ -76,8 +88,10 @@ Vib ibset 0 pwl(0 0 {tsupply} 1 {tbiasoff} 1 {tbiasoff + 10n} 0 {tbiason} 0 {tbi
 Vhv hvsrc 0 pwl(0 0 {thvon} 0 {thvfull} {hvfull} {tlower} {hvfull} {tlowered} {hvtest}
 + {thvoff} {hvtest} {thvoff + hvtest / slew} 0 {thvup} 0 {thvup + hvfull / slew} {hvfull}
 + {tshutdown} {hvfull} {tshutdown + hvfull / slew} 0)
-Vho1 ho1src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tcode1} {vdd} {tcode1 + 150p} -0.2 {tcode1 + 1n} 0)
-Vho0 ho0src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tcode0} {vdd} {tcode0 + 150p} -0.2 {tcode0 + 1n} 0)
+Vho1 ho1src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tcode1} {vdd} {tcode1 + 150p} -0.2 {tcode1 + 1n} 0
++ {tswap} 0 {tswap + 150p} {vdd} {tswapback} {vdd} {tswapback + 150p} -0.2 {tswapback + 1n} 0)
+Vho0 ho0src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tswap} {vdd} {tswap + 150p} -0.2 {tswap + 1n} 0
++ {tswapback} 0 {tswapback + 150p} {vdd} {tcode0} {vdd} {tcode0 + 150p} -0.2 {tcode0 + 1n} 0)
 Vfire firesrc 0 pwl(0 0 {tinject} 0 {tinject + 150p} {vdd} {tinject + 20n} {vdd} {tinject + 20.15n} 0
 + {trefused} 0 {trefused + 150p} {vdd} {trefused + 1n} {vdd} {trefused + 1.15n} 0
 + {trefused + 2n} 0 {trefused + 2.15n} {vdd} {trefused + 20n} {vdd} {trefused + 20.15n} 0)
@@ -89,6 +103,9 @@ Vphoton photon 0 pwl(0 0
 + {tmiddle + inrch} 0 {tmiddle + inrch + 20p} 1 {tmiddle + inrch + 220p} 1 {tmiddle + inrch + 240p} 0
 + {tlong} 0 {tlong + 20p} 1 {tlong + 220p} 1 {tlong + 240p} 0
 + {tnext} 0 {tnext + 20p} 1 {tnext + 220p} 1 {tnext + 240p} 0
++ {tsecond} 0 {tsecond + 20p} 1 {tsecond + 220p} 1 {tsecond + 240p} 0
++ {tthird} 0 {tthird + 20p} 1 {tthird + 220p} 1 {tthird + 240p} 0
++ {tfourth} 0 {tfourth + 20p} 1 {tfourth + 220p} 1 {tfourth + 240p} 0
 + {tdark} 0 {tdark + 20p} 1 {tdark + 220p} 1 {tdark + 240p} 0)
 
 .control
@@ -229,25 +246,47 @@ if measured
   meas tran busydark find v(busy) at=$&tbiason
   echo "stress: without bias VBQ is $&vbqdark V, and after a dark count the anode is at $&anodedark V and BUSY at $&busydark V"
 
-  * Report the events around the code change
+  * Report the events around the code changes
+  * Each event ends when BUSY falls and the anode is back within 10 % of the
+  * excess bias, whichever comes later, and is searched until the next one.
   let before = tlong - 5e-9
   meas tran armedlong find v(anode) at=$&before
   let level = armedlong + 0.1 * excess
-  let first = -1
-  let restored = -1
-  let busylow = -1
-  meas tran busylow when v(busy)=$&half fall=1 from=$&tlong
-  meas tran restored when v(anode)=$&level fall=last from=$&tlong to=$&tnext
-  let first = (max(busylow, restored) - tlong) * 1e9
-  let nextbusy = -1
-  let nextrestored = -1
-  meas tran nextbusy when v(busy)=$&half fall=1 from=$&tnext
-  meas tran nextrestored when v(anode)=$&level fall=last from=$&tnext to=$&tcode0
-  let next = (max(nextbusy, nextrestored) - tnext) * 1e9
-  echo "stress: code changed from 3 to 1 inside a hold-off, dead time $&first ns, next event $&next ns"
-  if (busylow gt tlong) and (restored gt tlong) and (nextbusy gt tnext) and (nextrestored gt tnext)
-    echo "code_change_dead_time_ns = $&first"
-    echo "code_change_next_dead_time_ns = $&next"
+  compose starts values $&tlong $&tnext $&tsecond $&tthird $&tfourth $&tcode0
+  let dead = vector(5)
+  let complete = 1
+  let event = 0
+  while event < 5
+    let start = starts[event]
+    let until = starts[event + 1]
+    let busylow = -1
+    let restored = -1
+    meas tran busylow when v(busy)=$&half fall=1 from=$&start
+    meas tran restored when v(anode)=$&level fall=last from=$&start to=$&until
+    if (busylow gt start) and (restored gt start) and (busylow lt until)
+      let dead[event] = (max(busylow, restored) - start) * 1e9
+    else
+      let number = event + 1
+      echo "stress: event $&number of the code changes gives no complete dead time"
+      let complete = 0
+    end
+    let event = event + 1
+  end
+  if complete
+    let atlong = dead[0]
+    let atnext = dead[1]
+    let atsecond = dead[2]
+    let atthird = dead[3]
+    let atfourth = dead[4]
+    echo "stress: code changed from 3 to 1 inside a hold-off, dead time $&atlong ns, next event $&atnext ns"
+    echo "stress: code changed from 1 to 2 inside a hold-off, dead time $&atnext ns, next event $&atsecond ns"
+    echo "stress: code changed from 2 to 1 inside a hold-off, dead time $&atthird ns, next event $&atfourth ns"
+    echo "code_change_dead_time_ns = $&atlong"
+    echo "code_change_next_dead_time_ns = $&atnext"
+    echo "code_one_to_two_dead_time_ns = $&atnext"
+    echo "code_one_to_two_next_dead_time_ns = $&atsecond"
+    echo "code_two_to_one_dead_time_ns = $&atthird"
+    echo "code_two_to_one_next_dead_time_ns = $&atfourth"
   end
 else
   echo "stress: no RCH pulse after a primary photon"
