@@ -1936,7 +1936,7 @@ of it from Mn50 and Mn51 and the rest from the loads on HELD and BUSYN. The
 trigger delay does not move. Every row of both benches is met. The
 train_long bench at ff_cold counts without error, with a hold-off of
 86.42 ns and a restarted one of 86.55 ns.
-=======
+
 Energy per event with the long hold-off
 ---------------------------------------
 
