@@ -89,16 +89,17 @@ end and the keeper stack at its VS end, so the anode stays within a few
 percent of its top and the SPAD stays below breakdown until RCH starts. A
 photon during RCH restarts a full hold-off at every code.
 
-The code is sampled during the code-0 hold-off, while BUSY and HXB are both
-high, and held until the event ends, so a change of HO1 or HO0 later in an
-event takes effect at the next one. A photon in RCH that restarts the
-hold-off opens the window again without a new precharge, so a code changed
-during such an event can set a bit there but not clear it. You should change
-the code while the pixel is idle. Each input drives the gate of an nfet
-whose source is on VQ and whose drain reaches a precharged node through two
-sampling switches and a cascode with its gate at VDD. No device spans an
-input and VDD, and the inputs draw no static current. You can drive them from
-logic that returns to VSS.
+The code is sampled from the rise of BUSY until 0.25 ns to 0.61 ns after the
+busy latch sets, depending on the corner, and held until the event ends. An
+event therefore runs at the code that HO1 and HO0 held when it started, and
+a change later in the event takes effect at the next one. A photon in RCH
+that restarts the hold-off keeps the code. A change that falls inside the
+sampling window itself may reach one input's bit and not the other's, so
+change the code while the pixel is idle where that matters. Each input
+drives the gate of an nfet whose source is on VQ and whose drain reaches a
+precharged node through two sampling switches and a cascode with its gate at
+VDD. No device spans an input and VDD, and the inputs draw no static
+current. You can drive them from logic that returns to VSS.
 
 .. list-table:: Dead time of each code on the extracted core, pixel run
    :header-rows: 1
