@@ -109,7 +109,7 @@ XMp_t1 PN PX P VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42
 * RG moves slowly both ways, so that the ramp device's channel charge never steps the plate.
 XMpb_n PB P VQ VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMpb_p PB P VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCpb PB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; takes the channel charge of XMpb_p, which lifted PB 85 mV over VDD as P rose
+XCpb PB VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; takes the channel charge of XMpb_p, which lifted PB 85 mV over VDD as P rose, and holds the pull-up off while VDD ramps
 XMrg_n RG P VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrg_p RG P VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
