@@ -2013,3 +2013,115 @@ Fix: the code inputs stand right of Mp30's column, and the HXB switches come
 before the BUSY switches in the row, which moves their gate pad 1 um away.
 The stress bench saves a fixed list of nodes, so the new stack nodes between
 the BUSY switch and the cascode take the names n7 and n9 from that list.
+
+Energy of the injector at optical events
+----------------------------------------
+
+Cause: the event bench at ff_hot read 1.934 pJ, against the 2 pJ limit and
+the 1.8 pJ target. While FIRE was low, the injector's ACC latch was
+transparent and followed BUSY, so every optical event switched the BUSY
+receiver, its two buffers, ACCB, ACC and RSTB, and the receiver's pull-up
+drew a static current for as long as BUSY was high. The pfets on VDD carried
+about 190 fC of each event, or 0.37 pJ.
+
+Fix: BUSY is masked while FIRE and P are both low. BUSYX = !(FIREI | P)
+holds ACC = !(BUSY | BUSYX) low, and ACC replaces both the receiver and the
+latch in the set and reset stacks, while S2B takes BUSY directly. BUSY comes
+from the core's own inverter on VQ, so it needs neither the cascode nor the
+pull-up of FIRE's receiver. With FIRE low an optical event moves only the
+gates on BUSY, whose outputs and stack nodes stay where they are. The stress
+bench saves a fixed list of injector nodes, so the new nodes take the names
+BUSYX, BUSYC, ACC and ACCP from that list.
+
+An edge is no longer latched at the edge itself. It is taken when ACC rises,
+0.3 ns at ff to 0.85 ns at ss_cold after FIREI, so BUSY that falls within
+that time lets the edge through. The edge pulse has to outlast ACC's rise, so
+MIM loads on DLY1 and DLY3 lengthen the delay chain. Longer channels in the
+chain were tried first and let DLY2 and DLY3 overshoot the rails by 0.1 V at
+ff_cold. OUT now trips 1.1 ns after FIRE at ff_cold and 2.8 ns at ss_cold,
+against 0.7 ns and 1.7 ns before.
+
+The new gates and the edges of FIREI and FIREDB kicked ACC, SETB and PB up to
+0.1 V past the rails at ff_cold. FIREI's pull-up and the SETB pull-ups are
+now of minimum width, BUSYX falls through a longer channel, ACC carries a MIM
+load, and a MIM from PB to VDD takes the channel charge of XMpb_p. That MIM
+first went to VSS, and then PB lagged VDD at power-up and the pull-up lifted
+the plate to 1.2 V at ss_cold. Before this change the plate's swing at each
+optical event already took XMup, XMplb_n1, XMhold, XMsoft, XMramp and the RG
+driver to 1.96 V to 1.967 V at ff_hot. XMhold is now W = 6 um (about
+100 Ohm). The stronger hold caught more of the plate's last step at the end
+of a return and let the anode fall to 0.058 V at ff_cold, so XCholdn grew to
+5 um by 5 um, which delays the full hold to about 5 ns at ff_cold.
+
+The charge per device is the integral of each pfet's drain current over
+30 ns from the avalanche onset, in a hand-run copy of the event deck at
+ff_hot. ngspice reports a pfet's current with the same sign in both
+directions, so a node that is kicked above VDD and restored counts twice. A
+0 V source in the injector's VDD connection of the same copy gives the charge
+that the injector draws, in the last row. Leakage is the same copy without
+the photon.
+
+==========================================  ========  ========
+Charge from VDD at ff_hot (fC)              Before    After
+==========================================  ========  ========
+XMbusyload                                  50.6      removed
+XMaccb_p2                                   37.9      removed
+XMbusyi_p                                   31.6      removed
+XMrstb_p3                                   29.7      0.3
+XMbusyb_p                                   18.4      removed
+XMacc_p                                     17.6      removed
+XMfireb_p                                   9.4       0.3
+XMup, leakage                               5.9       5.9
+XMpx_p1                                     4.5       0.3
+XMs2b_p3, XMrg_p, XMhold_p1 and XMhs_p1     10.6      8.3
+All pfets on VDD                            237.4     26.1
+Of which leakage                            21.6      15.3
+Drawn at the VDD connection                 196.9     15.2
+==========================================  ========  ========
+
+The four pfets in the tenth row restore nodes that the plate's kick at each
+avalanche moves, and leakage makes up most of the rest.
+
+The event bench (``signoff sim signoff/pixel.toml event --samples 0``) gives
+the following, before and after the change. The stronger plate hold adds to
+the anode's load at the onset and costs 13 ps of trigger delay at ss_cold
+(318 ps with XMhold at W = 4 um in the same copy).
+
+=========  ================  ================  ==================
+Corner     Energy (pJ)       Dead time (ns)    Trigger delay (ps)
+=========  ================  ================  ==================
+tt         1.376, 1.136      6.683, 6.698      196.5, 202.2
+ss_cold    1.110, 0.935      9.438, 9.456      319.8, 331.7
+ss_hot     1.132, 0.944      9.320, 9.335      254.2, 267.2
+ff_cold    1.671, 1.353      5.395, 5.409      167.8, 171.2
+ff_hot     1.934, 1.580      5.462, 5.470      162.2, 166.3
+=========  ================  ================  ==================
+
+The stress bench (``signoff sim signoff/pixel.toml stress --samples 0``)
+gives the worst injector device, and the worst device of the whole pixel.
+After the change the pixel's worst lies outside the injector at every corner
+but ss_hot (the long hold-off's x71, the recharge block's x3 and x0, and the
+bias mirror's Mpq).
+
+=========  =========================  =========================  ==============
+Corner     Injector, before (V)       Injector, after (V)        Pixel (V)
+=========  =========================  =========================  ==============
+tt         1.805 xmp_n1               1.777 xmrg_p               1.805, 1.785
+ss_cold    1.652 xmp_n2               1.624 xmsourcecas          1.652, 1.631
+ss_hot     1.664 xmrg_p               1.620 xmrg_p               1.664, 1.620
+ff_cold    1.973 xmp_n1               1.946 xmramp               1.973, 1.972
+ff_hot     1.967 xmup                 1.946 xmrg_p               1.980, 1.979
+=========  =========================  =========================  ==============
+
+In test mode the lowest anode reads 0.078 V at ff_cold and 0.070 V at
+ff_hot, against 0.072 V and 0.051 V before, and the plate rises to at most
+0.21 V while VDD ramps, against 0.27 V before. The selftest bench
+(``signoff sim signoff/pixel.toml selftest --corner tt,ss_cold --samples 0``)
+still counts 100 of 100 and passes.
+
+=========  ==========  ======  ==========================================
+Corner     detected    pass    Injected against optical (%), before, after
+=========  ==========  ======  ==========================================
+tt         100         1       0.06, 0.13
+ss_cold    100         1       1.06, 0.97
+=========  ==========  ======  ==========================================
