@@ -50,10 +50,11 @@ XMbusyx_t1 BUSYC P BUSYX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.
 * ACC = !(BUSY | BUSYX)
 * BUSYX sits at the top of the pull-up, so ACCP rests on VQ and BUSY's device never conducts
 * while masked. An edge is taken when ACC rises, 0.3 ns at ff to 0.85 ns at ss_cold after FIREI,
-* so BUSY that falls before then lets the edge through.
+* so BUSY that falls before then lets the edge through. The nfets and the tie are of minimum
+* width, and the pfets are 1 um wide for ACC's rise.
 XMacc_n1 ACC BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMacc_n2 ACC BUSYX VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMacc_p1 ACCP BUSYX VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; rise time against 1.3 fC of leakage in 30 ns at ff_hot
+XMacc_p1 ACCP BUSYX VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaks 1.3 fC in 30 ns at ff_hot
 XMacc_p2 ACC BUSY ACCP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMacc_t1 ACCP BUSYX ACC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCacc ACC VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; holds ACC within 70 mV of the rails while BUSYX falls and SETB rises
