@@ -145,21 +145,15 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xlong.drain1 xcore.xlong.drain2 xcore.xlong.drain3
 + xcore.xlong.ramp xcore.xlong.rampb xcore.xlong.done
 + xcore.xlong.n34
-+ xinjector.firec xinjector.firex xinjector.firei
-+ xinjector.fireb xinjector.busyx
-+ xinjector.busyb xinjector.busyi
-+ xinjector.dly1 xinjector.dly2 xinjector.dly3
-+ xinjector.firedb xinjector.acc xinjector.accb
-+ xinjector.accn1 xinjector.accn2 xinjector.accp
-+ xinjector.setb xinjector.setn1 xinjector.setn2
-+ xinjector.rstb xinjector.rstn1 xinjector.rstp
-+ xinjector.p xinjector.pn xinjector.px
-+ xinjector.pxn xinjector.pb xinjector.rg
-+ xinjector.s2 xinjector.s2b xinjector.s2n
-+ xinjector.s2p xinjector.plb xinjector.hn
-+ xinjector.hnp xinjector.hold xinjector.holdp
-+ xinjector.holdn xinjector.holds xinjector.hs
-+ xinjector.hsp xinjector.ret
++ xinjector.firec xinjector.firex xinjector.firei xinjector.fireb
++ xinjector.dly1 xinjector.dly2 xinjector.dly3 xinjector.firedb
++ xinjector.busyx xinjector.p xinjector.busyc xinjector.acc
++ xinjector.accp xinjector.setb xinjector.setn1 xinjector.setn2
++ xinjector.rstb xinjector.s2 xinjector.rstn1 xinjector.rstp
++ xinjector.px xinjector.pxn xinjector.pn xinjector.pb xinjector.rg
++ xinjector.s2b xinjector.s2n xinjector.s2p xinjector.plb xinjector.hn
++ xinjector.hold xinjector.hnp xinjector.holdp xinjector.holdn
++ xinjector.holds xinjector.hs xinjector.hsp xinjector.ret
 + xinjector.retp xinjector.retn xinjector.plate )
 save $nodes
 
