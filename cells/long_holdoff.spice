@@ -10,13 +10,13 @@ XMn1 BUSYB BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XMp1 BUSYB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * end the sampling window after the busy latch sets
-* window is BUSY inverted and slowed. Its pull-down is a long nfet with its
-* gate at VDD above a short switch on BUSY, and its stack node is tied to
-* window through the long nfet. The switch is short, because a long one,
-* whose channel forms and empties at every event, kicked window 0.11 V past
-* either rail.
+* The window net is BUSY inverted and slowed. Its pull-down is a long nfet
+* with its gate at VDD above a short switch on BUSY, and its stack node is
+* tied to window through the long nfet. The switch is short, because a long
+* one, whose channel forms and empties at every event, kicked window 0.11 V
+* past either rail.
 XMsu window BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L = 0.7 um, so that window falls 0.3 ns to 0.6 ns after the latch sets
+* L = 0.7 um, so that window falls 0.25 ns to 0.61 ns after the latch sets
 XMsr window VDD nsd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsd nsd BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
