@@ -2013,3 +2013,105 @@ Fix: the code inputs stand right of Mp30's column, and the HXB switches come
 before the BUSY switches in the row, which moves their gate pad 1 um away.
 The stress bench saves a fixed list of nodes, so the new stack nodes between
 the BUSY switch and the cascode take the names n7 and n9 from that list.
+
+Code change inside the sampling window
+--------------------------------------
+
+Cause: the code was sampled while BUSY and HXB were both high, from the busy
+latch's set until HXB fell, about 0.7 ns to 4.6 ns after the photon at
+ss_cold. A code node discharged early in that window stayed discharged, so a
+change of the code inside it set the bits of both codes. The stress bench now
+swaps codes 1 and 2 2.5 ns after a photon, in two hold-offs. On the core at
+b4e0344 both events ran at code 3, the one whose code changed from 1 to 2 in
+112.5 ns and the one whose code changed from 2 to 1 in 112.4 ns, at ss_cold
+(``signoff sim signoff/pixel.toml stress --corner ss_cold --samples 0``,
+extracted).
+
+Fix: the sampling switches next to the input nfets, Mhx0 and Mhx1, take a
+net of the long block's own, window, in place of HXB. That net is BUSY
+inverted and slowed. A small pfet Msu pulls it up while BUSY is low, and a
+long nfet Msr with its gate at VDD over a short switch Msd on BUSY pulls it
+down once BUSY is high, so the window closes a few hundred ps after the busy
+latch sets. The switches are 2 um wide. A restart keeps BUSY high and window
+low, so it keeps the code, where the former window opened again and could
+set a bit. The pull-down stands in a gap of the lower row under the
+precharge pfets and the pull-up at the end of the upper row, so that no
+other device of the core moves in the drawing.
+
+The window at each corner, from hand-run copies of the hold-off bench's deck
+on the extraction with one photon at code 1 after 95 ns at idle:
+
+=========  ===============  ======================  ==============  ================
+Corner     Latch set after  window at VDD/2 after   Discharged      Undischarged
+           the photon (ns)  the latch set (ps)      code node (V)   code node,
+                                                                    lowest (V)
+=========  ===============  ======================  ==============  ================
+tt         0.52             367                     0.27            1.39
+ss_cold    0.88             502                     0.24            1.24
+ss_hot     0.74             613                     0.27            1.28
+ff_cold    0.40             251                     0.28            1.51
+ff_hot     0.39             304                     0.31            1.57
+=========  ===============  ======================  ==============  ================
+
+The discharged node is read when window crosses VDD/2, and its keeper holds
+it under 0.25 V 3.5 ns later at every corner. The undischarged node dips
+when its stack nodes, left at VQ by an earlier high input, share its charge.
+
+Five arrangements were run before this one, each on the extraction.
+
+* Switches on BUSYN, the latch's inverted output brought out of recharge,
+  left a window of 234 ps at ss_cold and 82 ps at ff_hot after BUSY rose,
+  and a code node fell only to 1.40 V and 1.69 V in it.
+* Switches on BUSYB closed the window about 250 ps after the latch set. The
+  code node then stood at 0.6 V to 0.8 V, and the rise of its bit lifted it
+  again through the keeper's long nfet, past the trip at ss_cold and ss_hot.
+  With every device of the stack 2 um wide the bits held, but the wider BUSY
+  switch kicked a set code node under VSS when BUSY fell (1.998 V
+  gate-source on the cascode at ff_cold), and the wider input nfet's fall
+  put Mhx0 at 1.992 V.
+* A window net fed from BUSYB or BUSYN through a long pass device moved
+  other risers of the drawing. BUSYB's riser took VDD's place, the supply
+  tracks under HOLD swapped and added 0.5 fF to HOLD, and code 1 took
+  30.57 ns at ss_cold. BUSYN's riser ran beside HELDB's and put Mph at
+  2.00 V at ff_cold. A pfet in the long timer's lower row brought a VDD track
+  next to RAMP, and code 1 took 30.91 ns at ss_cold.
+* An nfet follower in place of Msu left window at 0.88 V at ss_cold 20 ns
+  after an event, and no code was sampled.
+* One long nfet on BUSY as the pull-down kicked window to 2.09 V at ff_hot
+  and to -0.02 V at ff_cold, as its channel formed and emptied.
+
+With the fix, ``signoff sim signoff/pixel.toml stress holdoff --samples 0
+-j 2`` and ``signoff sim signoff/pixel.toml event --samples 0 -j 2`` on the
+extraction give these figures.
+
+===========================================  ======  =======  ======  =======  ======
+Figure                                       tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========================================  ======  =======  ======  =======  ======
+Code 0 dead time (ns)                        6.63    9.34     9.23    5.35     5.42
+Codes 1, 2, 3 (ns), hold-off bench           22.39   29.89    28.96   18.22    20.67
+                                             55.01   65.36    64.68   48.75    58.67
+                                             102.24  113.01   114.78  94.46    113.88
+Code 1 changed to 2, that event (ns)         21.99   29.46    28.53   17.98    20.31
+Code 1 changed to 2, next event (ns)         52.66   62.60    61.46   46.94    56.04
+Code 2 changed to 1, that event (ns)         52.61   62.60    61.44   47.07    56.04
+Code 2 changed to 1, next event (ns)         22.02   29.38    28.53   17.86    20.12
+Energy per event (pJ)                        1.415   1.144    1.165   1.723    1.979
+Window switch Mhx0, gate-source (V)          1.765   1.578    1.581   1.952    1.959
+===========================================  ======  =======  ======  =======  ======
+
+Every hold-off row and the four new rows are met at the five corners. Code 0
+gets faster by 96 ps at ss_cold and 45 ps at ff_hot against the core at
+b4e0344 (9.438 ns and 5.462 ns), because HXB lost the two switch gates and
+the moved risers shortened HX and KX (7.99 fF to 7.49 fF and 8.88 fF to
+8.25 fF). The energy at ff_hot grows from 1.934 pJ to 1.979 pJ, because
+window and its pull-down switch at every event, also at code 0. Mhx0 was
+1.979 V at ff_hot, and the HXB inverter's pfet falls from 1.980 V to 1.957 V
+gate-drain there.
+
+The stress run misses stress_vds at ff_cold with 1.9837 V on the injector's
+xmsetb_n3, whose stack node SETN2 reaches 2.087 V at the refused FIRE edge,
+against 2.018 V on the core at b4e0344. With reltol = 2e-4 both cores give
+2.017 V there, so the difference is the time step. With that tolerance
+both also put the injector's delay chain at 1.988 V (xmdly3_p gate-source
+and xmdly2_p drain-source) and xmp_n1 at 1.981 V at ff_cold, over the
+rating, so the injector's margin at ff_cold is open.
