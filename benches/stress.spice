@@ -133,12 +133,12 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xrecharge.kramp
 + xcore.xrecharge.nk xcore.xrecharge.kx xcore.xrecharge.nw
 + xcore.xrecharge.n40 xcore.xrecharge.n42 xcore.xrecharge.rch
-+ xcore.xrecharge.heldb xcore.xrecharge.hxc
-+ xcore.xlong.busyb xcore.xlong.window xcore.xlong.nsd xcore.xlong.n7 xcore.xlong.n9
++ xcore.xrecharge.hxc
++ xcore.xlong.nonzero xcore.xlong.nsk xcore.xlong.window xcore.xlong.nsd xcore.xlong.n7 xcore.xlong.n9
 + xcore.xlong.code1 xcore.xlong.x1 xcore.xlong.y1
 + xcore.xlong.code0 xcore.xlong.x0 xcore.xlong.y0
 + xcore.xlong.bit1 xcore.xlong.bit0 xcore.xlong.zero xcore.xlong.n16
-+ xcore.xlong.sinkoff xcore.xlong.n18 xcore.xlong.start xcore.xlong.n22
++ xcore.xlong.start xcore.xlong.n22
 + xcore.startb xcore.xlong.threeb xcore.xlong.one
 + xcore.xlong.n25 xcore.xlong.n27 xcore.xlong.n29 xcore.xlong.n31
 + xcore.xlong.select2b xcore.xlong.select1b

@@ -5,10 +5,6 @@
 * the device between the node and its rail is off, because a floating stack
 * node was kicked 0.4 V over VDD by the gate below it.
 
-* buffer BUSY for the sink gate
-XMn1 BUSYB BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp1 BUSYB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * end the sampling window after the busy latch sets
 * The window net is BUSY inverted and slowed. Its pull-down is a long nfet
 * with its gate at VDD above a short switch on BUSY, and its stack node is
@@ -70,14 +66,15 @@ XMp17 ZERO BIT0 n16 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XMt16 n16 BIT1 ZERO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switch the sink and the keeper off while busy at codes 1 to 3
-* SINKON = BUSYB | ZERO
-XMn18 SINKOFF BUSYB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn19 SINKOFF ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp18 n18 BUSYB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp19 SINKOFF ZERO n18 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt18 n18 BUSYB SINKOFF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn20 SINKON SINKOFF VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp20 SINKON SINKOFF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SINKON = !(BUSY & NONZERO). NONZERO is static, so at code 0 only BUSY's
+* own gates move here at an event.
+XMn19 NONZERO ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp19 NONZERO ZERO VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn18 SINKON NONZERO nsk VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn20 nsk BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt18 nsk ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp18 SINKON BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp20 SINKON NONZERO VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start the timer when the code-0 hold-off ends at codes 1 to 3
 * START = !HXB & !ZERO

@@ -20,14 +20,9 @@ XMn13 HELDN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 p
 XMp12 n12 DET VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp13 HELDN HELD n12 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffered latch for the precharge
-* HELDB rises slowly through its weak pull-up, so the precharge pfet turns
-* off while the copy already draws its current, and its gate charge does not
-* lift HOLD above VDD.
+* buffered latch
 XMn50 BUSYN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp50 BUSYN HELD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn51 HELDB BUSYN VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold-off ramp on Chold
 * A scaled copy of the bias diode (about 12 uA) discharges Chold and the
@@ -38,7 +33,7 @@ XMp51 HELDB BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 * since the receiver's gates and the wiring carry most of HOLD's charge.
 * The copy is 1.9 um wide, because with the switch on VQ it needs about 4%
 * more current to keep the hold-off of its former 1.8 um against VSS.
-XMph HOLD HELDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMph HOLD HELD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr HOLD HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMns nstarve HELD nramp VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,8 +104,8 @@ XMp30 KX KRAMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 * it over VDD.
 XMp42 n42 EXTEND VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMt42 n42 EXTEND RCH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp40 n40 KX n42 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMp41 RCH HXB n40 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMp40 n40 KX n42 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp41 RCH HXB n40 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn40 RCH HXB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn41 RCH KX VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn42 RCH EXTEND VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -119,7 +114,7 @@ XMn42 RCH EXTEND VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 p
 * Sized against Mc so that VS never falls more than 1.9 V below the anode
 XMr VS RCH nr VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMrs nr FB VQ VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMh VS RCH VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh VS RCH VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * busy port, also high while DET is
 * HELDN is low while either DET or the latch is high. A restart drops the

@@ -27,7 +27,7 @@ set pairs {
             low  Mqs   n    2    0.15 nq    SINKON VQ     VSS
             v    Mks   n    0.42 0.15 k0    SINKON VS     VSS
             low  Mq    n    0.42 2.3  VS    VBQ   nq      VSS
-            low  Mh    n    0.42 1    VS    RCH   VQ      VSS
+            low  Mh    n    0.42 0.5  VS    RCH   VQ      VSS
             high Mr    n    2.5  0.15 VS    RCH   nr      VSS
             high Mrs   n    2.5  0.15 nr    FB    VQ      VSS
         }
@@ -76,16 +76,16 @@ set pairs {
         }
         gate {
             low  Mn41  n    1    0.15 RCH   KX    VQ      VSS
-            ^    Mp40  p    3    0.15 n40   KX    n42     VDD
+            ^    Mp40  p    2    0.15 n40   KX    n42     VDD
             low  Mn40  n    1    0.15 RCH   HXB   VQ      VSS
-            v    Mp41  p    3    0.15 RCH   HXB   n40     VDD
+            v    Mp41  p    2    0.15 RCH   HXB   n40     VDD
             low  Mn42  n    0.5  0.15 RCH   EXTEND VQ     VSS
             v    Mt42  n    0.42 0.15 RCH   EXTEND n42    VSS
         }
     }
     {
         holdoff {
-            high Mph   p    2    0.15 HOLD  HELDB VDD     VDD
+            high Mph   p    2    0.15 HOLD  HELD  VDD     VDD
             high Mpr   p    1    0.15 HOLD  HXB   VDD     VDD
             low  Mns   n    2    0.15 nstarve HELD nramp  VSS
             low  Mnh   n    2    0.15 nramp HXB   VQ      VSS
@@ -126,8 +126,6 @@ set pairs {
         buffer {
             low  Mn50  n    1    0.15 BUSYN HELD  VQ      VSS
             ^    Mp50  p    1    0.15 BUSYN HELD  VDD     VDD
-            low  Mn51  n    0.5  0.15 HELDB BUSYN VQ      VSS
-            v    Mp51  p    0.42 0.15 HELDB BUSYN VDD     VDD
         }
     }
     {
@@ -148,18 +146,14 @@ set pairs {
             low  LMn17 n    0.42 0.15 ZERO  BIT0  VQ      VSS
             v    LMp17 p    1    0.15 ZERO  BIT0  ln16    VDD
         }
-        busy {
-            low  LMn1  n    0.42 0.15 BUSYB BUSY  VQ      VSS
-            v    LMp1  p    0.42 0.15 BUSYB BUSY  VDD     VDD
-        }
         sink {
-            low  LMn18 n    0.42 0.15 SINKOFF BUSYB VQ    VSS
-            v    LMp18 p    1    0.15 ln18  BUSYB VDD     VDD
-            low  LMt18 n    0.42 0.15 SINKOFF BUSYB ln18  VSS
-            low  LMn19 n    0.42 0.15 SINKOFF ZERO VQ     VSS
-            v    LMp19 p    1    0.15 SINKOFF ZERO ln18   VDD
-            low  LMn20 n    0.42 0.15 SINKON SINKOFF VQ   VSS
-            v    LMp20 p    1    0.15 SINKON SINKOFF VDD  VDD
+            low  LMn19 n    0.42 0.15 NONZERO ZERO VQ    VSS
+            v    LMp19 p    0.42 0.15 NONZERO ZERO VDD   VDD
+            low  LMn18 n    1    0.15 SINKON NONZERO lnsk VSS
+            v    LMp20 p    1    0.15 SINKON NONZERO VDD VDD
+            low  LMn20 n    1    0.15 lnsk  BUSY  VQ      VSS
+            v    LMp18 p    1    0.15 SINKON BUSY VDD    VDD
+            low  LMt18 n    0.42 0.15 lnsk  ZERO  VQ      VSS
         }
         code {
             high LMpr1 p    0.42 0.3  CODE1 BUSY  VDD     VDD
