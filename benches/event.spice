@@ -97,7 +97,8 @@ alterparam t8 = $&p8
 reset
 save v(out) v(anode) v(busy) v(xspad.state)
 + v(xcore.xrecharge.rch)
-tran 50p $&tstop
+* Step at most 100 ps, so the 0.5 us gap is not walked at the print step.
+tran 50p $&tstop 0 100p
 echo "event: history run done"
 let points = $points + length(time)
 set points = "$&points"
@@ -178,7 +179,7 @@ alterparam t7 = $&p7
 alterparam t8 = $&p8
 reset
 save v(out) v(xspad.state)
-tran 50p $&tstop
+tran 50p $&tstop 0 100p
 let points = $points + length(time)
 let count = $count + 1
 let onsetnext = -1

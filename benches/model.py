@@ -119,6 +119,23 @@ def mean_current(voltage_sweep, current_sweep, low, high):
     return (high - low) / np.trapezoid(1 / current, levels)
 
 
+INITIAL_NODE = re.compile(r"\b(xcore\.x[A-Za-z0-9]+)\.(?=[A-Za-z0-9_]+\))")
+
+
+def flatten_initial_conditions(fixture, separator):
+    """Give the core's nets in the fixture's .ic lines the netlist's separator.
+
+    An extracted core flattens xcore.xlong.code1 into xcore.xlong_code1, and
+    ngspice stops on an .ic line whose node it does not hold.
+    """
+    lines = []
+    for line in fixture.splitlines():
+        if line.lower().startswith(".ic"):
+            line = INITIAL_NODE.sub(lambda match: match.group(1) + separator, line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
 class Corner:
     def __init__(self, environment):
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VEX",
@@ -147,6 +164,7 @@ class Corner:
         self.fixture = self.read_fixture()
         self.nodes = self.circuit_nodes(self.fixture, "the netlist under test")
         self.separator = "_" if "xcore.xrecharge_hold" in self.nodes else "."
+        self.fixture = flatten_initial_conditions(self.fixture, self.separator)
         progress(f"{self.name}: {len(self.nodes)} nodes in the netlist under test")
         (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 

@@ -94,7 +94,7 @@ Vho0 ho0src 0 pwl(0 0 {tcode3} 0 {tcode3 + 150p} {vdd} {tswap} {vdd} {tswap + 15
 + {tswapback} 0 {tswapback + 150p} {vdd} {tcode0} {vdd} {tcode0 + 150p} -0.2 {tcode0 + 1n} 0)
 Vfire firesrc 0 pwl(0 0 {tinject} 0 {tinject + 150p} {vdd} {tinject + 20n} {vdd} {tinject + 20.15n} 0
 + {trefused} 0 {trefused + 150p} {vdd} {trefused + 1n} {vdd} {trefused + 1.15n} 0
-+ {trefused + 2n} 0 {trefused + 2.15n} {vdd} {trefused + 20n} {vdd} {trefused + 20.15n} 0)
++ {trefused + 4n} 0 {trefused + 4.15n} {vdd} {trefused + 20n} {vdd} {trefused + 20.15n} 0)
 Vphoton photon 0 pwl(0 0
 + {toptical} 0 {toptical + 20p} 1 {toptical + 220p} 1 {toptical + 240p} 0
 + {tlate} 0 {tlate + 20p} 1 {tlate + 220p} 1 {tlate + 240p} 0
@@ -230,7 +230,7 @@ if measured
   meas tran plateinject max v(xinjector.plate) from=$&tinject to=$&trefused
   let delay = (outinject - tinject) * 1e9
   echo "stress: injection lifts the plate to $&plateinject V and trips OUT $&delay ns after FIRE"
-  let edge = trefused + 2.1e-9
+  let edge = trefused + 4.1e-9
   meas tran busyedge find v(busy) at=$&edge
   echo "stress: second FIRE edge arrives with BUSY at $&busyedge V"
 

@@ -6,10 +6,11 @@
 * Place the photons
 * A calibration photon at 10 ns, a train of 20 photons at the spacing that
 * the dead-time row allows from t0, then six pairs from u1 whose second photon
-* lands between the anode's restore and BUSY's fall. The second photons wait
-* far beyond the run until the calibration has placed them.
+* lands between the anode's restore and BUSY's fall. The calibration run ends
+* before the train, so the second photons' first places, inside their pairs,
+* reach no run before the calibration has moved them.
 .param spacing=10n t0=50n u1=270n pair=40n
-.param d1=10u d2=10u d3=10u d4=10u d5=10u d6=10u
+.param d1=10n d2=10n d3=10n d4=10n d5=10n d6=10n
 .csparam supply={vdd}
 .csparam excess={vex}
 .csparam spacing={spacing}
@@ -65,6 +66,8 @@ let half = supply / 2
 save v(anode) v(busy) v(xspad.state) v(xcore.xrecharge.rch) v(out)
 + v(xcore.xrecharge.hold) v(xcore.xrecharge.kramp)
 tran 50p 40n
+let points = length(time)
+set points = "$&points"
 let onset = -1
 let restored = -1
 let busyfall = -1
@@ -145,6 +148,8 @@ if calibrated
   let tstop = u1 + 6 * pair
   save v(anode) v(busy) v(xspad.state) v(out) v(vdd)
   tran 100p $&tstop
+  let points = $points + length(time)
+  set points = "$&points"
   echo "sustained: train and pairs done"
 
   * Time every event of the train up to the next photon
@@ -231,5 +236,9 @@ if calibrated
 else
   echo "sustained: the calibration photon gives no complete event"
 end
+
+* Report the cost of the runs
+echo "sustained: $points time points (budget 12000), run time on the next line (budget 80 s)"
+rusage totalcputime
 .endc
 .end

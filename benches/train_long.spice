@@ -54,21 +54,49 @@ let td = tc + rise + 0.1e-9
 let te = tc + fall + spacing
 let tf = te + fall - 0.15e-9
 let tg = tf + spacing
-let th = tg + rearm + 0.1e-9
-let tstop = th + spacing + 5e-9
 set tb = "$&tb"
 set tc = "$&tc"
 set td = "$&td"
 set te = "$&te"
 set tf = "$&tf"
 set tg = "$&tg"
-set th = "$&th"
 alterparam tb = $tb
 alterparam tc = $tc
 alterparam td = $td
 alterparam te = $te
 alterparam tf = $tf
 alterparam tg = $tg
+
+* place the photon at re-arm from the re-arm of the event that it follows
+* The photon at tf restarts a whole hold-off, so the event at tg starts soon
+* after that one ends, and the long timer's bias, still recovering, makes it
+* end later than the first event. A run up to the end of the event at tg,
+* with the last photon beyond it, measures that event's own re-arm.
+let tcheck = tg + spacing
+let tfar = tcheck + 10e-9
+set rearm = "$&rearm"
+set spacing = "$&spacing"
+alterparam th = $&tfar
+reset
+save v(busy) v(xspad.state)
+tran 100p $&tcheck
+let points = $points + length(time)
+set points = "$&points"
+let onsetg = -1
+let busyg = -1
+meas tran onsetg when v(xspad.state)=0.5 rise=1 from=$tg
+meas tran busyg when v(busy)=$&half fall=1 from=$&onsetg
+if (onsetg gt 0) and (busyg gt onsetg)
+  let rearmg = (busyg - onsetg) * 1e9
+  let later = rearmg - $rearm * 1e9
+  echo "train_long: the event at tg re-arms $&rearmg ns after its onset, $&later ns after the first"
+  let th = busyg + 0.1e-9
+else
+  echo "train_long: the event at tg does not re-arm before the next photon"
+  let th = $tg + $rearm + 0.1e-9
+end
+let tstop = th + $spacing + 5e-9
+set th = "$&th"
 alterparam th = $th
 reset
 save v(out) v(vdd) v(xcore.xrecharge.rch) v(xspad.state) v(busy) v(anode)
@@ -130,7 +158,7 @@ set filetype=ascii
 write train.raw v(out) v(vdd)
 
 * Report the cost of the run
-echo "train_long: $&points time points (budget 13000), run time on the next line (budget 80 s)"
+echo "train_long: $&points time points (budget 23000), run time on the next line (budget 150 s)"
 rusage totalcputime
 .endc
 .end

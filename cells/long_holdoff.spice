@@ -86,7 +86,9 @@ XMp22 n22 ZERO VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XMp23 START HXB n22 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt22 n22 ZERO START VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn24 STARTB START VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp24 STARTB START VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* STARTB's pull-up is 2 um, because the drawn STARTB runs beside HELD and FB,
+* whose rises at a restart pushed it 0.13 V over VDD through a 0.42 um one.
+XMp24 STARTB START VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * select the timing current for the code
 * Codes 1, 2 and 3 run on 5, 2 and 1 units. START switches one unit in at

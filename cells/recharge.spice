@@ -8,36 +8,48 @@
 
 * busy latch, set by DET level, reset by the end of RCH
 * DET still high when the reset lifts sets the latch again, which restarts
-* the hold-off for a photon that arrived during RCH.
+* the hold-off for a photon that arrived during RCH. The reset needs KX and
+* F, so Mp14 holds HELD while KX is high and F is low; floating there, HELD
+* took Mp10's channel charge as KX rose and stood 0.14 V over VDD at ff.
 XMn10 HELD KX n11 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn14 n11 F VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt14 n11 F HELD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn11 HELD HELDN VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp10 n10 KX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mp14 is 1 um: at 0.42 um HELD still rose 0.06 V over VDD at ff_cold.
+XMp14 n10 F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp11 HELD HELDN n10 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn12 HELDN DET VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn13 HELDN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp12 n12 DET VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp13 HELDN HELD n12 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mp15 ties the stack node n12 to VDD while the latch is set. Floating
+* there, with DET and HELD both high, n12 took the two gates' rise through
+* their overlap and stood 0.12 V over VDD at ff_cold, in either stack order.
+* It is 0.5 um long, because it fights Mn12 through Mp13 until HELD rises;
+* at 0.15 um that fight cost 12 fJ an event at ff_hot.
+XMp15 n12 HELDN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffered latch
 XMn50 BUSYN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp50 BUSYN HELD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold-off ramp on Chold
-* A scaled copy of the bias diode (about 12 uA) discharges Chold and the
-* receiver's gate. The switch sits below it, so the copy's drain stays at
-* HOLD and no charge is shared when the latch sets. The precharge pfet is
-* released after the switch is on, so it absorbs the charge that the copy's
-* channel takes from HOLD as it forms. Chold is the smallest MIM capacitor,
-* since the receiver's gates and the wiring carry most of HOLD's charge.
-* The copy is 1.9 um wide, because with the switch on VQ it needs about 4%
-* more current to keep the hold-off of its former 1.8 um against VSS.
+* A scaled copy of the bias diode discharges Chold and the receiver's gate.
+* The switches sit below it, so the copy's drain stays at HOLD and no charge
+* is shared when the latch sets. Mns opens with the latch and Mnh cuts the
+* copy while Mpr precharges HOLD from the start of RCH. Mns sits at VQ, so
+* the latch's reset, which comes while Mnh is off, kicks only the node
+* between them; above Mnh it pushed the copy's source 0.13 V below VQ under
+* a precharged HOLD. Chold is the smallest MIM capacitor, since the
+* receiver's gates and the wiring carry most of HOLD's charge. The copy is
+* 2.5 um by 0.9 um, which gives 3.3 ns from onset to RCH at tt and 4.4 ns
+* at ss_cold on the extracted core.
 XMph HOLD HELD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr HOLD HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMst HOLD VBN nstarve VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMns nstarve HELD nramp VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnh nramp HXB VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnh nstarve HXB nramp VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMns nramp HELD VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XChold HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * hold-off receiver, 1 um2 input devices for trip matching
@@ -61,13 +73,18 @@ XMp24 HXC HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 
 
 * restart on a DET edge inside RCH
-XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The set pfets are 1 um, because F and its loads take a large share of the
+* energy of an event; at 2 um an event drew 2.00 pJ at ff_hot.
+XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr F HXB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfn FB F VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfp FB F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The keeper's stack node follows F through Mtk while DET is low, because
+* floating there it was kicked 0.14 V below VQ by DET's and FB's falls.
 XMkn F FB nkd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkd nkd DET VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtk nkd DET F VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp F FB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMe2 HX DET ne VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe1 ne F VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -22,23 +22,27 @@ self-test logic counts them.
 How an event runs
 -----------------
 
-The discriminator trips on VS about 0.55 V above VQ, and OUT rises. DET sets
+The discriminator trips on VS about 0.6 V above VQ, and OUT rises. DET sets
 the busy latch, BUSY rises and a hold-off starts. The hold-off is timed by a
 copy of the bias current discharging a MIM capacitor into a receiver that
-regenerates once it trips. At the end of the hold-off, RCH turns the
-recharge nfet Mr on for a time set by an nfet at full gate drive, and Mr
-pulls the anode back to VQ through Mc. Once VS is down, the discriminator's
-starved pull-up releases DETN and OUT falls, shortly before RCH ends. When
-RCH ends the latch is reset and BUSY falls, and the pixel can fire again.
+latches once it trips. At the end of the hold-off, RCH turns the recharge
+nfet Mr on, and Mr pulls the anode back to VQ through Mc. While RCH is high
+the hold-off capacitor is precharged again. Once the anode is restored, VS
+falls under the trip and DET falls; a flag then opens Mr, and a weak switch
+holds VS at VQ for the rest of RCH. RCH lasts for a time set by an nfet at
+full gate drive. When it ends the latch is reset, the recharge timer is
+precharged again at once, BUSY falls and the pixel can fire again, with
+every timing node back at its starting level.
 
-If DET is still high when RCH ends, as it is after a photon that arrived
-during RCH, the latch sets again and a new full hold-off starts. A photon
-that arrives while OUT is still high is not counted. While Mr is on it holds
-VS near the discriminator's trip, so a photon in the short interval after
-OUT has fallen and before RCH ends gives its edge only once VS rises past the
-trip, at ss_cold up to about 140 ps later than an armed pixel would. A
-photon during the hold-off is lost without a restart. The hold-off moves by less
-than 1% with the history of earlier events.
+A photon that finds the SPAD armed while the pixel is still busy is handled
+so that its own dead time stays within the row. After DET has fallen in
+RCH, the photon lifts VS to its plateau, DET rises again and a full hold-off
+starts at once from the precharged capacitor. If DET has not yet fallen, the
+photon is held in Mr until RCH ends, the latch stays set and the new
+hold-off starts then. A photon that arrives while OUT is still high is not
+counted, and a photon during the hold-off is lost without a restart. The
+hold-off moves by less than 1% with the history of earlier events, also in a
+sustained train of photons 10 ns apart.
 
 The dead time runs from the avalanche onset until the anode is back within
 10% of the excess bias of its armed level and BUSY has fallen. At tt the
@@ -301,8 +305,12 @@ plate. The plate then returns to VQ, and a cascoded path in the injector
 feeds the return current into the anode for that time only, so the anode
 stays within a few tens of mV of VQ. A FIRE edge while BUSY is high is
 refused, and FIRE held high gives one event only. FIRE low with BUSY low
-clears the injector. FIRE and BUSY are received through cascodes, which draw
-a few uA while their input is high.
+clears the injector. FIRE is received through a cascode, which draws a few uA
+while FIRE is high. BUSY, which comes from the core's own inverter, drives
+the injector's gates directly, and it is masked while FIRE and the plate
+pulse are low, so an optical event switches no node of the injector. An
+edge is accepted when this mask opens, 0.3 ns to 0.85 ns after FIRE rises,
+so BUSY that falls within that time lets the edge through.
 
 You must lower VHV below breakdown before you use FIRE, for example by 3 V at
 5 V/us. An injection accepted just after a dark count started, before BUSY

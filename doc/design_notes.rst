@@ -2265,6 +2265,226 @@ ss_cold    100         1       1.06, 0.97
 =========  ==========  ======  ==========================================
 
 
+Re-arm and code 0's margin
+=========================
+
+Sustained train at ss_cold
+--------------------------
+
+Cause: photons 10.5 ns apart at ss_cold found KRAMP still at 0.25 V to 0.5 V,
+under its trip, when they arrived. KX was still high, so the busy latch could
+not set until KRAMP was precharged, and every hold-off started about 0.23 ns
+later than the one before. KRAMP's precharge waited for five gates after KX
+(HELD, BUSYN, HX, HXB, HXC), and HOLD's for the slow HELDB.
+
+Fix: HOLD is precharged from RCH's start by Mpr on HXB, while its receiver
+holds HX (Ms20 cuts the receiver's pull-down once HX is high). The copy is
+cut from HOLD while it is precharged (Mnh on HXB), so the two do not fight.
+KRAMP is precharged by Mpl as soon as the latch resets, one gate after KX,
+and the latch may set again while KX is high if DET is high. On the first
+fix the train at ss_cold still drifted (9.38 ns, 9.72 ns, 9.97 ns, then a
+photon that found the pixel busy), because the restart waited for KX after
+HX was no longer reset from it; Mpl closed that. The sustained bench at
+every corner reads each event within 0.7 % of the first.
+
+The discriminator cannot see a photon in RCH
+--------------------------------------------
+
+Cause: while Mr is on, the avalanche current of a photon flows through Mr
+and holds VS where Mr carries it, about 0.75 V at ss_cold, against a trip of
+0.68 V. That is the level at which VS sits during the recharge itself, so no
+receiver can tell a photon in RCH from the recharge. A rule that a DET edge
+inside RCH restarts the hold-off needs DET to fall first and the photon to
+lift VS clear of the trip. On the first attempt, with Mr left on, the photon
+7 ns after the first onset gave its DET edge only when RCH ended.
+
+Fix: a flag F rises once DET has fallen while HX is high, which the anode's
+restore precedes, and it opens Mrs in series with Mr. A weak switch Mh on
+RCH finishes the restore, so a photon after F lifts VS to its plateau. DET
+rising while F is high resets HX at once (Me1, Me2), and the hold-off starts
+from a precharged HOLD. A photon that arrives before DET has fallen is held
+in Mr until the timer ends; the latch then stays set (its reset needs F) and
+HX is reset from KX (Mex), so that photon also restarts without waiting for
+KX to fall. DET's release was sped up for the same reason: Mn1 is 6 um, the
+pull-up doubled, and DET's inverter has a low-threshold nfet.
+
+HOLD and HX settled together at power-up
+----------------------------------------
+
+Cause: the stress run at ff_hot powered up with the busy latch set and a
+non-zero code. HOLD ramped down slowly with VDD, and as HX rose HXB fell far
+enough to turn Mpr on, which lifted HOLD again. The loop through Mpr settled
+with HOLD at 0.93 V and HX at 0.93 V, and the pixel stayed busy while VHV
+ramped, so the anode reached 8.2 V.
+
+Fix: HX's keeper is 1 um wide, so that its positive feedback outruns the
+loop through HOLD, and it is cut by BUSYN when the latch resets, so that the
+reset does not fight it. With a 0.42 um keeper and no cut, the fight cost
+65 fC per event at ff_hot, most of it while KX rose slowly.
+
+Operating point of the benches
+------------------------------
+
+Cause: with the new restart paths the operating point at ff_cold settled
+with the busy latch set and the code nodes discharged, which switches the
+sink off and leaves VS high, so the event bench found no armed pixel.
+
+Fix: the fixture sets the code nodes high and HELD low with .ic, so every
+bench starts idle. The power-up sequence itself is covered by the startup
+and stress benches, which ramp the supplies from 0 V.
+
+Tall devices and gate tracks that met in the drawing
+----------------------------------------------------
+
+Cause: the first drawings of the new devices failed LVS with KRAMP, FB and
+several other nets shorted to VSS. Mr and Mrs at 3 um reached into their
+gate channel, and the gate of a device taller than its row took a level of
+its own that the tracks of the same side did not avoid.
+
+Fix: the script now fails when a strap passes over another net's pad, when
+two straps of different nets run side by side, or when two tracks of a
+channel meet, and such a gate takes its level beyond the tracks on its side.
+Mr and Mrs are 2.5 um. The code-0 blocks are drawn in three pairs of rows,
+which brought HX to 8.8 fF and KX to 9.5 fF from 12.5 fF and 13.3 fF.
+
+Energy per event at ff_hot
+--------------------------
+
+Cause: the re-arm changes, the flag and the drawing raised the energy per
+event at ff_hot to 2.24 pJ on the extraction (``signoff sim
+signoff/pixel.toml event --corner ff_hot --samples 0``), against 1.93 pJ
+before and the 2 pJ limit. The charge through each pfet from VDD over one
+event, on that extraction, showed where it went:
+
+=========================  ===========
+Net                        Charge (fC)
+=========================  ===========
+HXB                        93
+RCH stack (n42)            82
+HELD (n10)                 67
+OUT                        69
+KX                         66
+discriminator pull-up      62
+KRAMP                      61
+HOLD                       56
+flag set (nfa, F)          64
+DET                        55
+BUSY                       54
+FB                         41
+injector (every gate)      about 190
+=========================  ===========
+
+Fix: the injector masks BUSY while FIRE and its pulse are low (its own
+entry), which removed about 170 fC. The long block's sink control became a
+NAND of BUSY and a static code flag, which removed the BUSY inverter and a
+stack node that switched at every code-0 event (28 fC). The HOLD precharge
+takes HELD directly instead of the slow HELDB, the RCH pull-up pfets are
+2 um and the weak hold Mh is 0.5 um long. The timer runs on a 3 um Crch
+with a 2 um long Mnk, half the capacitance for the same time. The event
+bench then reads 1.96 pJ at ff_hot. The target of 1.8 pJ was not reached:
+three attempts are recorded above and in the review, and the largest lines
+that remain are HXB's 23 fF of wiring and the discriminator's pull-up.
+
+Nodes over VDD at the fast corners
+----------------------------------
+
+Cause: the sign-off run (``signoff run signoff/pixel.toml``, spec section)
+failed the three stress rows at ff_cold and ff_hot. At ff_cold HELD stood
+at 2.118 V, 0.14 V over VDD, with the photon in mid RCH: that photon came
+before DET fell, so the latch stays set while KX is high, and its reset
+needs F. With KX high and F low, HELD was held by nothing, and Mp10's
+channel charge pushed it up as KX rose (peak gate-source 2.016 V on Mn13).
+At ff_hot the keeper's stack node nkd floated at -0.04 V after DET and FB
+fell, which gave Mkn 2.040 V drain-source under F. The first fix moved the
+drawn tracks, and STARTB, which runs beside HELD and FB, rose 0.13 V over
+VDD through its 0.42 um pull-up at a restart (2.012 V). Then the copy's
+source, kicked by the latch's reset while Mnh was off, gave Mst 1.998 V
+drain-source under the precharged HOLD.
+
+Fix: Mp14 (gate F) beside Mp10 completes the latch's pull-up as the
+complement of its series reset, so HELD is driven while F is low. Mtk, a
+pfet on DET, ties nkd to F while DET is low. STARTB's pull-up is 2 um. Mns
+sits at VQ under Mnh, so the latch's reset kicks only the node between the
+two switches. ``signoff sim signoff/pixel.toml stress --corner ff_cold
+--samples 0`` then read 1.976 V gate-source on Mn24 (START 0.10 V over VDD
+as HXB rose), 1.973 V gate-drain on Mn24 and 1.976 V drain-source on Mfb.
+At ff VDD is 1.98 V, so a node may rise at most 0.1 V over VDD before a
+device whose source is at VQ passes the rating, and START, HX and KRAMP all
+come within 0.07 V of that. The next two entries trimmed this design for
+energy and found one more node over VDD.
+
+Energy after the latch's and the keeper's ties
+----------------------------------------------
+
+Cause: with Mp14 at 1 um, Mtk and the set pfets Mfa and Mfb at 2 um, the
+event bench read 1.99978 pJ at ff_hot on the extraction (``signoff sim
+signoff/pixel.toml event --corner ff_hot --samples 0``), 0.02 fJ under the
+limit. The new devices and their tracks put about 3 fF more on F, 1.9 fF on
+DET and 1.6 fF on FB, and nkd now swings with F at every event.
+
+Fix: Mfa and Mfb are 1 um. With Mp14 at 0.42 um as well the same run read
+1.9737 pJ, and with Mp14 back at 1 um (next entry) 1.9755 pJ.
+
+The latch's stack node over VDD
+-------------------------------
+
+Cause: with Mfa and Mfb at 1 um the stress bench at ff_cold read 1.9949 V
+drain-source on Mp13, from n12, the node between the pfets of the latch's
+NOR (Mp12 on DET at VDD, Mp13 on HELD at HELDN). In the case of a photon
+0.15 ns before RCH's end DET fell for about 0.2 ns while HELD stayed high,
+Mp12 charged n12 to VDD, and DET's rise lifted the floating node to 2.098 V
+through Mp12's gate overlap. Mp14 at 1 um, tried first, kept HELD 14 mV
+lower (2.024 V against 2.038 V) but left n12 where it was (1.9950 V).
+Swapping the two pfets, so that n12 would follow HELDN, made it worse: in
+every event both DET and HELD rise while both pfets are off, and n12 stood
+at 2.117 V (2.0172 V on Mp12).
+
+Fix: Mp15, a 0.42 um pfet on HELDN, ties n12 to VDD while the latch is set,
+in the original stack order; Mp14 stays at 1 um. Mp15 fights Mn12 through
+Mp13 until HELD rises, which at 0.15 um long cost 8.7 fJ an event (1.9818 pJ
+at ff_hot), so it is 0.5 um long. ``signoff sim signoff/pixel.toml stress
+--corner ff_cold,ff_hot --samples 0 --out build/chk_stress`` then read
+1.9668 V gate-source (ff_hot), 1.9574 V gate-drain (ff_hot) and 1.9705 V
+drain-source (Mpc under HX, ff_cold), and the event bench at ff_hot
+1.970 pJ. The review's target of 20 mV under 1.98 V is not reached: the
+margins are 13 mV, 23 mV and 9.5 mV. The worst gate-source is the quench
+keeper's device with its gate at VDD over the node k0 (ff_hot), the worst
+drain-source Mpc under HX (ff_cold), and in the same run HX, KRAMP and DETN
+stood 0.05 V to 0.07 V over VDD at both fast corners.
+
+The model bench on the extraction
+---------------------------------
+
+Cause: in the same run the model bench gave no value at any corner. The
+fixture's .ic line names the core's nets with dots (xcore.xlong.code1),
+which an extracted core flattens to xcore.xlong_code1. signoff rewrites
+the names in the decks that it runs, but the model bench writes its own
+decks from the fixture, and ngspice stopped on the unknown node.
+
+Fix: the bench gives the .ic names the separator of the netlist under test,
+and a test holds the rewrite on both kinds of netlist.
+
+The photon at re-arm at code 3
+------------------------------
+
+Cause: the same run counted one photon too few at code 3 at tt, ff_cold and
+ff_hot (train_long). The photon late in RCH now restarts a whole hold-off,
+so the next case photon came 8 ns after that event re-armed, and the event
+it started re-armed 1.84 ns later than the first event (103.17 ns against
+101.33 ns at tt). The long timer's bias VBP, which its units disturb at
+every run, had not settled, and the timer ran 1.9 ns longer. The photon
+placed 0.1 ns after the first event's re-arm then fell in this event's RCH,
+before DET had fallen, and merged into it.
+
+Fix: the bench places the photon at re-arm 0.1 ns after the re-arm of the
+event that it follows, measured in a run up to the end of that event. The
+count at tt is then 0 errors. The long codes' dead time depends on the time
+since the last event by this much: an event that starts within about 10 ns
+of the previous re-arm runs 2% longer, and a restarted timer whose unit
+drains had not recovered ran 7% longer (101.1 ns against 94.6 ns from
+STARTB's fall to EXTEND's fall at tt). Both stay well inside the hold-off
+rows' 35%.
+
 Simulation cost
 ===============
 
@@ -2272,7 +2492,7 @@ Simulation cost
 Sign-off run over its time
 --------------------------
 
-Cause: CI took 49 minutes on 8 cores, against a limit of 30. The spec runs
+Cause: CI took 49 minutes on 8 cores, against an aim of 30. The spec runs
 took 15,600 CPU seconds. The self-tests at the long codes took 4,790 s in 6
 runs, the event bench 4,360 s in 65 runs, 60 of them mismatch samples, and
 the self-test 3,490 s in 5 runs. The stress, model and jitter benches took
@@ -2285,9 +2505,12 @@ in five runs of about a minute, and ``make stuck-timer`` runs the self-test
 at code 3 on the same copy at tt and ss_hot, outside CI. On the stuck copy
 at tt the hold-off bench gives no complete event at code 3, so the row reads
 no value and fails. Every bench now prints its cost against a budget, as the
-next entry describes. The clock and step changes below were measured and
-left out, because each one saved no CPU time, moved the figures or voided
-a run.
+next entry describes. The event bench's history runs take a maximum step
+of 100 ps, and the self-test rows at the long codes stand first of the
+project's own rows in ``signoff/pixel.toml``, so that their runs, the
+longest of the sign-off, start before the mismatch samples at ss_cold. The
+clock changes below were measured and left out, because each one saved
+little CPU time or voided a run.
 
 The table gives runs at tt. Each is a deck that ``signoff sim
 signoff/pixel.toml BENCH --corner tt --samples 0`` wrote, run by signoff or
@@ -2305,8 +2528,10 @@ Self-test, also ``xtrtol=7``                19,625       252      injected 360 p
 Self-test at code 3, analog clock (kept)    106,012      1,110    pass 1
 Self-test at code 3, digital clock          64,562       744      pass 1, but code 1 voided
 Self-test at code 3, bridged digital clock  77,515       1,097    pass 1
-Event bench, 50 ps steps (kept)             14,136       60       dead time 6.683 ns
-Event bench, up to 100 ps                   7,750        37       history within 5.4 ps
+Self-test, analog clock, 1 ns edges         81,123       615      optical 5.7461 ns
+                                                                  (5.7466 ns, 100 ps edges)
+Event bench, 50 ps steps                    14,136       60       dead time 6.683 ns
+Event bench, up to 100 ps (kept)            7,750        37       history within 5.4 ps
 ==========================================  ===========  =======  ============================
 
 * The digital clock was a d_osc with a constant control input, through a
@@ -2329,12 +2554,21 @@ Event bench, up to 100 ps                   7,750        37       history within
   trtol from 7 to 1. ``set xtrtol=7`` on top of the digital clock took the
   self-test at code 3 to 35,863 time points and 374 s, and at code 1 it met
   the same time reversals. It was not tried with the analog clock.
+* The self-test with the clock's edges at 1 ns instead of 100 ps (the
+  same mid-points) took 81,123 time points and 615 s against 84,248 and
+  637 s for the same deck with 100 ps edges, the two run side by side at
+  tt. The clock's edges are not where the self-test spends its time, and
+  the 100 ps edges stay.
 * The event bench's history run spends 10,000 of its 12,700 time points on
   the 0.5 us gap before its second photon, because its print step of 50 ps
   caps the step. A maximum step of 100 ps kept the history's dead times
   within 5.4 ps at tt, but moved them by up to 51 ps at ff_cold, 31 ps at
   ff_hot and 24 ps at ss_cold, where the worst dead time then rose from
-  9.438 ns to 9.450 ns. At 1 ns they moved by 180 ps at tt. The crossing of
+  9.438 ns to 9.450 ns. On the current core at ff_hot the history's dead
+  times came 15 ps to 20 ps lower and the worst, the first event's, did not
+  move; the run took 7,602 time points against 13,793. The 100 ps step is
+  kept: the 50 ps run's own dead times move by tens of picoseconds with the
+  step control, as the next lines show, so it is no more exact. At 1 ns they moved by 180 ps at tt. The crossing of
   the anode in RCH is sensitive to the step there. With trtol at 1 and a
   maximum step of 1 ns, the history's dead times came 35 ps below the 50 ps
   run at tt, so the 50 ps run's dead times themselves depend on the step
@@ -2378,7 +2612,8 @@ stress          5                    250               50,000
 model           5                    180               20,000
 jitter          5                    100               10,000
 holdoff         10                   70                12,000
-train_long      5                    80                13,000
+train_long      5                    150               23,000
+sustained       5                    80                12,000
 startup         5                    50                9,000
 train           6                    30                4,000
 idle            5                    10                1,500

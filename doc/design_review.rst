@@ -493,6 +493,98 @@ changed for each.
        selftest_code3_pass); the logic bench's long-code cases; the planted
        fault ``stuck_long_timer``.
 
+Review of the hold-off codes
+----------------------------
+
+The plan's rules for the step after the hold-off codes (re-arm means ready,
+a photon that finds the SPAD armed, code 0 as the design without the codes,
+the code latch, stress margin, probes and CI time) were worked by one
+reviewer against the cells as landed, a clean-clone sign-off run and a
+sustained photon train at ss_cold, by reading and hand calculation. The run
+and the train gave six findings (F1 to F6), and the review five faults (G1 to
+G5). The figures in the last column come from the sign-off run named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1, G1
+     - Twenty photons 10.5 ns apart at ss_cold: each hold-off starts about
+       0.23 ns later than the one before, the dead time passes 10 ns at the
+       fourth photon and 7 of 20 are lost, because KRAMP and HOLD are not
+       back when BUSY falls and KX blocks the latch.
+     - high
+     - HOLD is precharged from RCH's start with its receiver latched, KRAMP
+       from the latch's reset one gate after KX, and the latch may set while
+       KX is high when DET is high. The code nodes are precharged while BUSY
+       is low, before the next window.
+     - ``sustained`` at every corner (rows sustained_dead_time,
+       sustained_spread, sustained_count).
+   * - F1, G2
+     - A photon in RCH's armed tail avalanches into Mr, gives no edge while
+       OUT is still high, and restarts only after RCH and KRAMP, about
+       11.3 ns to 13.2 ns from its own onset at ss_cold.
+     - high
+     - Mr is opened once DET has fallen inside RCH (flag F and Mrs), a weak
+       switch finishes the restore, and a DET edge while F is high resets
+       HX at once. A photon before DET has fallen restarts from KX with the
+       latch kept set.
+     - ``sustained`` (six photons between the anode's restore and BUSY's
+       fall, row armed_photon_dead_time); ``train`` and ``train_long``
+       print the dead time of each photon in RCH.
+   * - F2, G3
+     - Against the design before the codes, the energy at ff_hot rose from
+       1.67 pJ to 1.93 pJ, the dead time at ss_cold from 9.03 ns to
+       9.44 ns, and the worst device sat 0.4 mV under 1.98 V.
+     - medium
+     - The hold-off copy is shorter and the latch's set and reset are
+       faster, the long block's sink control no longer switches at code 0,
+       and the injector ignores optical events. The energy target of
+       1.8 pJ is missed after three recorded attempts (design notes,
+       "Energy per event at ff_hot").
+     - ``event`` at ss_cold and ff_hot on the extraction; ``stress`` at
+       every corner; the extracted wiring in the design notes.
+   * - F3
+     - The model bench forced xcore.xrecharge_hxb, a name the extraction
+       does not hold, so ngspice made a new node and HXB was never forced;
+       at ss_cold Mpk fought the forced ramp.
+     - medium
+     - The bench forces xcore.hxb, and every bench that forces or reads a
+       node by name fails when the netlist under test lacks it.
+     - ``model`` at every corner (row model_dead_time);
+       tests/test_netnames.py and tests/test_bench_names.py, with a
+       misspelled node that must fail.
+   * - F4, G4
+     - A code change inside the sampling window, which stayed open until
+       HXB fell, set both bits and ran the event at code 3.
+     - medium
+     - The sampling switches take a slowed inverse of BUSY, so the window
+       closes a few hundred ps after the latch sets.
+     - ``stress`` with changes from 1 to 2 and from 2 to 1 inside a
+       hold-off (rows code_change_one_two, code_change_two_one and their
+       next events).
+   * - F5, G5
+     - Clean-clone CI took 49 minutes on 8 cores, the long-code self-tests
+       half of the spec runs' CPU time.
+     - medium
+     - The stuck long timer fails the hold-off bench's code-3 row, and its
+       self-test runs in ``make stuck-timer`` outside CI. Every bench prints
+       its time points and run time against a budget. The digital clock and
+       a larger maximum step were measured and left out, because they
+       voided runs or moved figures (design notes, "Simulation cost").
+     - The CI time in the README.
+   * - F6
+     - The design notes carried a stray line of equals signs.
+     - low
+     - Removed.
+     - The notes.
+
 Crossed corners
 ---------------
 

@@ -45,6 +45,7 @@ set pairs {
             v    Mp12  p    2    0.15 n12   DET   VDD     VDD
             low  Mn13  n    0.5  0.15 HELDN HELD  VQ      VSS
             ^    Mp13  p    2    0.15 HELDN HELD  n12     VDD
+            high Mp15  p    0.42 0.5  n12   HELDN VDD     VDD
             low  Mn11  n    0.5  0.15 HELD  HELDN VQ      VSS
             v    Mp11  p    2    0.15 HELD  HELDN n10     VDD
         }
@@ -87,8 +88,8 @@ set pairs {
         holdoff {
             high Mph   p    2    0.15 HOLD  HELD  VDD     VDD
             high Mpr   p    1    0.15 HOLD  HXB   VDD     VDD
-            low  Mns   n    2    0.15 nstarve HELD nramp  VSS
-            low  Mnh   n    2    0.15 nramp HXB   VQ      VSS
+            low  Mns   n    2    0.15 nramp HELD  VQ      VSS
+            low  Mnh   n    2    0.15 nstarve HXB nramp   VSS
             low  Mst   n    2.5  0.9  HOLD  VBN   nstarve VSS
             low  Mn20  n    1    1    HX    HOLD  n20     VSS
             v    Mp20  p    2    0.5  HX    HOLD  VDD     VDD
@@ -111,13 +112,15 @@ set pairs {
             low  Mn10  n    1    0.15 HELD  KX    n11     VSS
             ^    Mp10  p    2    0.15 n10   KX    VDD     VDD
             low  Mn14  n    1    0.15 n11   F     VQ      VSS
+            ^    Mp14  p    1    0.15 n10   F     VDD     VDD
             high Mt14  p    0.42 0.15 n11   F     HELD    VDD
         }
         flag {
-            high Mfa   p    2    0.15 nfa   HXB   VDD     VDD
+            high Mfa   p    1    0.15 nfa   HXB   VDD     VDD
             low  Mfr   n    0.42 0.15 F     HXB   VQ      VSS
-            high Mfb   p    2    0.15 F     DET   nfa     VDD
+            high Mfb   p    1    0.15 F     DET   nfa     VDD
             low  Mkd   n    0.42 0.15 nkd   DET   VQ      VSS
+            ^    Mtk   p    0.42 0.15 nkd   DET   F       VDD
             low  Mkn   n    0.42 0.15 F     FB    nkd     VSS
             ^    Mkp   p    0.42 0.5  F     FB    VDD     VDD
             low  Mfn   n    1    0.15 FB    F     VQ      VSS
@@ -176,7 +179,7 @@ set pairs {
             v    LMp22 p    0.42 0.15 ln22  ZERO  VDD     VDD
             low  LMt22 n    0.42 0.15 START ZERO  ln22    VSS
             low  LMn24 n    1    0.15 STARTB START VQ     VSS
-            v    LMp24 p    0.42 0.15 STARTB START VDD    VDD
+            v    LMp24 p    2    0.15 STARTB START VDD    VDD
         }
         window {
             high LMsu  p    0.42 0.15 lwindow BUSY VDD    VDD

@@ -431,6 +431,15 @@ def test_commands_fail_on_missing_files(tmp_path):
     assert run_model("report", str(tmp_path / "absent.csv")).returncode == 1
 
 
+# the bench's fixture on an extracted core
+def test_initial_conditions_take_the_extracted_names():
+    fixture = ".ic v(xcore.xlong.code1)={vdd} v(xcore.xrecharge.held)={vq}\nXcore a b quench_core"
+    flat = BENCH.flatten_initial_conditions(fixture, "_")
+    assert flat.splitlines()[0] == ".ic v(xcore.xlong_code1)={vdd} v(xcore.xrecharge_held)={vq}"
+    assert flat.splitlines()[1] == "Xcore a b quench_core"
+    assert BENCH.flatten_initial_conditions(fixture, ".") == fixture
+
+
 # the bench's reading of ngspice output
 def test_bench_reads_measures():
     text = (CASES / "model_rest.log").read_text()
