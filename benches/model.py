@@ -517,10 +517,13 @@ def build_pixel(corner):
              f"{hold_capacitance * 1e15:.2f} fF")
 
     # HXB is a port of the recharge block, so its net takes the core's name
+    # The latch is set, as it is through RCH, so that Mpl, which precharges
+    # KRAMP once the latch resets, is off while the timer runs.
     hxb = "xcore.hxb"
     kramp = corner.net("recharge", "kramp")
     timer_trip, timer_current, timer_capacitance = ramp_node(
-        corner, "timer", kramp, [f"vforce_hxb {hxb} 0 0.1"],
+        corner, "timer", kramp,
+        [f"vforce_hxb {hxb} 0 0.1", f"vforce_held {held} 0 pwl(0 0.1 0.3n 0.1 0.32n {corner.vdd:.6g})"],
         rest["timer_precharge"], corner.net("recharge", "kx"))
     progress(f"{corner.name}: KRAMP trips at {timer_trip:.4f} V, timer {timer_current * 1e6:.3f} uA, "
              f"{timer_capacitance * 1e15:.2f} fF")

@@ -73,13 +73,16 @@ XMp24 HXC HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 
 
 * restart on a DET edge inside RCH
-* The set pfets are 1 um, because F and its loads take a large share of the
-* energy of an event; at 2 um an event drew 2.00 pJ at ff_hot.
-XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The set pfets are 2 um, because the latch's reset waits for F when the
+* anode is restored late in RCH: at 1 um F rose 0.75 ns after DET fell at
+* ss_cold, against 0.38 ns, and BUSY fell 0.36 ns later.
+XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfr F HXB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfn FB F VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfp FB F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* FB's inverter is 0.5 um, a light load on F: at 1 um an event drew 12 fJ
+* more at ff_hot. FB has a hold-off to rise again before the next RCH.
+XMfn FB F VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfp FB F VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The keeper's stack node follows F through Mtk while DET is low, because
 * floating there it was kicked 0.14 V below VQ by DET's and FB's falls.
 XMkn F FB nkd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -394,14 +394,15 @@ Layout
 ------
 
 The quench core (cascode, sink, keeper, recharge, discriminator and the
-long hold-off timer, 159 devices) is drawn by ``layout/quench_core.tcl``
-from the kit's device generators and measures 48.3 um by 63.3 um (3,053 um2). It has zero
+long hold-off timer, 160 transistors and 3 MIM capacitors) is drawn by
+``layout/quench_core.tcl`` from the kit's device generators and measures
+48.3 um by 78.9 um (3,806 um2). It has zero
 DRC errors in the kit's KLayout deck and in Magic's full rules, and it
 matches its schematic in LVS. Mc sits alone in its isolated p-well over deep
 n-well, with its body tied to VS and the deep n-well to VDD through its
-n-well ring. The other devices stand in four pairs of rows, nfets below and
-pfets above, with shared tap strips, and the long hold-off block fills the
-upper two pairs. The hold-off copy Mst, the receiver pair on HOLD and Chold
+n-well ring. The other devices stand in five pairs of rows, nfets below and
+pfets above, with shared tap strips: the code-0 blocks fill the lower three
+pairs and the long hold-off block the upper two. The hold-off copy Mst, the receiver pair on HOLD and Chold
 stand side by side with their gates in one direction, and so do Crch, its
 receiver and the timing nfet, and the long timer's current units, its
 capacitor and its receiver, because their gradients set the hold-off and RCH

@@ -2452,6 +2452,65 @@ keeper's device with its gate at VDD over the node k0 (ff_hot), the worst
 drain-source Mpc under HX (ff_cold), and in the same run HX, KRAMP and DETN
 stood 0.05 V to 0.07 V over VDD at both fast corners.
 
+The flag's set and the latch's reset at the slow corners
+--------------------------------------------------------
+
+Cause: the sign-off run of revision 45f5e17 (``signoff run
+signoff/pixel.toml`` on a clean clone) missed three rows that the design
+with 2 um set pfets had met: the injected against the optical dead time at
+ff_cold (5.95 % against 2.04 %), the photon that finds the SPAD armed at
+ss_cold (10.56 ns against 9.83 ns) and the array model (7.6 % at ss_cold,
+8.5 % at ff_cold). The optical event's BUSY fell 0.36 ns later at ss_cold
+and 0.21 ns later at ff_cold, while RCH ended at the same time. The
+latch's reset needs KX and F, and in an optical event the anode is
+restored late in RCH, so DET fell only 0.5 ns before KX rose at ss_cold.
+With Mfa and Mfb at 1 um F rose 0.75 ns after DET fell, against 0.38 ns at
+2 um, and the reset waited for F. An injected event restores its anode
+early, so its dead time did not move, and the array model's busy delay is
+measured with a short DET pulse.
+
+Fix: Mfa and Mfb are 2 um again, and FB's inverter, F's heaviest load
+after the reset stack, is 0.5 um, which pays for them. The first run of
+the event bench on the extraction of 45f5e17, with the widths changed in
+the netlist, gave these figures:
+
+========================================  ===========  ===========  ============
+Set pfets, FB inverter, Mp14              ss_cold (ns) ff_cold (ns) ff_hot (pJ)
+========================================  ===========  ===========  ============
+1 um, 1 um, 1 um (45f5e17)                8.706        4.721        1.970
+2 um, 1 um, 1 um                          8.349        4.553        1.990
+2 um, 1 um, 0.42 um                       8.388        4.559        1.991
+1.5 um, 1 um, 0.42 um                     8.457        4.609        1.979
+Mfb 2 um, Mfa 1 um, 1 um, Mp14 0.42 um    8.559        4.648        1.979
+2 um, 0.5 um, 1 um (kept)                 8.341                     1.978
+========================================  ===========  ===========  ============
+
+The drawn core with the kept sizes then read 8.354 ns at ss_cold, 4.548 ns
+at ff_cold and 1.979 pJ at ff_hot (``signoff sim signoff/pixel.toml event
+--corner ss_cold,ff_hot,ff_cold --samples 0``), and the sustained bench at
+ss_cold 8.345 ns with the armed photon at 9.851 ns.
+
+The timer's ramp in the model bench
+-----------------------------------
+
+Cause: with its names fixed the model bench still gave no value at any
+corner: the timer's ramp read a current of -104 uA between KRAMP's trip
+and its start. The bench forced KRAMP down with the latch idle, and Mpl,
+which precharges KRAMP once the latch resets, drove the forced node.
+
+Fix: the timer's ramp runs with HELD forced high, as it is through RCH,
+the same way the hold-off's ramp does.
+
+The long self-tests beside each other
+-------------------------------------
+
+Cause: in the same run both self-tests at code 3 passed their 20-minute
+limit and gave no value. The long self-tests now start together with the
+code-0 self-tests, eleven runs of 10 to 20 minutes on 8 cores, and the
+code-2 runs took 1,181 s and 1,196 s.
+
+Fix: the bench's limit is 30 minutes, the most that signoff allows.
+
 The model bench on the extraction
 ---------------------------------
 
@@ -2504,7 +2563,9 @@ Fix: the fault stuck_long_timer now fails the hold-off bench's code-3 row,
 in five runs of about a minute, and ``make stuck-timer`` runs the self-test
 at code 3 on the same copy at tt and ss_hot, outside CI. On the stuck copy
 at tt the hold-off bench gives no complete event at code 3, so the row reads
-no value and fails. Every bench now prints its cost against a budget, as the
+no value and fails. ``make stuck-timer`` on the working tree of this entry
+(revision 45f5e17 with the model bench's timer fix) read ``detected = 1``
+and ``pass = 0`` at tt and at ss_hot, so both corners reject the copy. Every bench now prints its cost against a budget, as the
 next entry describes. The event bench's history runs take a maximum step
 of 100 ps, and the self-test rows at the long codes stand first of the
 project's own rows in ``signoff/pixel.toml``, so that their runs, the

@@ -545,11 +545,16 @@ README.
      - medium
      - The hold-off copy is shorter and the latch's set and reset are
        faster, the long block's sink control no longer switches at code 0,
-       and the injector ignores optical events. The energy target of
-       1.8 pJ is missed after three recorded attempts (design notes,
-       "Energy per event at ff_hot").
+       and the injector ignores optical events. The dead-time target of
+       9.1 ns at ss_cold is met. The energy target of 1.8 pJ is missed
+       after three recorded attempts (design notes, "Energy per event at
+       ff_hot" and "Energy after the latch's and the keeper's ties"). The
+       stress target of 20 mV under 1.98 V is missed: the latch's and the
+       keeper's stack nodes are tied, and the margins left are recorded in
+       "The latch's stack node over VDD".
      - ``event`` at ss_cold and ff_hot on the extraction; ``stress`` at
-       every corner; the extracted wiring in the design notes.
+       every corner; the charge per net and the extracted wiring in the
+       design notes; the margin column of the README's results.
    * - F3
      - The model bench forced xcore.xrecharge_hxb, a name the extraction
        does not hold, so ngspice made a new node and HXB was never forced;
@@ -575,10 +580,13 @@ README.
      - medium
      - The stuck long timer fails the hold-off bench's code-3 row, and its
        self-test runs in ``make stuck-timer`` outside CI. Every bench prints
-       its time points and run time against a budget. The digital clock and
-       a larger maximum step were measured and left out, because they
-       voided runs or moved figures (design notes, "Simulation cost").
-     - The CI time in the README.
+       its time points and run time against a budget. The event bench's
+       history runs take a maximum step of 100 ps, and the long self-tests
+       start first. The digital clock voided runs and slower clock edges
+       saved 4%, so the self-test keeps its analog clock; the self-tests
+       alone hold the sign-off above 30 minutes on 8 cores (design notes,
+       "Simulation cost").
+     - The sign-off time in the README.
    * - F6
      - The design notes carried a stray line of equals signs.
      - low

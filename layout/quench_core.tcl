@@ -1,6 +1,6 @@
 # Quench core layout
 
-# Devices from left to right, in four pairs of rows
+# Devices from left to right, in five pairs of rows
 # In each pair the nfets sit in the lower row and the pfets in the upper row.
 # The drains and sources of both rows face the channel between them, and the
 # gate contacts face outward. Each line gives the place, name, kind, w, l,
@@ -116,15 +116,15 @@ set pairs {
             high Mt14  p    0.42 0.15 n11   F     HELD    VDD
         }
         flag {
-            high Mfa   p    1    0.15 nfa   HXB   VDD     VDD
+            high Mfa   p    2    0.15 nfa   HXB   VDD     VDD
             low  Mfr   n    0.42 0.15 F     HXB   VQ      VSS
-            high Mfb   p    1    0.15 F     DET   nfa     VDD
+            high Mfb   p    2    0.15 F     DET   nfa     VDD
             low  Mkd   n    0.42 0.15 nkd   DET   VQ      VSS
             ^    Mtk   p    0.42 0.15 nkd   DET   F       VDD
             low  Mkn   n    0.42 0.15 F     FB    nkd     VSS
             ^    Mkp   p    0.42 0.5  F     FB    VDD     VDD
-            low  Mfn   n    1    0.15 FB    F     VQ      VSS
-            v    Mfp   p    1    0.15 FB    F     VDD     VDD
+            low  Mfn   n    0.5  0.15 FB    F     VQ      VSS
+            v    Mfp   p    0.5  0.15 FB    F     VDD     VDD
         }
         buffer {
             low  Mn50  n    1    0.15 BUSYN HELD  VQ      VSS
@@ -161,16 +161,16 @@ set pairs {
         code {
             high LMpr1 p    0.42 0.3  CODE1 BUSY  VDD     VDD
             high LMpr0 p    0.42 0.3  CODE0 BUSY  VDD     VDD
-            low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
+            low  LMin1 n    2    0.15 lx1   HO1   VQ      VSS
             low  LMsr  n    0.42 0.7  lwindow VDD lnsd    VSS
             low  LMsd  n    0.42 0.15 lnsd  BUSY  VQ      VSS
-            high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
+            high LMin0 n    2    0.15 lx0   HO0   VQ      VSS
             low  LMhx1 n    2    0.15 ly1   lwindow lx1     VSS
             v    LMhx0 n    2    0.15 ly0   lwindow lx0     VSS
             low  LMev1 n    1    0.15 ln7   BUSY  ly1     VSS
             v    LMev0 n    1    0.15 ln9   BUSY  ly0     VSS
-            low  LMcas1 n   1    0.15 CODE1 VDD   ln7     VSS
-            v    LMcas0 n   1    0.15 CODE0 VDD   ln9     VSS
+            low  LMcas1 n   2    0.15 CODE1 VDD   ln7     VSS
+            v    LMcas0 n   2    0.15 CODE0 VDD   ln9     VSS
         }
         start {
             low  LMn22 n    0.42 0.15 START HXB   VQ      VSS
@@ -227,9 +227,9 @@ set pairs {
             v    LMp43 p    1    0.15 DONE  RAMPB VDD     VDD
         }
         extend {
-            low  LMn34 n    0.42 0.15 EXTEND SINKON VQ    VSS
-            v    LMp34 p    1    0.15 ln34  SINKON VDD    VDD
-            low  LMt34 n    0.42 0.15 EXTEND SINKON ln34  VSS
+            low  LMn34 n    0.42 0.15 EXTEND ZERO  VQ     VSS
+            v    LMp34 p    1    0.15 ln34  ZERO  VDD     VDD
+            low  LMt34 n    0.42 0.15 EXTEND ZERO  ln34    VSS
             low  LMn36 n    1    0.15 EXTEND DONE VQ      VSS
             v    LMp36 p    1    0.15 EXTEND DONE ln34    VDD
             low  LMn37 n    1    0.15 EXTENDB EXTEND VQ   VSS
