@@ -29,19 +29,20 @@ XMsd nsd BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * under its high gate. While idle the window switch joins that node to the
 * next one, which halves the same kick. The window switches are 2 um wide,
 * because at 1 um a code node still stood at 0.6 V when window fell at
-* ss_cold and its keeper pulled it back high. The input nfets and the
-* cascodes, whose gates do not move at an event, are 2 um, because at 1 um
-* CODE0 stood at 0.5 V when window fell at ss_cold and BIT0 took 2 ns to
-* rise. The precharge pfets are
+* ss_cold and its keeper pulled it back high. The cascodes, whose gates do
+* not move, are 2 um, because at 1 um CODE0 stood at 0.5 V when window fell
+* at ss_cold and BIT0 took 2 ns to rise. The input nfets stay 1 um: at 2 um
+* an input's undershoot pulled their drain 0.01 V under VSS below window's
+* high gate. The precharge pfets are
 * L = 0.3 um, because a faster rise of the code node pushed its bit 0.12 V
 * over VDD through the keeper's long gate.
 XMpr1 CODE1 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin1 x1 HO1 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhx1 y1 window x1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMev1 n7 BUSY y1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas1 CODE1 VDD n7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr0 CODE0 BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin0 x0 HO0 VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhx0 y0 window x0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMev0 n9 BUSY y0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas0 CODE0 VDD n9 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,9 +71,10 @@ XMt16 n16 BIT1 ZERO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 
 * switch the sink and the keeper off while busy at codes 1 to 3
 * SINKON = !(BUSY & NONZERO). NONZERO is static, so at code 0 only BUSY's
-* own gates move here at an event.
+* own gates move here at an event. NONZERO's pull-up is 1 um, because
+* SINKON's rise lifted it 0.09 V over VDD through 0.42 um at ff_cold.
 XMn19 NONZERO ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp19 NONZERO ZERO VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp19 NONZERO ZERO VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn18 SINKON NONZERO nsk VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn20 nsk BUSY VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt18 nsk ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -163,8 +165,9 @@ XMp43 DONE RAMPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * hold RCH and its timer while busy at codes 1 to 3 until the timer is done
 * EXTEND = !(ZERO | DONE). ZERO is high while idle, since the code nodes are
 * precharged then, so EXTEND needs no BUSY term. Taken from SINKON, two gates
-* later, EXTEND rose 0.3 ns after HXB fell at ss_cold at code 1, and RCH
-* rose for 1.5 ns at the end of the code-0 hold-off.
+* later, EXTEND rose after HXB fell at ss_hot at code 1, and RCH rose for
+* 1.5 ns at the end of the code-0 hold-off; at ss_cold it still does, since
+* the decode there is as slow as the code-0 hold-off.
 XMn34 EXTEND ZERO VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn36 EXTEND DONE VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp34 n34 ZERO VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2490,6 +2490,67 @@ at ff_cold and 1.979 pJ at ff_hot (``signoff sim signoff/pixel.toml event
 --corner ss_cold,ff_hot,ff_cold --samples 0``), and the sustained bench at
 ss_cold 8.345 ns with the armed photon at 9.851 ns.
 
+RCH at the end of the code-0 hold-off at code 1
+-----------------------------------------------
+
+Cause: the hold-off bench at ss_cold (``signoff sim signoff/pixel.toml
+holdoff --corner ss_cold --samples 0``) gave code 1 an onset-to-RCH time of
+4.34 ns, the code-0 figure, against 19.9 ns at tt; ss_hot gave 3.92 ns, and
+the runs of 45f5e17 and of the working tree before it the same. A run with
+the long block's nets saved showed why. RCH rose for 1.5 ns at the end of
+the code-0 hold-off and restored the anode 5.5 ns after the onset, so the
+SPAD was armed through the whole long hold-off, and the next RCH came at the
+end of the long timer. The code node CODE0 stood at 0.5 V when the sampling
+window closed, BIT0 took 2 ns to rise from there, and EXTEND, which followed
+ZERO through NONZERO and SINKON, rose 0.3 ns after HXB fell. No row saw it:
+the dead time at code 1 (28.3 ns) stayed inside its window, and the excess
+bias at RCH's start was read at the start of the short pulse.
+
+Fix, three attempts. EXTEND is the NOR of ZERO and DONE, two gates
+earlier; ZERO is high while idle, since the code nodes are precharged then,
+so EXTEND needs no BUSY term. With that alone the code-1 RCH pulse stayed at
+ss_cold (4.35 ns) and went at ss_hot (24.6 ns). Second, the code nodes'
+input nfets and cascodes at 2 um took CODE0 to 0.06 V inside the window
+and the onset-to-RCH time at ss_cold to 26.0 ns, but the stress bench's
+input undershoot then pulled the input nfet's drain 0.01 V under VSS below
+the window switch's high gate (1.992 V gate-source at ff_cold and ff_hot),
+and SINKON, lighter without EXTEND, lifted NONZERO 0.09 V over VDD (1.988 V
+drain-source). Third, with the input nfets at 1.5 um, a run of the hold-off
+bench at ss_cold with the widths changed in the extracted netlist raised
+EXTEND 0.25 ns after HXB fell and RCH did not pass 0.8 V; at 2 um EXTEND
+rose as HXB fell. The decode at ss_cold is as slow as the code-0 hold-off,
+so no width gives it margin. The kept design takes EXTEND from ZERO, has
+2 um cascodes, 1 um input nfets and a 1 um pull-up on NONZERO: the code-1
+RCH pulse is gone at ss_hot and stays at ss_cold, where the SPAD is armed
+about 5.5 ns after the onset at code 1. It is open in ``signoff/pending``; a fix needs
+the decode ahead of the code-0 hold-off's end, for example by sampling the
+code when DET rises.
+
+The timer's start at the long codes
+-----------------------------------
+
+Cause: the photon train at code 3 (``signoff sim signoff/pixel.toml
+train_long --corner ss_cold --samples 0``) missed the photon 0.15 ns before
+RCH's end, because OUT was still high: the code-3 RCH lasted 2.28 ns
+against 3.28 ns at code 0, too short for the anode's restore at ss_cold.
+KRAMP stood at 1.10 V instead of 1.62 V when that RCH started. When the
+code-0 hold-off ends, HXC rises and opens Mnj, while Mtw, which ties the
+timer's stack node nw to VQ, is switched off by STARTB only after START and
+STARTB have followed HXB through the long block, so for that time the timer
+ran and KRAMP lost its charge.
+
+Fix, first attempt: Mtw on HXB, which falls before HXC rises, kept KRAMP
+at 1.62 V and the train counted every photon, but the redrawn tracks of HXB
+and DET raised the energy per event at ff_hot by 12 fJ at 1 um and by 40 fJ
+at 0.42 um with the long block's change above (2.020 pJ), because the
+drawing's channels were reassigned. It was taken out. A tie on HELDN for
+the flag's stack node nfa, tried for the 1.9775 V drain-source on Mfb, also
+raised the energy, to 2.037 pJ, and was taken out. With Mtw on STARTB and
+EXTEND taken from ZERO, the code-3 RCH at ss_cold lasts 2.54 ns and the
+train counts every photon at ss_cold and ss_hot; the timer still starts
+early at the long codes, by the same late EXTEND as the entry before, and
+the difference of about 0.7 ns at ss_cold stays open.
+
 The timer's ramp in the model bench
 -----------------------------------
 

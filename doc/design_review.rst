@@ -592,6 +592,29 @@ README.
      - low
      - Removed.
      - The notes.
+   * - H1
+     - Found while the code rows were rerun: at ss_cold and ss_hot a code-1
+       event raised RCH for 1.5 ns at the end of the code-0 hold-off and
+       armed the SPAD through the long hold-off, because EXTEND followed the
+       code's decode two gates late. No row saw it.
+     - high
+     - EXTEND is taken from ZERO, which removes the pulse at ss_hot; at
+       ss_cold it stays after three recorded attempts (design notes, "RCH
+       at the end of the code-0 hold-off at code 1").
+     - The hold-off bench's onset-to-RCH line at each code, read by hand at
+       ss_cold, ss_hot and tt; open in ``signoff/pending``.
+   * - H2
+     - Found with H1: at the long codes the RCH timer starts while the long
+       block's STARTB follows HXB, and KRAMP loses up to 0.5 V, so the
+       code-3 RCH at ss_cold was 1 ns shorter than code 0's and a photon in
+       its last 0.15 ns was merged.
+     - medium
+     - With H1's fix the loss is smaller (RCH 2.54 ns against 3.28 ns) and
+       the train at code 3 counts every photon; the two fixes tried cost up
+       to 40 fJ an event and were removed (design notes, "The timer's start
+       at the long codes").
+     - ``train_long`` at every corner (row function_long); open in
+       ``signoff/pending``.
 
 Crossed corners
 ---------------

@@ -151,7 +151,7 @@ set pairs {
         }
         sink {
             low  LMn19 n    0.42 0.15 NONZERO ZERO VQ    VSS
-            v    LMp19 p    0.42 0.15 NONZERO ZERO VDD   VDD
+            v    LMp19 p    1    0.15 NONZERO ZERO VDD   VDD
             low  LMn18 n    1    0.15 SINKON NONZERO lnsk VSS
             v    LMp20 p    1    0.15 SINKON NONZERO VDD VDD
             low  LMn20 n    1    0.15 lnsk  BUSY  VQ      VSS
@@ -161,10 +161,10 @@ set pairs {
         code {
             high LMpr1 p    0.42 0.3  CODE1 BUSY  VDD     VDD
             high LMpr0 p    0.42 0.3  CODE0 BUSY  VDD     VDD
-            low  LMin1 n    2    0.15 lx1   HO1   VQ      VSS
+            low  LMin1 n    1    0.15 lx1   HO1   VQ      VSS
             low  LMsr  n    0.42 0.7  lwindow VDD lnsd    VSS
             low  LMsd  n    0.42 0.15 lnsd  BUSY  VQ      VSS
-            high LMin0 n    2    0.15 lx0   HO0   VQ      VSS
+            high LMin0 n    1    0.15 lx0   HO0   VQ      VSS
             low  LMhx1 n    2    0.15 ly1   lwindow lx1     VSS
             v    LMhx0 n    2    0.15 ly0   lwindow lx0     VSS
             low  LMev1 n    1    0.15 ln7   BUSY  ly1     VSS
