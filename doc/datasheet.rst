@@ -54,17 +54,17 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    * - Edge
      - Time from onset
    * - OUT rises
-     - 0.21 ns
+     - 0.20 ns
    * - RCH rises, end of hold-off
-     - 3.90 ns
+     - 3.33 ns
    * - Anode restored
-     - 4.96 ns
+     - 4.33 ns
    * - OUT falls
-     - 5.88 ns
+     - 4.84 ns
    * - RCH falls
-     - 6.28 ns
+     - 5.34 ns
    * - BUSY falls, end of dead time
-     - 6.48 ns
+     - 5.77 ns
 
 .. figure:: event_waveforms.png
    :width: 560
@@ -72,7 +72,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
    from the raw file of ``make plots``, which runs
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
-   design of revision 06466c4.
+   design of revision 33cd085.
 
 Hold-off codes
 --------------
@@ -105,7 +105,7 @@ precharged node through two sampling switches and a cascode with its gate at
 VDD. No device spans an input and VDD, and the inputs draw no static
 current. You can drive them from logic that returns to VSS.
 
-.. list-table:: Dead time of each code on the extracted core, pixel run
+.. list-table:: Dead time of each code on the extracted core, pixel run of 33cd085
    :header-rows: 1
 
    * - Code
@@ -117,37 +117,44 @@ current. You can drive them from logic that returns to VSS.
      - Idle current, tt
      - Afterpulsing, estimate
    * - 0
-     - 6.68 ns
-     - 9.44 ns
-     - 9.32 ns
-     - 5.40 ns
-     - 5.46 ns
+     - 5.77 ns
+     - 8.35 ns
+     - 8.35 ns
+     - 4.55 ns
+     - 4.68 ns
      - 1.27 uA
      - 0.05%
    * - 1
-     - 22.60 ns
-     - 30.36 ns
-     - 29.27 ns
-     - 18.46 ns
-     - 20.88 ns
+     - 22.18 ns
+     - 18.07 ns (pulse)
+     - 28.59 ns
+     - 18.03 ns
+     - 20.44 ns
      - 1.27 uA
      - 0.003% to 0.02%
    * - 2
-     - 55.34 ns
-     - 65.95 ns
-     - 65.08 ns
-     - 49.11 ns
-     - 59.01 ns
+     - 54.77 ns
+     - 64.34 ns
+     - 64.37 ns
+     - 48.53 ns
+     - 58.23 ns
      - 1.27 uA
      - under 0.005%
    * - 3
-     - 102.45 ns
-     - 113.50 ns
-     - 115.09 ns
-     - 94.72 ns
+     - 101.59 ns
+     - 113.00 ns
      - 114.14 ns
+     - 93.82 ns
+     - 112.85 ns
      - 1.27 uA
      - under 0.001%
+
+At ss_cold a code-1 event raises RCH for about 1.5 ns at the end of the
+code-0 hold-off, because the decode of the sampled code is as slow there as
+the code-0 hold-off, so the SPAD is armed again about 5.5 ns after the
+onset; the figure marked (pulse) is measured on that event.
+The other corners and codes hold the SPAD below breakdown until the long
+timer ends. It is open in ``signoff/pending`` (holdoff_code1_rch_pulse).
 
 The rows of the project's own configuration hold each long code within 35%
 of its typical figure at every corner, the codes in order, and the SPAD's
@@ -425,9 +432,11 @@ these rows, because in a configuration of kind models any row whose netlist
 still holds a schematic block is labelled so, while its run folders show the
 core taken from its extraction. Worst is over the five corners. The locked
 mismatch rows take 30 fixed-seed samples at tt, and the project's own row on
-the trigger delay 30 at ss_cold. Rows marked "own row" are the project's own,
-in ``signoff/pixel.toml``. The jitter row is an estimate from .noise,
-because ngspice's devices are silent in a transient.
+the trigger delay 30 at ss_cold. The project's own rows stand in
+``signoff/pixel.toml``. The jitter row is an estimate from .noise, because
+ngspice's devices are silent in a transient. The margin is the distance of
+the nearer of the least and the greatest value to its limit, as
+``doc/results.py`` prints it from the run's table.
 
 .. list-table::
    :header-rows: 1
@@ -436,11 +445,11 @@ because ngspice's devices are silent in a transient.
      - Command
      - Netlist
    * - pixel
-     - ``signoff run signoff/pixel.toml --only spec`` at revision 9005a1c
+     - ``signoff run signoff/pixel.toml`` on a clean clone of revision 33cd085
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
-     - ``signoff run signoff/core.toml`` at revision 9005a1c
+     - ``signoff run signoff/core.toml`` on the same clone
      - the same, with the core's DRC and LVS
 
 .. list-table::
@@ -448,235 +457,321 @@ because ngspice's devices are silent in a transient.
 
    * - Row
      - Limit
-     - Worst, with its corner
-     - Netlist
+     - Worst
+     - Where
+     - Margin
      - Status
-   * - Dead time at 2.5 V excess bias
-     - at most 10 ns
-     - 9.44 ns (ss_cold)
-     - extracted
-     - met
-   * - Dead time, stretch goal at typical
-     - at most 8 ns
-     - 6.68 ns
-     - extracted
-     - met
-   * - Dead-time mismatch, sigma/mean, tt
-     - at most 4%
-     - 0.84%
-     - extracted
-     - met
-   * - Trigger delay
-     - at most 400 ps
-     - 320 ps (ss_cold)
-     - extracted
-     - met
-   * - Trigger-delay mismatch, sigma, tt
-     - at most 30 ps
-     - 2.0 ps
-     - extracted
-     - met
-   * - Trigger delay, each of 30 samples at ss_cold (own row)
-     - at most 400 ps
-     - 344 ps (ss_cold sample 12)
-     - extracted
-     - met
-   * - Energy per event from VDD
-     - at most 2 pJ
-     - 1.93 pJ (ff_hot)
-     - extracted
-     - met
-   * - Quiescent current, bias included
-     - at most 2 uA
-     - 1.27 uA
-     - extracted
-     - met
-   * - Peak Vgs of every MOS device
-     - at most 1.98 V
-     - 1.9792 V (ff_hot)
-     - extracted
-     - met
-   * - Peak Vgd of every MOS device
-     - at most 1.98 V
-     - 1.9796 V (ff_hot)
-     - extracted
-     - met
-   * - Peak Vds of every MOS device
-     - at most 1.98 V
-     - 1.9695 V (ff_cold)
-     - extracted
-     - met
-   * - Self-test detected, of 100
+   * - Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed
+     - at most 10
+     - 8.3549 ns
+     - ss_hot
+     - 1.645 ns (16.5%)
+     - met on the schematic
+   * - Dead time at typical, stretch goal
+     - at most 8
+     - 5.7653 ns
+     - tt
+     - 2.235 ns (27.9%)
+     - met on the schematic (stretch)
+   * - Dead-time mismatch sigma over mean, untrimmed, fixed seeds
+     - at most 0.04
+     - 0.0075997
+     - tt, sigma/mean of 30 samples
+     - 0.0324 (81.0%)
+     - met on the schematic
+   * - Trigger delay, avalanche onset to discriminator output
+     - at most 400
+     - 322.87 ps
+     - ss_cold
+     - 77.13 ps (19.3%)
+     - met on the schematic
+   * - Trigger-delay mismatch sigma, untrimmed, fixed seeds
+     - at most 30
+     - 1.8232 ps
+     - tt, sigma of 30 samples
+     - 28.18 ps (93.9%)
+     - met on the schematic
+   * - Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled
+     - at most 2
+     - 1.9807 pJ
+     - ff_hot
+     - 0.0193 pJ (1.0%)
+     - met on the schematic
+   * - Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient
+     - at most 2
+     - 1.271 uA
+     - tt
+     - 0.729 uA (36.5%)
+     - met on the schematic
+   * - Peak gate-source voltage magnitude of every MOS device, injector included
+     - at most 1.98
+     - 1.9667 V
+     - ff_hot
+     - 0.0133 V (0.7%)
+     - met on the schematic
+   * - Peak gate-drain voltage magnitude of every MOS device, injector included
+     - at most 1.98
+     - 1.9577 V
+     - ff_hot
+     - 0.0223 V (1.1%)
+     - met on the schematic
+   * - Peak drain-source voltage magnitude of every MOS device, injector included
+     - at most 1.98
+     - 1.9762 V
+     - ff_cold
+     - 0.0038 V (0.2%)
+     - met on the schematic
+   * - Injected pulses detected out of 100, as counted by the self-test
+     - at least 100, at most 100
      - 100 pulses
-     - 100 (tt)
-     - extracted
-     - met
-   * - Self-test pass flag
+     - tt
+     - 0 pulses (0.0%)
+     - met on the schematic
+   * - Self-test pass flag after 100 injected pulses
      - at least 1
-     - 1 (tt)
-     - extracted
-     - met
-   * - Injected against optical dead time
-     - at most 5 %
-     - 1.06% (ss_cold)
-     - extracted
-     - met
-   * - Photon train count errors, tt
+     - 1
+     - tt
+     - 0 (0.0%)
+     - met on the schematic
+   * - Dead time of an injected event against the optical case, in the same run
+     - at most 5
+     - 2.305 %
+     - ff_cold
+     - 2.695 percentage points
+     - met on the schematic
+   * - Photon train: missed or extra counts at the typical corner
      - at most 0
      - 0
-     - extracted
-     - met
-   * - Photon train count errors
+     - tt
+     - 0
+     - met on the schematic
+   * - Photon train: missed or extra counts at every corner
      - at most 0
-     - 0 (tt)
-     - extracted
-     - met
-   * - Power-up sequence arms the pixel
+     - 0
+     - tt
+     - 0
+     - met on the schematic
+   * - Pixel arms and fires after the supply ramp in the specified power-up sequence
      - at least 1
-     - 1 (tt)
-     - extracted
-     - met
-   * - Trigger jitter, estimate from .noise
+     - 1
+     - tt
+     - 0 (0.0%)
+     - met on the schematic
+   * - Trigger jitter, rms, estimated from .noise and the slope at the threshold
+     - no limit
+     - 0.068253 ps
+     - tt
      - none
-     - 0.1 ps (ss_cold)
-     - extracted
-     - printed
-   * - Array model against the transistors, dead time
-     - at most 5 %
-     - not measured
-     - model and extracted
-     - open
-   * - Logic bench failures
+     - measured on the schematic (stretch)
+   * - Array model's dead time against the transistor-level pixel at the same corner
+     - at most 5
+     - 4.898 %
+     - ff_cold
+     - 0.102 percentage points
+     - met on the schematic
+   * - Self-checking RTL bench around the pixel model: failures
      - at most 0
      - 0
-     - Icarus
+     - tt
+     - 0
      - met
-   * - Unknown outputs after reset
+   * - Outputs left unknown after reset in Icarus
      - at most 0
      - 0
-     - Icarus
+     - tt
+     - 0
      - met
-   * - Flow routing and antenna violations
+   * - Routing and antenna violations after the stock OpenROAD flow
      - at most 0
      - 0
-     - routed
+     - tt
+     - 0
      - met
-   * - Flow setup slack, slow
-     - at least 0 ns
-     - 2.69 ns
-     - routed
+   * - Setup slack at the slow library corner with 5% derate
+     - at least 0
+     - 2.6875 ns
+     - tt
+     - 2.688 ns
      - met
-   * - Flow hold slack, slow
-     - at least 0 ns
-     - 0.59 ns
-     - routed
+   * - Hold slack at the slow library corner with 5% derate
+     - at least 0
+     - 0.5912 ns
+     - tt
+     - 0.5912 ns
      - met
-   * - Flow setup slack, fast
-     - at least 0 ns
-     - 3.15 ns
-     - routed
+   * - Setup slack at the fast library corner with 5% derate
+     - at least 0
+     - 3.1474 ns
+     - tt
+     - 3.147 ns
      - met
-   * - Flow hold slack, fast
-     - at least 0 ns
-     - 0.11 ns
-     - routed
+   * - Hold slack at the fast library corner with 5% derate
+     - at least 0
+     - 0.1071 ns
+     - tt
+     - 0.1071 ns
      - met
-   * - Dead time at code 1 (own row)
-     - at least 14.69 and at most 30.51 ns
-     - 30.36 ns (ss_cold)
-     - extracted
-     - met
-   * - Dead time at code 2 (own row)
-     - at least 35.97 and at most 74.71 ns
-     - 65.95 ns (ss_cold)
-     - extracted
-     - met
-   * - Dead time at code 3 (own row)
-     - at least 66.59 and at most 138.3 ns
-     - 115.09 ns (ss_hot)
-     - extracted
-     - met
-   * - Codes in order (own row)
+   * - Self-test pass flag after 100 injected pulses at hold-off code 1
      - at least 1
-     - 1 (tt)
-     - extracted
-     - met
-   * - Excess bias at RCH start, code 1 (own row)
-     - at most 10 %
-     - 4.95% (ss_hot)
-     - extracted
-     - met
-   * - Excess bias at RCH start, code 2 (own row)
-     - at most 10 %
-     - 5.18% (ss_hot)
-     - extracted
-     - met
-   * - Excess bias at RCH start, code 3 (own row)
-     - at most 10 %
-     - 5.16% (ss_hot)
-     - extracted
-     - met
-   * - Quiescent current at code 1 (own row)
-     - at most 2 uA
-     - 1.27 uA
-     - extracted
-     - met
-   * - Quiescent current at code 2 (own row)
-     - at most 2 uA
-     - 1.27 uA
-     - extracted
-     - met
-   * - Quiescent current at code 3 (own row)
-     - at most 2 uA
-     - 1.27 uA
-     - extracted
-     - met
-   * - Photon train count errors at code 3 (own row)
+     - 1
+     - tt hocode=1
+     - 0 (0.0%)
+     - met on the schematic
+   * - Self-test pass flag after 100 injected pulses at hold-off code 2
+     - at least 1
+     - 1
+     - tt hocode=2
+     - 0 (0.0%)
+     - met on the schematic
+   * - Self-test pass flag after 100 injected pulses at hold-off code 3
+     - at least 1
+     - 1
+     - tt hocode=3
+     - 0 (0.0%)
+     - met on the schematic
+   * - Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output
+     - at most 400
+     - 335.9 ps
+     - ss_cold sample 27
+     - 64.1 ps (16.0%)
+     - met on the schematic
+   * - Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon
+     - at most 10
+     - 8.3455 ns
+     - ss_cold
+     - 1.655 ns (16.5%)
+     - met on the schematic
+   * - Largest departure of a train event's dead time from the first event's
+     - at most 2
+     - 0.40099 %
+     - ff_cold
+     - 1.599 percentage points
+     - met on the schematic
+   * - Photons of the sustained train and of the armed-tail pairs not counted, or counted twice
      - at most 0
-     - 0 (tt)
-     - extracted
-     - met
-   * - Self-test pass flag at code 1 (own row)
+     - 0
+     - tt
+     - 0
+     - met on the schematic
+   * - Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy
+     - at most 10
+     - 9.9317 ns
+     - ss_hot
+     - 0.0683 ns (0.7%)
+     - met on the schematic
+   * - Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure
+     - at least 14.69, at most 30.51
+     - 28.588 ns
+     - ss_hot
+     - 1.922 ns (6.3%)
+     - met on the schematic
+   * - Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure
+     - at least 35.97, at most 74.71
+     - 64.365 ns
+     - ss_hot
+     - 10.34 ns (13.8%)
+     - met on the schematic
+   * - Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure
+     - at least 66.59, at most 138.3
+     - 114.14 ns
+     - ss_hot
+     - 24.16 ns (17.5%)
+     - met on the schematic
+   * - Dead times rise with the code, 1 when code 0 < code 1 < code 2 < code 3
      - at least 1
-     - 1 (tt hocode=1)
-     - extracted
-     - met
-   * - Self-test pass flag at code 2 (own row)
-     - at least 1
-     - 1 (tt hocode=2)
-     - extracted
-     - met
-   * - Self-test pass flag at code 3 (own row)
-     - at least 1
-     - 1 (tt hocode=3)
-     - extracted
-     - met
-
-The drawn core's dead time alone (core run) is 9.44 ns at ss_cold and 6.68 ns at tt. The array model's
-row is open at ss_cold, where the model bench's forced timer ramp fails
-since the long hold-off was added (see the design notes). The other four
-corners agree within 0.75% in the clean-clone run of ``.ci/run`` at revision
-568f60f.
+     - 1
+     - tt
+     - 0 (0.0%)
+     - met on the schematic
+   * - SPAD excess bias when RCH starts at code 1, in % of the excess bias
+     - at most 10
+     - 5.4294 %
+     - ss_hot
+     - 4.571 percentage points
+     - met on the schematic
+   * - SPAD excess bias when RCH starts at code 2, in % of the excess bias
+     - at most 10
+     - 5.67 %
+     - ff_hot
+     - 4.33 percentage points
+     - met on the schematic
+   * - SPAD excess bias when RCH starts at code 3, in % of the excess bias
+     - at most 10
+     - 5.6824 %
+     - ff_hot
+     - 4.318 percentage points
+     - met on the schematic
+   * - Quiescent current at hold-off code 1, bias mirror included, taken from a transient
+     - at most 2
+     - 1.271 uA
+     - tt
+     - 0.729 uA (36.5%)
+     - met on the schematic
+   * - Quiescent current at hold-off code 2, bias mirror included, taken from a transient
+     - at most 2
+     - 1.271 uA
+     - tt
+     - 0.729 uA (36.5%)
+     - met on the schematic
+   * - Quiescent current at hold-off code 3, bias mirror included, taken from a transient
+     - at most 2
+     - 1.271 uA
+     - tt
+     - 0.729 uA (36.5%)
+     - met on the schematic
+   * - Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row
+     - at least 14.69, at most 30.51
+     - 29.774 ns
+     - ss_cold
+     - 0.736 ns (2.4%)
+     - met on the schematic
+   * - Dead time of the next event after the code changed from 1 to 2, held to the code-2 row
+     - at least 35.97, at most 74.71
+     - 47.292 ns
+     - ff_cold
+     - 11.32 ns (31.5%)
+     - met on the schematic
+   * - Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row
+     - at least 35.97, at most 74.71
+     - 47.294 ns
+     - ff_cold
+     - 11.32 ns (31.5%)
+     - met on the schematic
+   * - Dead time of the next event after the code changed from 2 to 1, held to the code-1 row
+     - at least 14.69, at most 30.51
+     - 29.735 ns
+     - ss_cold
+     - 0.775 ns (2.5%)
+     - met on the schematic
+   * - Photon train at hold-off code 3: missed or extra counts, photons late in the hold-off, in RCH and at re-arm
+     - at most 0
+     - 1
+     - ff_cold
+     - -1
+     - missed on the schematic
+The pixel configuration reads SIGNOFF FAIL in that run with one row missed,
+function_long at ff_cold, which ``signoff/pending`` lists with its reason,
+so a run of this revision reads SIGNOFF OPEN; the core reads SIGNOFF PASS.
 
 .. figure:: corner_timing.png
    :width: 560
 
    Dead time and trigger delay at the five corners against their limits,
    extracted core. Drawn by ``doc/plots.py`` through ``make plots`` from
-   ``build/signoff/pixel/spec/values.csv`` of the pixel run.
+   ``build/signoff/pixel/spec/values.csv`` of the pixel run above.
 
 Every device stays within its 1.98 V rating at every corner on the
-extracted core. The closest are the long block's HXB switch Mhx0 at ff_hot
-(1.9792 V gate-source, when HO0 falls while the pixel is idle) and the
-injector's gate drivers. Every nfet source returns to VQ, so every node swings
-between VQ and VDD, and the fourth attempt on the stress rows, which closed
-them, is recorded in ``doc/design_notes.rst``.
+extracted core. The closest are the flag's set pfet Mfb at ff_cold (1.9762 V
+drain-source), the quench keeper's device with its gate at VDD at ff_hot
+(1.9667 V gate-source) and KX's pfet (1.9577 V gate-drain). Every nfet
+source returns to VQ, so every node swings between VQ and VDD. The stack
+nodes of the latch's NOR and of the flag's keeper are tied while they would
+float, because floating they were lifted over VDD (design notes, "Nodes over
+VDD at the fast corners" and "The latch's stack node over VDD").
 
 The project's own row on the trigger delay holds each of 30 fixed-seed
-samples at ss_cold, where the delay is longest, to 400 ps. With the input
-nfet at 4.5 um and the cascode at 6 um, VS reaches its plateau sooner and
-the sigma there fell from 15.4 ps to under 10 ps (344 ps at worst in the
-pixel run).
+samples at ss_cold, where the delay is longest, to 400 ps (335.9 ps at
+worst in the pixel run).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
 transistors at 1.62 V, the passives against the transistors and the skewed

@@ -2634,6 +2634,17 @@ longest of the sign-off, start before the mismatch samples at ss_cold. The
 clock changes below were measured and left out, because each one saved
 little CPU time or voided a run.
 
+The sign-off of revision 33cd085 on a clean clone took 7 s to build, 76 s
+for the core and 2,796 s for the pixel on 8 cores. Its runs report 20,000 s
+in all, each timed while the other runs shared the machine: the self-test
+5,181 s in 5 runs and the long self-tests 6,375 s in 6, 58% of the total,
+then the event bench 3,850 s in 65 runs, stress 1,489 s, the model 853 s and
+jitter 615 s. The eleven self-test runs took 903 s to 1,248 s each beside
+each other, so two rounds of them on 8 cores take more than 30 minutes
+whatever the other benches cost. The aim of 30 minutes is not met: the
+clock changes that would cut the self-tests' cost are the ones the table
+below records as voiding a run or saving little.
+
 The table gives runs at tt. Each is a deck that ``signoff sim
 signoff/pixel.toml BENCH --corner tt --samples 0`` wrote, run by signoff or
 again by hand with the change. A run by signoff counts a few seconds of

@@ -46,68 +46,82 @@ still holds a schematic block is labelled so, while its run folders show the
 core taken from its extraction. Worst is over the five corners of
 `signoff/pixel.limits.toml`. The locked mismatch rows take 30 fixed-seed
 samples at tt, and the project's own row on the trigger delay 30 at ss_cold.
-Rows marked "own row" are the project's own, in `signoff/pixel.toml`, since
-the specification gives no figure for them. The jitter row is an estimate
-from .noise, because ngspice's devices are silent in a transient.
+The project's own rows, which the specification does not give, stand in
+`signoff/pixel.toml`. The jitter row is an estimate from .noise, because
+ngspice's devices are silent in a transient. The margin is the distance of
+the nearer of the least and the greatest value to its limit, printed by
+`python3 doc/results.py build/signoff/pixel/spec/table.md` from the run's
+table.
 
 | Run | Command | Netlist |
 |---|---|---|
-| pixel | `signoff run signoff/pixel.toml --only spec` at revision 9005a1c | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
-| core | `signoff run signoff/core.toml` at revision 9005a1c | the same, with the core's DRC and LVS |
+| pixel | `signoff run signoff/pixel.toml` on a clean clone of revision 33cd085 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
+| core | `signoff run signoff/core.toml` on the same clone | the same, with the core's DRC and LVS |
 
-| Row | Limit | Worst, with its corner | Netlist | Status |
-|---|---|---|---|---|
-| Dead time at 2.5 V excess bias | at most 10 ns | 9.44 ns (ss_cold) | extracted | met |
-| Dead time, stretch goal at typical | at most 8 ns | 6.68 ns | extracted | met |
-| Dead-time mismatch, sigma/mean, tt | at most 4% | 0.84% | extracted | met |
-| Trigger delay | at most 400 ps | 320 ps (ss_cold) | extracted | met |
-| Trigger-delay mismatch, sigma, tt | at most 30 ps | 2.0 ps | extracted | met |
-| Trigger delay, each of 30 samples at ss_cold (own row) | at most 400 ps | 344 ps (ss_cold sample 12) | extracted | met |
-| Energy per event from VDD | at most 2 pJ | 1.93 pJ (ff_hot) | extracted | met |
-| Quiescent current, bias included | at most 2 uA | 1.27 uA | extracted | met |
-| Peak Vgs of every MOS device | at most 1.98 V | 1.9792 V (ff_hot) | extracted | met |
-| Peak Vgd of every MOS device | at most 1.98 V | 1.9796 V (ff_hot) | extracted | met |
-| Peak Vds of every MOS device | at most 1.98 V | 1.9695 V (ff_cold) | extracted | met |
-| Self-test detected, of 100 | 100 pulses | 100 (tt) | extracted | met |
-| Self-test pass flag | at least 1 | 1 (tt) | extracted | met |
-| Injected against optical dead time | at most 5 % | 1.06% (ss_cold) | extracted | met |
-| Photon train count errors, tt | at most 0 | 0 | extracted | met |
-| Photon train count errors | at most 0 | 0 (tt) | extracted | met |
-| Power-up sequence arms the pixel | at least 1 | 1 (tt) | extracted | met |
-| Trigger jitter, estimate from .noise | none | 0.1 ps (ss_cold) | extracted | printed |
-| Array model against the transistors, dead time | at most 5 % | not measured | model and extracted | open |
-| Logic bench failures | at most 0 | 0 | Icarus | met |
-| Unknown outputs after reset | at most 0 | 0 | Icarus | met |
-| Flow routing and antenna violations | at most 0 | 0 | routed | met |
-| Flow setup slack, slow | at least 0 ns | 2.69 ns | routed | met |
-| Flow hold slack, slow | at least 0 ns | 0.59 ns | routed | met |
-| Flow setup slack, fast | at least 0 ns | 3.15 ns | routed | met |
-| Flow hold slack, fast | at least 0 ns | 0.11 ns | routed | met |
-| Dead time at code 1 (own row) | at least 14.69 and at most 30.51 ns | 30.36 ns (ss_cold) | extracted | met |
-| Dead time at code 2 (own row) | at least 35.97 and at most 74.71 ns | 65.95 ns (ss_cold) | extracted | met |
-| Dead time at code 3 (own row) | at least 66.59 and at most 138.3 ns | 115.09 ns (ss_hot) | extracted | met |
-| Codes in order (own row) | at least 1 | 1 (tt) | extracted | met |
-| Excess bias at RCH start, code 1 (own row) | at most 10 % | 4.95% (ss_hot) | extracted | met |
-| Excess bias at RCH start, code 2 (own row) | at most 10 % | 5.18% (ss_hot) | extracted | met |
-| Excess bias at RCH start, code 3 (own row) | at most 10 % | 5.16% (ss_hot) | extracted | met |
-| Quiescent current at code 1 (own row) | at most 2 uA | 1.27 uA | extracted | met |
-| Quiescent current at code 2 (own row) | at most 2 uA | 1.27 uA | extracted | met |
-| Quiescent current at code 3 (own row) | at most 2 uA | 1.27 uA | extracted | met |
-| Photon train count errors at code 3 (own row) | at most 0 | 0 (tt) | extracted | met |
-| Self-test pass flag at code 1 (own row) | at least 1 | 1 (tt hocode=1) | extracted | met |
-| Self-test pass flag at code 2 (own row) | at least 1 | 1 (tt hocode=2) | extracted | met |
-| Self-test pass flag at code 3 (own row) | at least 1 | 1 (tt hocode=3) | extracted | met |
+| Row | Limit | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|
+| Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed | at most 10 | 8.3549 ns | ss_hot | 1.645 ns (16.5%) | met on the schematic |
+| Dead time at typical, stretch goal | at most 8 | 5.7653 ns | tt | 2.235 ns (27.9%) | met on the schematic (stretch) |
+| Dead-time mismatch sigma over mean, untrimmed, fixed seeds | at most 0.04 | 0.0075997 | tt, sigma/mean of 30 samples | 0.0324 (81.0%) | met on the schematic |
+| Trigger delay, avalanche onset to discriminator output | at most 400 | 322.87 ps | ss_cold | 77.13 ps (19.3%) | met on the schematic |
+| Trigger-delay mismatch sigma, untrimmed, fixed seeds | at most 30 | 1.8232 ps | tt, sigma of 30 samples | 28.18 ps (93.9%) | met on the schematic |
+| Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled | at most 2 | 1.9807 pJ | ff_hot | 0.0193 pJ (1.0%) | met on the schematic |
+| Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
+| Peak gate-source voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9667 V | ff_hot | 0.0133 V (0.7%) | met on the schematic |
+| Peak gate-drain voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9577 V | ff_hot | 0.0223 V (1.1%) | met on the schematic |
+| Peak drain-source voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9762 V | ff_cold | 0.0038 V (0.2%) | met on the schematic |
+| Injected pulses detected out of 100, as counted by the self-test | at least 100, at most 100 | 100 pulses | tt | 0 pulses (0.0%) | met on the schematic |
+| Self-test pass flag after 100 injected pulses | at least 1 | 1 | tt | 0 (0.0%) | met on the schematic |
+| Dead time of an injected event against the optical case, in the same run | at most 5 | 2.305 % | ff_cold | 2.695 percentage points | met on the schematic |
+| Photon train: missed or extra counts at the typical corner | at most 0 | 0 | tt | 0 | met on the schematic |
+| Photon train: missed or extra counts at every corner | at most 0 | 0 | tt | 0 | met on the schematic |
+| Pixel arms and fires after the supply ramp in the specified power-up sequence | at least 1 | 1 | tt | 0 (0.0%) | met on the schematic |
+| Trigger jitter, rms, estimated from .noise and the slope at the threshold | no limit | 0.068253 ps | tt | none | measured on the schematic (stretch) |
+| Array model's dead time against the transistor-level pixel at the same corner | at most 5 | 4.898 % | ff_cold | 0.102 percentage points | met on the schematic |
+| Self-checking RTL bench around the pixel model: failures | at most 0 | 0 | tt | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 | tt | 0 | met |
+| Routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 | tt | 0 | met |
+| Setup slack at the slow library corner with 5% derate | at least 0 | 2.6875 ns | tt | 2.688 ns | met |
+| Hold slack at the slow library corner with 5% derate | at least 0 | 0.5912 ns | tt | 0.5912 ns | met |
+| Setup slack at the fast library corner with 5% derate | at least 0 | 3.1474 ns | tt | 3.147 ns | met |
+| Hold slack at the fast library corner with 5% derate | at least 0 | 0.1071 ns | tt | 0.1071 ns | met |
+| Self-test pass flag after 100 injected pulses at hold-off code 1 | at least 1 | 1 | tt hocode=1 | 0 (0.0%) | met on the schematic |
+| Self-test pass flag after 100 injected pulses at hold-off code 2 | at least 1 | 1 | tt hocode=2 | 0 (0.0%) | met on the schematic |
+| Self-test pass flag after 100 injected pulses at hold-off code 3 | at least 1 | 1 | tt hocode=3 | 0 (0.0%) | met on the schematic |
+| Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output | at most 400 | 335.9 ps | ss_cold sample 27 | 64.1 ps (16.0%) | met on the schematic |
+| Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon | at most 10 | 8.3455 ns | ss_cold | 1.655 ns (16.5%) | met on the schematic |
+| Largest departure of a train event's dead time from the first event's | at most 2 | 0.40099 % | ff_cold | 1.599 percentage points | met on the schematic |
+| Photons of the sustained train and of the armed-tail pairs not counted, or counted twice | at most 0 | 0 | tt | 0 | met on the schematic |
+| Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy | at most 10 | 9.9317 ns | ss_hot | 0.0683 ns (0.7%) | met on the schematic |
+| Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure | at least 14.69, at most 30.51 | 28.588 ns | ss_hot | 1.922 ns (6.3%) | met on the schematic |
+| Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure | at least 35.97, at most 74.71 | 64.365 ns | ss_hot | 10.34 ns (13.8%) | met on the schematic |
+| Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure | at least 66.59, at most 138.3 | 114.14 ns | ss_hot | 24.16 ns (17.5%) | met on the schematic |
+| Dead times rise with the code, 1 when code 0 < code 1 < code 2 < code 3 | at least 1 | 1 | tt | 0 (0.0%) | met on the schematic |
+| SPAD excess bias when RCH starts at code 1, in % of the excess bias | at most 10 | 5.4294 % | ss_hot | 4.571 percentage points | met on the schematic |
+| SPAD excess bias when RCH starts at code 2, in % of the excess bias | at most 10 | 5.67 % | ff_hot | 4.33 percentage points | met on the schematic |
+| SPAD excess bias when RCH starts at code 3, in % of the excess bias | at most 10 | 5.6824 % | ff_hot | 4.318 percentage points | met on the schematic |
+| Quiescent current at hold-off code 1, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
+| Quiescent current at hold-off code 2, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
+| Quiescent current at hold-off code 3, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
+| Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row | at least 14.69, at most 30.51 | 29.774 ns | ss_cold | 0.736 ns (2.4%) | met on the schematic |
+| Dead time of the next event after the code changed from 1 to 2, held to the code-2 row | at least 35.97, at most 74.71 | 47.292 ns | ff_cold | 11.32 ns (31.5%) | met on the schematic |
+| Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row | at least 35.97, at most 74.71 | 47.294 ns | ff_cold | 11.32 ns (31.5%) | met on the schematic |
+| Dead time of the next event after the code changed from 2 to 1, held to the code-1 row | at least 14.69, at most 30.51 | 29.735 ns | ss_cold | 0.775 ns (2.5%) | met on the schematic |
+| Photon train at hold-off code 3: missed or extra counts, photons late in the hold-off, in RCH and at re-arm | at most 0 | 1 | ff_cold | -1 | missed on the schematic |
+In the same run the pixel configuration reads SIGNOFF FAIL with one row
+missed, function_long at ff_cold, which is listed in `signoff/pending` with
+its reason, so a run of this revision reads SIGNOFF OPEN. The core run reads
+SIGNOFF PASS. The pixel run took 2,796 s on 8 cores, the core run 76 s.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
-full rules, matches its schematic in LVS, and measures 48.3 um by 63.3 um
-with 159 devices. Its dead time alone (core run) is 9.44 ns at ss_cold and 6.68 ns at tt. In the pixel
-run the array model's bench failed at ss_cold, because it forced HXB on a
-net name that the extraction does not hold. With the bench forcing the
-core's net, `signoff sim signoff/pixel.toml model --samples 0` puts the
-model within 0.80% of the transistors at every corner, and the largest error
-is at ss_cold. The datasheet gives the hold-off codes, VQ's current and
-range, the array model's count loss, pile-up and afterpulsing estimate, and
-the plots that `make plots` redraws.
+rules as the core run checks them, matches its schematic in LVS, and
+measures 48.3 um by 78.9 um with 160 transistors and 3 MIM capacitors. The
+open items are the photon at the end of RCH at the crossed corners, a code-1
+RCH pulse at ss_cold (the dead time at code 1 at ss_cold, 18.07 ns, is that
+of a pixel re-armed 5.5 ns after the onset), the long codes' early timer
+start and the code-3 train at ff_cold that it causes. The datasheet gives
+the hold-off codes, VQ's current and range, the array model's count loss,
+pile-up and afterpulsing estimate, and the plots that `make plots` redraws.
 
 ## Use
 
