@@ -510,8 +510,9 @@ def build_pixel(corner):
     hold = corner.net("recharge", "hold")
     # The latch is set just before the ramp, because the copy's channel
     # charge pulls VBN down by a few mV for much longer than the hold-off.
+    set_latch = f"vforce_held {held} 0 pwl(0 0.1 0.3n 0.1 0.32n {corner.vdd:.6g})"
     hold_trip, copy_current, hold_capacitance = ramp_node(
-        corner, "holdoff", hold, [f"vforce_held {held} 0 pwl(0 0.1 0.3n 0.1 0.32n {corner.vdd:.6g})"],
+        corner, "holdoff", hold, [set_latch],
         rest["hold_precharge"], corner.net("recharge", "hx"))
     progress(f"{corner.name}: HOLD trips at {hold_trip:.4f} V, copy {copy_current * 1e6:.3f} uA, "
              f"{hold_capacitance * 1e15:.2f} fF")
@@ -523,7 +524,7 @@ def build_pixel(corner):
     kramp = corner.net("recharge", "kramp")
     timer_trip, timer_current, timer_capacitance = ramp_node(
         corner, "timer", kramp,
-        [f"vforce_hxb {hxb} 0 0.1", f"vforce_held {held} 0 pwl(0 0.1 0.3n 0.1 0.32n {corner.vdd:.6g})"],
+        [f"vforce_hxb {hxb} 0 0.1", set_latch],
         rest["timer_precharge"], corner.net("recharge", "kx"))
     progress(f"{corner.name}: KRAMP trips at {timer_trip:.4f} V, timer {timer_current * 1e6:.3f} uA, "
              f"{timer_capacitance * 1e15:.2f} fF")
