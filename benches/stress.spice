@@ -108,6 +108,62 @@ Vphoton photon 0 pwl(0 0
 + {tfourth} 0 {tfourth + 20p} 1 {tfourth + 220p} 1 {tfourth + 240p} 0
 + {tdark} 0 {tdark + 20p} 1 {tdark + 220p} 1 {tdark + 240p} 0)
 
+* Resolve the kicks around each event
+* Each window, from 1 ns before an event or an input edge, carries a pulse
+* train with a corner every 18 ps. After a corner ngspice restarts its step
+* at a tenth of the spacing and at most doubles it, so no step inside a
+* window exceeds 10 ps, while the idle spans and the slow ramps keep the
+* coarse step. FINEWIN marks the windows for the stress script, which
+* prints the largest step inside them.
+.param fine = 18p
+Vfine_optical fine_optical 0 pulse(0 1 {toptical - 1n} {fine} {fine} {fine} {4 * fine} {ceil(25n / (4 * fine))})
+Rfine_optical fine_optical 0 1meg
+Vfine_late fine_late 0 pulse(0 1 {tlate - 1n} {fine} {fine} {fine} {4 * fine} {ceil(30n / (4 * fine))})
+Rfine_late fine_late 0 1meg
+Vfine_middle fine_middle 0 pulse(0 1 {tmiddle - 1n} {fine} {fine} {fine} {4 * fine} {ceil(30n / (4 * fine))})
+Rfine_middle fine_middle 0 1meg
+Vfine_code3 fine_code3 0 pulse(0 1 {tcode3 - 1n} {fine} {fine} {fine} {4 * fine} {ceil(3n / (4 * fine))})
+Rfine_code3 fine_code3 0 1meg
+Vfine_long fine_long 0 pulse(0 1 {tlong - 1n} {fine} {fine} {fine} {4 * fine} {ceil(150n / (4 * fine))})
+Rfine_long fine_long 0 1meg
+Vfine_next fine_next 0 pulse(0 1 {tnext - 1n} {fine} {fine} {fine} {4 * fine} {ceil(35n / (4 * fine))})
+Rfine_next fine_next 0 1meg
+Vfine_second fine_second 0 pulse(0 1 {tsecond - 1n} {fine} {fine} {fine} {4 * fine} {ceil(85n / (4 * fine))})
+Rfine_second fine_second 0 1meg
+Vfine_third fine_third 0 pulse(0 1 {tthird - 1n} {fine} {fine} {fine} {4 * fine} {ceil(85n / (4 * fine))})
+Rfine_third fine_third 0 1meg
+Vfine_fourth fine_fourth 0 pulse(0 1 {tfourth - 1n} {fine} {fine} {fine} {4 * fine} {ceil(35n / (4 * fine))})
+Rfine_fourth fine_fourth 0 1meg
+Vfine_code0 fine_code0 0 pulse(0 1 {tcode0 - 1n} {fine} {fine} {fine} {4 * fine} {ceil(3n / (4 * fine))})
+Rfine_code0 fine_code0 0 1meg
+Vfine_inject fine_inject 0 pulse(0 1 {tinject - 1n} {fine} {fine} {fine} {4 * fine} {ceil(35n / (4 * fine))})
+Rfine_inject fine_inject 0 1meg
+Vfine_refused fine_refused 0 pulse(0 1 {trefused - 1n} {fine} {fine} {fine} {4 * fine} {ceil(35n / (4 * fine))})
+Rfine_refused fine_refused 0 1meg
+Vfine_biasoff fine_biasoff 0 pulse(0 1 {tbiasoff - 1n} {fine} {fine} {fine} {4 * fine} {ceil(15n / (4 * fine))})
+Rfine_biasoff fine_biasoff 0 1meg
+Vfine_dark fine_dark 0 pulse(0 1 {tdark - 1n} {fine} {fine} {fine} {4 * fine} {ceil(25n / (4 * fine))})
+Rfine_dark fine_dark 0 1meg
+Vfine_biason fine_biason 0 pulse(0 1 {tbiason - 1n} {fine} {fine} {fine} {4 * fine} {ceil(30n / (4 * fine))})
+Rfine_biason fine_biason 0 1meg
+Vfinewin finewin 0 pwl(0 0
++ {toptical - 1n} 0 {toptical - 1n + 1p} 1 {toptical - 1n + 25n - 1p} 1 {toptical - 1n + 25n} 0
++ {tlate - 1n} 0 {tlate - 1n + 1p} 1 {tlate - 1n + 30n - 1p} 1 {tlate - 1n + 30n} 0
++ {tmiddle - 1n} 0 {tmiddle - 1n + 1p} 1 {tmiddle - 1n + 30n - 1p} 1 {tmiddle - 1n + 30n} 0
++ {tcode3 - 1n} 0 {tcode3 - 1n + 1p} 1 {tcode3 - 1n + 3n - 1p} 1 {tcode3 - 1n + 3n} 0
++ {tlong - 1n} 0 {tlong - 1n + 1p} 1 {tlong - 1n + 150n - 1p} 1 {tlong - 1n + 150n} 0
++ {tnext - 1n} 0 {tnext - 1n + 1p} 1 {tnext - 1n + 35n - 1p} 1 {tnext - 1n + 35n} 0
++ {tsecond - 1n} 0 {tsecond - 1n + 1p} 1 {tsecond - 1n + 85n - 1p} 1 {tsecond - 1n + 85n} 0
++ {tthird - 1n} 0 {tthird - 1n + 1p} 1 {tthird - 1n + 85n - 1p} 1 {tthird - 1n + 85n} 0
++ {tfourth - 1n} 0 {tfourth - 1n + 1p} 1 {tfourth - 1n + 35n - 1p} 1 {tfourth - 1n + 35n} 0
++ {tcode0 - 1n} 0 {tcode0 - 1n + 1p} 1 {tcode0 - 1n + 3n - 1p} 1 {tcode0 - 1n + 3n} 0
++ {tinject - 1n} 0 {tinject - 1n + 1p} 1 {tinject - 1n + 35n - 1p} 1 {tinject - 1n + 35n} 0
++ {trefused - 1n} 0 {trefused - 1n + 1p} 1 {trefused - 1n + 35n - 1p} 1 {trefused - 1n + 35n} 0
++ {tbiasoff - 1n} 0 {tbiasoff - 1n + 1p} 1 {tbiasoff - 1n + 15n - 1p} 1 {tbiasoff - 1n + 15n} 0
++ {tdark - 1n} 0 {tdark - 1n + 1p} 1 {tdark - 1n + 25n - 1p} 1 {tdark - 1n + 25n} 0
++ {tbiason - 1n} 0 {tbiason - 1n + 1p} 1 {tbiason - 1n + 30n - 1p} 1 {tbiason - 1n + 30n} 0)
+Rfinewin finewin 0 1meg
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -116,7 +172,7 @@ set filetype=ascii
 * 'save all' would add three inner body nodes per device and triple the raw
 * file. The list is saved again after the reset, which clears it.
 set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
-+ vdd vq fire ibias
++ vdd vq fire ibias finewin
 + busy vbn vbq vbp ho1src ho0src ho1 ho0
 + xcore.vs xcore.det xcore.hxb xcore.extend xcore.extendb xcore.sinkon
 + xcore.xquench.k0 xcore.xquench.k1 xcore.xquench.k2 xcore.xquench.k3
@@ -296,7 +352,7 @@ else
 end
 
 * Report the cost of the runs
-echo "stress: $points time points (budget 50000), run time on the next line (budget 250 s)"
+echo "stress: $points time points (budget 260000), run time on the next line (budget 700 s)"
 rusage totalcputime
 .endc
 .end

@@ -1,10 +1,10 @@
 * Hold-off and active recharge
 .subckt recharge VS DET BUSY HXB EXTEND EXTENDB STARTB VBN VBP VQ VDD VSS
 
-* Every pull-down returns to VQ, so every node swings from VQ to VDD and a
-* kick of up to 0.1 V past a rail stays within the device rating. The
-* hold-off ramp returns to VQ too, and its current is right because the VBN
-* diode in bias_mirror sits on VQ as well.
+* Every pull-down returns to VQ, so every node swings from VQ to VDD. At a
+* 1.98 V supply that leaves no room for a node kicked past a rail against
+* one at the other. The hold-off ramp returns to VQ too, and its current is
+* right because the VBN diode in bias_mirror sits on VQ as well.
 
 * busy latch, set by DET level, reset by the end of RCH
 * DET still high when the reset lifts sets the latch again, which restarts
@@ -103,6 +103,11 @@ XMex ne KX VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XMpk KRAMP HXC VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpl KRAMP HELD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnk KRAMP VDD nk VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Dummy on KRAMP. When nk falls, Mnk's long channel forms and draws part of
+* its charge from KRAMP, which Mpk no longer holds, and KRAMP rose 0.1 V
+* over VDD at ff_hot. The dummy's channel forms from nk on the same edge,
+* and its gate takes that charge back from KRAMP.
+XMkc nk KRAMP nk VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpj nk HXC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnj nk HXC nw VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

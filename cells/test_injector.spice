@@ -96,9 +96,14 @@ XMrstb_t3 RSTP FIREI RSTB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0
 * Hold P, set wins over reset
 XMpx_n1 PX P PXN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpx_n2 PXN RSTB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMpx_p1 PX P VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpx_p2 PX RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PX's pull-ups are narrow, because PX's fast rise lifted PN, the stack
+* node of P's pull-down, 0.1 V over VDD at slow transistors and 1.98 V.
+* PXN, which RSTB's rise then lifted, carries a MOS capacitor. PX switches
+* in test mode only.
+XMpx_p1 PX P VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpx_p2 PX RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpx_t1 PXN RSTB PX VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpxn_c VQ PXN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp_n1 P SETB PN VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMp_n2 PN PX VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMp_p1 P SETB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,8 +125,10 @@ XMs2b_n1 S2B BUSY S2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 
 XMs2b_n2 S2B S2 S2N VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMs2b_n3 S2N P VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMs2b_p1 S2P BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum load on BUSY
-XMs2b_p2 S2B S2 S2P VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs2b_p3 S2B P VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-ups are narrow, because S2B's fast rise lifted S2 0.1 V over VDD
+* through its inverter at slow transistors and 1.98 V.
+XMs2b_p2 S2B S2 S2P VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs2b_p3 S2B P VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2b_t1 S2N P S2B VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2b_t2 S2P BUSY S2B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2_n S2 S2B VQ VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

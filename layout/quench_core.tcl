@@ -68,6 +68,7 @@ set pairs {
             low  Mnk   n    0.42 2.0  KRAMP VDD   nk      VSS
             low  Mn30  n    0.5  0.15 KX    KRAMP VQ      VSS
             v    Mp30  p    2    0.15 KX    KRAMP VDD     VDD
+            low  Mkc   n    0.42 0.3  nk    KRAMP nk      VSS
             high Mpk   p    2    0.15 KRAMP HXC   VDD     VDD
             high Mpl   p    1    0.15 KRAMP HELD  VDD     VDD
             low  Mnj   n    1    0.15 nk    HXC   nw      VSS

@@ -181,6 +181,58 @@ def test_worst_device_in_both_orders(tmp_path, kind, worse):
     assert line.endswith("at 2.000 ns")
 
 
+# Largest time step inside the marked windows
+
+def window_case(tmp_path, times, marker):
+    waves = {"time": times, "v(ga)": [0.0] * len(times), "v(da)": [0.0] * len(times), "v(win)": marker}
+    write_listing(tmp_path / "stress.lst", [("xa", "da ga 0 0")])
+    write_raw(tmp_path / "stress.raw", waves)
+    return tmp_path
+
+
+def test_window_step_known_answer(tmp_path):
+    # Steps of 8 ps and 10 ps inside, 1 ns outside and across the window's edges
+    times = [0.0, 1e-9, 1.001e-9, 1.009e-9, 1.019e-9, 1.027e-9, 2e-9]
+    marker = [0.0, 0.0, 1.0, 1.0, 1.0, 1.0, 0.0]
+    result = run_post(window_case(tmp_path, times, marker), "--window", "WIN")
+    assert result.returncode == 0
+    assert figures(result)["window_step_max_ps"] == pytest.approx(10.0, abs=1e-3)
+    assert "stress: 3 steps inside the windows of win, the largest 10.0000 ps at 1.009 ns" in result.stdout.splitlines()
+
+
+def test_window_step_catches_a_doubled_step(tmp_path):
+    times = [0.0, 1e-9, 1.001e-9, 1.021e-9, 1.029e-9, 2e-9]
+    marker = [0.0, 0.0, 1.0, 1.0, 1.0, 0.0]
+    result = run_post(window_case(tmp_path, times, marker), "--window", "win")
+    assert figures(result)["window_step_max_ps"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(6e-12, 9e-12), (9e-12, 6e-12)])
+def test_window_step_in_both_orders(tmp_path, order):
+    # Two windows, each with its own largest step
+    first, second = order
+    times = [0.0, 1e-9, 1e-9 + first, 1e-9 + first + 2e-12, 2e-9, 3e-9, 3e-9 + second, 3e-9 + second + 2e-12, 4e-9]
+    marker = [0.0, 1.0, 1.0, 1.0, 0.0, 1.0, 1.0, 1.0, 0.0]
+    result = run_post(window_case(tmp_path, times, marker), "--window", "win")
+    assert figures(result)["window_step_max_ps"] == pytest.approx(9.0, abs=1e-3)
+    when = "1.000 ns" if first > second else "3.000 ns"
+    assert f"the largest 9.0000 ps at {when}" in result.stdout
+
+
+def test_window_step_without_window_option():
+    result = run_post(INVERTER)
+    assert "window_step_max_ps" not in figures(result)
+
+
+def test_window_never_marked(tmp_path):
+    times = [0.0, 1e-9, 2e-9]
+    assert_fails(run_post(window_case(tmp_path, times, [0.0, 1.0, 0.0]), "--window", "win"), "no time step lies inside")
+
+
+def test_window_node_missing():
+    assert_fails(run_post(INVERTER, "--window", "finewin"), "no vector v(finewin)")
+
+
 # Real kit inverter
 
 def kit_header():

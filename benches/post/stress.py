@@ -97,7 +97,18 @@ def extremes(vectors, nodes, kind, window, time, path):
     return rows
 
 
-def measure(folder, low_nodes, start, high_nodes=()):
+def window_step(vectors, node, time, window, path):
+    # Find the largest time step whose both ends lie inside the marked windows
+    marker = node_voltage(vectors, node.lower(), path).real[window]
+    inside = (marker[:-1] > 0.5) & (marker[1:] > 0.5)
+    if not np.any(inside):
+        raise PostError(f"{path}: no time step lies inside the windows that v({node}) marks")
+    steps = np.where(inside, np.diff(time), 0.0)
+    index = int(np.argmax(steps))
+    return float(steps[index]), float(time[index]), int(np.count_nonzero(inside))
+
+
+def measure(folder, low_nodes, start, high_nodes=(), marker=None):
     listing = os.path.join(folder, "stress.lst")
     raw = os.path.join(folder, "stress.raw")
 
@@ -138,10 +149,15 @@ def measure(folder, low_nodes, start, high_nodes=()):
     # Find the lowest and highest level of each requested node
     levels = extremes(vectors, low_nodes, "low", window, time, raw)
     levels += extremes(vectors, high_nodes, "high", window, time, raw)
-    return worst, levels
+
+    # Check the step inside the windows around the events
+    step = None
+    if marker is not None:
+        step = (marker.lower(), *window_step(vectors, marker, time, window, raw))
+    return worst, levels, step
 
 
-def report(worst, levels):
+def report(worst, levels, step=None):
     for kind in ("vgs", "vgd", "vds"):
         value, name, nodes, when = worst[kind]
         terminals = ", ".join(f"{terminal} {nodes[terminal]}" for terminal in TERMINALS)
@@ -153,6 +169,10 @@ def report(worst, levels):
         print(f"{kind}_max_v = {worst[kind][0]:.4f}")
     for _, _, figure, value, _ in levels:
         print(f"{figure} = {value:.4f}")
+    if step is not None:
+        node, largest, when, count = step
+        print(f"stress: {count} steps inside the windows of {node}, the largest {largest * 1e12:.4f} ps at {format_time(when)}")
+        print(f"window_step_max_ps = {largest * 1e12:.4f}")
 
 
 def main():
@@ -160,16 +180,17 @@ def main():
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--low", action="append", default=[], metavar="NODE", help="also report the lowest voltage of NODE")
     parser.add_argument("--high", action="append", default=[], metavar="NODE", help="also report the highest voltage of NODE")
+    parser.add_argument("--window", metavar="NODE", help="also report the largest time step where NODE is high")
     parser.add_argument("--from", dest="start", type=float, default=0.0, metavar="SECONDS", help="ignore the run before this time")
     options = parser.parse_args()
 
     try:
         folder = run_folder(options.dir)
-        worst, levels = measure(folder, options.low, options.start, options.high)
+        worst, levels, step = measure(folder, options.low, options.start, options.high, options.window)
     except PostError as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
-    report(worst, levels)
+    report(worst, levels, step)
     return 0
 
 
