@@ -10,8 +10,9 @@ avalanche lifts the anode by the excess bias. The cascode Mc, a low-Vt nfet
 with its gate at VDD and its body tied to VS in an isolated p-well, lets VS
 follow only up to VDD - Vth and takes the rest of the swing. No device sees
 more than its 1.8 V rating in normal operation. Every logic stage of the
-pixel returns to VQ rather than to ground, so its nodes swing from VQ to VDD
-and a small overshoot past a rail stays within the rating.
+pixel returns to VQ rather than to ground, so its nodes swing from VQ to VDD.
+At a 1.98 V supply that span leaves only VQ for a node that a gate edge
+pushes past a rail while nothing holds it.
 
 A bias mirror takes a 500 nA reference on IBIAS and feeds the sink, the
 hold-off and the recharge timer. Two static inputs HO1 and HO0 select a
@@ -60,7 +61,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    * - Anode restored
      - 4.33 ns
    * - OUT falls
-     - 4.84 ns
+     - 4.83 ns
    * - RCH falls
      - 5.34 ns
    * - BUSY falls, end of dead time
@@ -72,7 +73,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
    from the raw file of ``make plots``, which runs
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
-   design of revision 33cd085.
+   design of revision 0f2e2be.
 
 Hold-off codes
 --------------
@@ -105,7 +106,7 @@ precharged node through two sampling switches and a cascode with its gate at
 VDD. No device spans an input and VDD, and the inputs draw no static
 current. You can drive them from logic that returns to VSS.
 
-.. list-table:: Dead time of each code on the extracted core, pixel run of 33cd085
+.. list-table:: Dead time of each code on the extracted core, pixel run of 0f2e2be
    :header-rows: 1
 
    * - Code
@@ -118,34 +119,34 @@ current. You can drive them from logic that returns to VSS.
      - Afterpulsing, estimate
    * - 0
      - 5.77 ns
-     - 8.35 ns
-     - 8.35 ns
+     - 8.36 ns
+     - 8.34 ns
      - 4.55 ns
-     - 4.68 ns
+     - 4.67 ns
      - 1.27 uA
      - 0.05%
    * - 1
      - 22.18 ns
-     - 18.07 ns (pulse)
-     - 28.59 ns
-     - 18.03 ns
-     - 20.44 ns
+     - 21.49 ns (pulse)
+     - 28.60 ns
+     - 18.04 ns
+     - 20.43 ns
      - 1.27 uA
      - 0.003% to 0.02%
    * - 2
      - 54.77 ns
-     - 64.34 ns
+     - 64.66 ns
      - 64.37 ns
-     - 48.53 ns
-     - 58.23 ns
+     - 48.55 ns
+     - 58.22 ns
      - 1.27 uA
      - under 0.005%
    * - 3
-     - 101.59 ns
-     - 113.00 ns
+     - 101.58 ns
+     - 113.01 ns
      - 114.14 ns
-     - 93.82 ns
-     - 112.85 ns
+     - 93.84 ns
+     - 112.84 ns
      - 1.27 uA
      - under 0.001%
 
@@ -158,10 +159,11 @@ timer ends. It is open in ``signoff/pending`` (holdoff_code1_rch_pulse).
 
 The rows of the project's own configuration hold each long code within 35%
 of its typical figure at every corner, the codes in order, and the SPAD's
-excess bias when RCH starts under 10% of vex (5.2% at worst). The
-afterpulsing column is an estimate of the array model (see "Afterpulsing"
-below) from a trap-release model anchored at a published pixel, for trap
-lifetimes from 5 ns to 20 ns. It is not measured.
+excess bias when RCH starts under 10% of vex (5.7% at worst). The
+afterpulsing column is an estimate of the array model, taken in the pixel
+run of 33cd085 (see "Afterpulsing" below), from a trap-release model
+anchored at a published pixel, for trap lifetimes from 5 ns to 20 ns. It is
+not measured.
 
 Ports and supplies
 ------------------
@@ -401,7 +403,7 @@ Layout
 ------
 
 The quench core (cascode, sink, keeper, recharge, discriminator and the
-long hold-off timer, 160 transistors and 3 MIM capacitors) is drawn by
+long hold-off timer, 161 transistors and 3 MIM capacitors) is drawn by
 ``layout/quench_core.tcl`` from the kit's device generators and measures
 48.3 um by 78.9 um (3,806 um2). It has zero
 DRC errors in the kit's KLayout deck and in Magic's full rules, and it
@@ -445,11 +447,12 @@ the nearer of the least and the greatest value to its limit, as
      - Command
      - Netlist
    * - pixel
-     - ``signoff run signoff/pixel.toml`` on a clean clone of revision 33cd085
+     - ``signoff run signoff/pixel.toml`` in a working tree holding the design
+       of revision 0f2e2be
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
-     - ``signoff run signoff/core.toml`` on the same clone
+     - ``signoff run signoff/core.toml`` in the same tree
      - the same, with the core's DRC and LVS
 
 .. list-table::
@@ -463,39 +466,39 @@ the nearer of the least and the greatest value to its limit, as
      - Status
    * - Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed
      - at most 10
-     - 8.3549 ns
-     - ss_hot
-     - 1.645 ns (16.5%)
+     - 8.3637 ns
+     - ss_cold
+     - 1.636 ns (16.4%)
      - met on the schematic
    * - Dead time at typical, stretch goal
      - at most 8
-     - 5.7653 ns
+     - 5.7658 ns
      - tt
-     - 2.235 ns (27.9%)
+     - 2.234 ns (27.9%)
      - met on the schematic (stretch)
    * - Dead-time mismatch sigma over mean, untrimmed, fixed seeds
      - at most 0.04
-     - 0.0075997
+     - 0.0074528
      - tt, sigma/mean of 30 samples
-     - 0.0324 (81.0%)
+     - 0.03255 (81.4%)
      - met on the schematic
    * - Trigger delay, avalanche onset to discriminator output
      - at most 400
-     - 322.87 ps
+     - 322.88 ps
      - ss_cold
-     - 77.13 ps (19.3%)
+     - 77.12 ps (19.3%)
      - met on the schematic
    * - Trigger-delay mismatch sigma, untrimmed, fixed seeds
      - at most 30
-     - 1.8232 ps
+     - 1.9057 ps
      - tt, sigma of 30 samples
-     - 28.18 ps (93.9%)
+     - 28.09 ps (93.6%)
      - met on the schematic
    * - Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled
      - at most 2
-     - 1.9807 pJ
+     - 1.9954 pJ
      - ff_hot
-     - 0.0193 pJ (1.0%)
+     - 0.0046 pJ (0.2%)
      - met on the schematic
    * - Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient
      - at most 2
@@ -505,22 +508,22 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Peak gate-source voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.9667 V
-     - ff_hot
-     - 0.0133 V (0.7%)
+     - 1.975 V
+     - ff_cold
+     - 0.005 V (0.3%)
      - met on the schematic
    * - Peak gate-drain voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.9577 V
-     - ff_hot
-     - 0.0223 V (1.1%)
+     - 1.9677 V
+     - ff_cold
+     - 0.0123 V (0.6%)
      - met on the schematic
    * - Peak drain-source voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.9762 V
+     - 1.981 V
      - ff_cold
-     - 0.0038 V (0.2%)
-     - met on the schematic
+     - -0.001 V (-0.1%)
+     - missed on the schematic
    * - Injected pulses detected out of 100, as counted by the self-test
      - at least 100, at most 100
      - 100 pulses
@@ -535,9 +538,9 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time of an injected event against the optical case, in the same run
      - at most 5
-     - 2.305 %
+     - 2.4058 %
      - ff_cold
-     - 2.695 percentage points
+     - 2.594 percentage points
      - met on the schematic
    * - Photon train: missed or extra counts at the typical corner
      - at most 0
@@ -565,9 +568,9 @@ the nearer of the least and the greatest value to its limit, as
      - measured on the schematic (stretch)
    * - Array model's dead time against the transistor-level pixel at the same corner
      - at most 5
-     - 4.898 %
+     - 4.896 %
      - ff_cold
-     - 0.102 percentage points
+     - 0.104 percentage points
      - met on the schematic
    * - Self-checking RTL bench around the pixel model: failures
      - at most 0
@@ -631,21 +634,45 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output
      - at most 400
-     - 335.9 ps
+     - 340.4 ps
      - ss_cold sample 27
-     - 64.1 ps (16.0%)
+     - 59.6 ps (14.9%)
+     - met on the schematic
+   * - Peak gate-source voltage of every MOS device at slow transistors, 1.98 V and -20 C
+     - at most 1.98
+     - 2.0095 V
+     - ss_cold vdd=1.98
+     - -0.0295 V (-1.5%)
+     - missed on the schematic
+   * - Peak gate-drain voltage of every MOS device at slow transistors, 1.98 V and -20 C
+     - at most 1.98
+     - 1.9867 V
+     - ss_cold vdd=1.98
+     - -0.0067 V (-0.3%)
+     - missed on the schematic
+   * - Peak drain-source voltage of every MOS device at slow transistors, 1.98 V and -20 C
+     - at most 1.98
+     - 2.01 V
+     - ss_cold vdd=1.98
+     - -0.03 V (-1.5%)
+     - missed on the schematic
+   * - Largest time step of the stress run inside the windows around each event and input edge
+     - at most 10
+     - 9.6 ps
+     - ss_hot
+     - 0.4 ps (4.0%)
      - met on the schematic
    * - Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon
      - at most 10
-     - 8.3455 ns
+     - 8.3554 ns
      - ss_cold
-     - 1.655 ns (16.5%)
+     - 1.645 ns (16.4%)
      - met on the schematic
    * - Largest departure of a train event's dead time from the first event's
      - at most 2
-     - 0.40099 %
+     - 0.40941 %
      - ff_cold
-     - 1.599 percentage points
+     - 1.591 percentage points
      - met on the schematic
    * - Photons of the sustained train and of the armed-tail pairs not counted, or counted twice
      - at most 0
@@ -655,21 +682,21 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy
      - at most 10
-     - 9.9317 ns
+     - 9.9061 ns
      - ss_hot
-     - 0.0683 ns (0.7%)
+     - 0.0939 ns (0.9%)
      - met on the schematic
    * - Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure
      - at least 14.69, at most 30.51
-     - 28.588 ns
+     - 28.598 ns
      - ss_hot
-     - 1.922 ns (6.3%)
+     - 1.912 ns (6.3%)
      - met on the schematic
    * - Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure
      - at least 35.97, at most 74.71
-     - 64.365 ns
-     - ss_hot
-     - 10.34 ns (13.8%)
+     - 64.661 ns
+     - ss_cold
+     - 10.05 ns (13.5%)
      - met on the schematic
    * - Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure
      - at least 66.59, at most 138.3
@@ -685,21 +712,21 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 1, in % of the excess bias
      - at most 10
-     - 5.4294 %
+     - 5.4246 %
      - ss_hot
-     - 4.571 percentage points
+     - 4.575 percentage points
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 2, in % of the excess bias
      - at most 10
-     - 5.67 %
+     - 5.6716 %
      - ff_hot
-     - 4.33 percentage points
+     - 4.328 percentage points
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 3, in % of the excess bias
      - at most 10
-     - 5.6824 %
+     - 5.6921 %
      - ff_hot
-     - 4.318 percentage points
+     - 4.308 percentage points
      - met on the schematic
    * - Quiescent current at hold-off code 1, bias mirror included, taken from a transient
      - at most 2
@@ -721,37 +748,38 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row
      - at least 14.69, at most 30.51
-     - 29.774 ns
+     - 29.85 ns
      - ss_cold
-     - 0.736 ns (2.4%)
+     - 0.66 ns (2.2%)
      - met on the schematic
    * - Dead time of the next event after the code changed from 1 to 2, held to the code-2 row
      - at least 35.97, at most 74.71
-     - 47.292 ns
+     - 47.299 ns
      - ff_cold
-     - 11.32 ns (31.5%)
+     - 11.33 ns (31.5%)
      - met on the schematic
    * - Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row
      - at least 35.97, at most 74.71
-     - 47.294 ns
+     - 47.288 ns
      - ff_cold
      - 11.32 ns (31.5%)
      - met on the schematic
    * - Dead time of the next event after the code changed from 2 to 1, held to the code-1 row
      - at least 14.69, at most 30.51
-     - 29.735 ns
+     - 33.708 ns
      - ss_cold
-     - 0.775 ns (2.5%)
-     - met on the schematic
+     - -3.198 ns (-10.5%)
+     - missed on the schematic
    * - Photon train at hold-off code 3: missed or extra counts, photons late in the hold-off, in RCH and at re-arm
      - at most 0
-     - 1
-     - ff_cold
-     - -1
-     - missed on the schematic
-The pixel configuration reads SIGNOFF FAIL in that run with one row missed,
-function_long at ff_cold, which ``signoff/pending`` lists with its reason,
-so a run of this revision reads SIGNOFF OPEN; the core reads SIGNOFF PASS.
+     - 0
+     - tt
+     - 0
+     - met on the schematic
+
+The pixel configuration reads SIGNOFF FAIL in that run with five rows
+missed, each of which ``signoff/pending`` lists with its reason, so a run of
+this revision reads SIGNOFF OPEN; the core reads SIGNOFF PASS.
 
 .. figure:: corner_timing.png
    :width: 560
@@ -760,17 +788,26 @@ so a run of this revision reads SIGNOFF OPEN; the core reads SIGNOFF PASS.
    extracted core. Drawn by ``doc/plots.py`` through ``make plots`` from
    ``build/signoff/pixel/spec/values.csv`` of the pixel run above.
 
-Every device stays within its 1.98 V rating at every corner on the
-extracted core. The closest are the flag's set pfet Mfb at ff_cold (1.9762 V
-drain-source), the quench keeper's device with its gate at VDD at ff_hot
-(1.9667 V gate-source) and KX's pfet (1.9577 V gate-drain). Every nfet
-source returns to VQ, so every node swings between VQ and VDD. The stack
-nodes of the latch's NOR and of the flag's keeper are tied while they would
-float, because floating they were lifted over VDD (design notes, "Nodes over
-VDD at the fast corners" and "The latch's stack node over VDD").
+The stress bench takes every time point with a step of at most 10 ps
+around each photon, injection and input edge. At the five corners on the
+extracted core every device stays within its 1.98 V rating except the
+flag's set pfet Mfb at ff_cold, whose stack node nfa floats 0.1 V over VDD
+through the hold-off of a restart (1.981 V drain-source). The next closest
+are the code-3 select nfet on START at ff_cold (1.975 V gate-source), the
+quench keeper's device with its gate at VDD at ff_hot (1.9675 V
+gate-source) and the injector's ramp device (1.9677 V gate-drain). KRAMP,
+which the RCH timer's channel lifted 0.1 V over VDD at the end of the
+hold-off, has a dummy that takes that charge back, and peaks at 2.016 V at
+ff_hot. At slow transistors with VDD at 1.98 V and -20 C, outside the five
+corners, the code-3 select's stack node n27 takes its nfet to 2.0095 V
+gate-source and 2.01 V drain-source, and the flag F, lifted by DET's rise in
+a restart, takes 1.9867 V gate-drain. The code inputs' drains float while
+their inputs are low, and from a power-up that leaves them near VSS the
+window's gate at VDD would span 1.98 V plus its kick. These are open in
+``signoff/pending`` (design notes, "Stress at a fine time step").
 
 The project's own row on the trigger delay holds each of 30 fixed-seed
-samples at ss_cold, where the delay is longest, to 400 ps (335.9 ps at
+samples at ss_cold, where the delay is longest, to 400 ps (340.4 ps at
 worst in the pixel run).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast

@@ -2605,6 +2605,184 @@ drains had not recovered ran 7% longer (101.1 ns against 94.6 ns from
 STARTB's fall to EXTEND's fall at tt). Both stay well inside the hold-off
 rows' 35%.
 
+Stress at a fine time step
+==========================
+
+Kicks between the stress bench's time points
+--------------------------------------------
+
+Cause: the stress bench ran ``tran 1n`` with no maximum step, so its time
+points stepped over kicks of 40 ps to 160 ps. ngspice has no maximum step
+that changes within a run, so the bench now carries, around each photon,
+injection and input edge, a pulse train with a corner every 18 ps. After a
+corner ngspice restarts its step at a tenth of the spacing and at most
+doubles it, and the largest step inside the windows reads 9.6 ps, which the
+row stress_window_step holds under 10 ps. The idle spans and the supply and
+VHV ramps keep the coarse step. A run takes about 228,000 time points and
+8 to 10 minutes, against 42,000 and 2 minutes before.
+
+With the fine windows ``signoff sim signoff/pixel.toml stress --samples 0``
+on the design of revision 1e43b05 read:
+
+================================  ==========================================  ========
+Corner                            Worst device and nodes                      Peak (V)
+================================  ==========================================  ========
+ff_hot                            Mp30, Mn30, KRAMP 2.078 V against KX 0.089  1.9889
+ff_cold                           Mfb, nfa 2.081 V against F 0.100 V          1.9810
+ss_cold at 1.98 V                 Mn28, n27 2.115 V against VQ                2.0117
+ss_cold at 1.98 V, next           F 2.090 V, HX -0.009 V, FB 2.086 V, the     1.9818
+                                  injector's S2 2.084 V and PN 2.083 V        to 1.9866
+================================  ==========================================  ========
+
+The ff_hot figure had read 1.9577 V at the coarse step. The input drains x0
+and x1 of the code sampler, which float while their inputs are low, stood
+near 1 V in every run, because the fixture's .ic on the code nodes at the
+first time point, before VDD ramps, shares charge into them during power-up.
+From a power-up that starts every node at VSS they stay near VSS, and the
+window's gate at VDD then spans 1.98 V plus the window's kick.
+
+KRAMP kicked by its timing channel
+----------------------------------
+
+Cause: when the hold-off ends, HXC turns Mpk off and pulls nk from VDD to
+VQ. Mnk's channel (0.42 um by 2 um, gate at VDD) forms from nk, and part of
+its charge is taken from KRAMP, which nothing holds then. Copies of the
+ff_hot run cut to the first optical event, with the extracted netlist
+edited, put KRAMP at 2.079 V, at 2.065 V without Mpk and at 2.024 V with
+Mnk's gate on VQ, so Mnk's channel gives most of the kick and Mpk's overlap
+about 13 mV.
+
+Fix: a dummy nfet Mkc (0.42 um by 0.3 um) with its gate on KRAMP and its
+channel on nk. Its channel forms on nk's fall and its gate draws the same
+kind of charge back from KRAMP. In the copies a dummy pfet with its gate on
+nk gave 2.050 V at 0.15 um and 2.036 V at 0.3 um long. Drawn in the upper
+row, the pfet's gate took nk into a second channel (4.05 fF to 9.16 fF of
+wiring), while the nfet in the lower row keeps nk in its channel. Crch at
+2.85 um, tried to give back the dummy's gate charge, made the timer so
+short that the code-1 RCH pulse at ss_cold (open item
+holdoff_code1_rch_pulse) ended the whole event, so Crch stays 3 um.
+
+The flag's stack node in a restart
+----------------------------------
+
+Cause: in a restart DET is high when HXB rises, so both set pfets are off,
+and Mfa's overlap and channel left nfa floating at 2.081 V against F at VQ
+through the next hold-off (ff_cold, photon in mid RCH), 1.9810 V across Mfb.
+
+Attempts, each drawn and run with the event bench at ff_hot and ss_cold and
+the model bench at ff_cold, together with the KRAMP dummy:
+
+1. A tie from VDD on HXC. Through Mfb it pulled F up while idle, to 0.29 V
+   against Mfr, and was dropped before it was drawn.
+2. A dummy pfet on nfa with its gate on HXC held nfa at 2.026 V, but HXC's
+   route to it cost about 20 fJ an event wherever it was drawn (2.013 pJ
+   with the flag beside the receiver, 2.015 pJ with the dummy in the
+   receiver's rows).
+3. A MOS capacitor on nfa with its gate on VQ: 2.030 pJ.
+4. Mfa at 1.5 um: nfa at 2.074 V and Mfb at 1.9738 V, but F rose later,
+   BUSY fell about 80 ps later at ff_cold, and the array model's error there
+   rose to 6.3 % to 6.5 %.
+5. Mfb at 3 um, which widens nfa (1.9764 V): 1.9997 pJ to 2.007 pJ in the
+   drawings without the lift below, and with the lift the ss_cold faults of
+   the next entry.
+
+None is kept. The row stress_vds stands open at ff_cold with this figure.
+
+The code inputs' drains near VSS
+--------------------------------
+
+Cause: x0 and x1, the input nfets' drains, float while their inputs are
+low. From a power-up that starts them at VSS, or after an input's fall with
+its undershoot, they sit near VSS while the window's gate is at VDD, so
+Mhx0 and Mhx1 see 1.98 V plus the window's kick at 1.98 V.
+
+Attempts:
+
+1. A copy of the VBP leg (W = 0.42 um, L = 4 um) through an nfet with its
+   gate at VDD. An input's undershoot to -0.2 V pulled the drain and the
+   limit's source to -0.07 V, 2.05 V under the limit's gate.
+2. The same with a diode under the limit. The drains rested 0.4 V under the
+   cascode's node at ss_cold, the copies drew 0.19 uA for each input held
+   high at tt, and with VBP's route into the code rows VBP's coupling to
+   START rose from 0.09 fF to 1.24 fF and every long code ran about 8 %
+   longer. On the extraction before it was drawn, the lift cut the energy
+   per event at ff_hot from 1.981 pJ to 1.950 pJ, because the sampler no
+   longer shared the code node's charge.
+3. A pfet on each input joining its drain to a node that an nfet with its
+   gate at VDD holds a threshold under VDD, with the input nfets at 1.5 um:
+   no static current and 1.986 pJ, but at ss_cold the stress bench's code-1
+   events ran their long timer twice (61.3 ns against the code-1 row's
+   30.51 ns). Switching the pfets off in a copy of that run cured it. With
+   the input nfets at 1 um the hold-off bench's code-1 event at ss_cold
+   ended at the code-0 time (8.4 ns), and at 1.25 um it gave no complete
+   event: the lift moves the window's bootstrap and the decode, whose race
+   with the code-0 hold-off is the open item holdoff_code1_rch_pulse.
+
+None is kept. The stress bench does not show this case, because the
+fixture's .ic on the code nodes leaves x0 and x1 near 1 V after its
+power-up.
+
+Stress at slow transistors and 1.98 V
+-------------------------------------
+
+Three attempts, each a copy of the ss_cold run at 1.98 V with the extracted
+netlist edited:
+
+1. The first set of fixes (a pfet dummy on KRAMP, a dummy on nfa gated by
+   HXC, the VBP lift of x0 and x1), a MOS capacitor on n27, which switches
+   at code 3 only, and Mkp 0.3 um long: 1.9876 V, HX kicked to -0.009 V by
+   DET's fall through Me2 during an injected event's hold-off, then FB at
+   2.086 V, S2 and PN. With Mkp at 0.5 um, HX dipped to -0.019 V
+   (1.9973 V) and F reached 2.080 V.
+2. Mkp 0.3 um long and S2B's and PX's pull-ups in the injector at 0.42 um,
+   so that S2 and PN are not lifted through their gates: 1.9825 V, PXN now
+   lifted by RSTB's rise. A clamp on HX (an nfet on VBN to VQ) changed
+   nothing (1.9835 V). With PX's pull-ups kept at 1 um and a MOS capacitor
+   on PN instead, HX came back at 1.9933 V.
+3. A MOS capacitor on PXN as well: 1.9747 V, the flag's nfa. HX no longer
+   dips in this run, because the narrower PX moves DET's fall in the
+   injected event; the mechanism stays.
+
+The injector's changes (S2B's and PX's pull-ups at 0.42 um, the MOS
+capacitor on PXN) are kept, since PX, S2B and PXN switch in test mode only.
+Mkp at 0.3 um cost 6 fJ an event at ff_hot (41 fJ at 0.15 um) and the MOS
+capacitor on n27 moved the long timer's tracks (STARTB's new coupling to
+RAMP lengthened code 3 by 7 %), so both are left out, and n27 and F are
+kicked over the rating again in the kept design.
+
+Energy and dead time of the drawing
+-----------------------------------
+
+Each added device moves the tracks of its neighbours, and the code-0 timing
+nets with them. The first drawing of these changes gave 2.084 pJ at ff_hot
+and 8.72 ns at ss_cold, with 287 fF of wiring on the nets that switch at a
+code-0 event against 261 fF before. Drawings that differed in one device
+moved the energy by up to 20 fJ either way. The kept drawing was chosen from
+about sixty placements by that sum of wiring, extracted in seconds each,
+and then simulated. The dummy stands after the column of Mn30 and Mp30, and
+the drawing has 262.0 fF of such wiring.
+
+The kept design (revision 0f2e2be), in the sign-off run that the README
+names, against the design before at the fine step where it was run:
+
+==================================  ==============  ===============
+Figure                              Before          Kept
+==================================  ==============  ===============
+Stress at ff_hot (V)                1.9889 (KRAMP)  1.9675
+Stress at ff_cold (V)               1.9810 (nfa)    1.9810 (nfa)
+Stress, ss_cold at 1.98 V (V)       2.0117 (n27)    2.0100 (n27)
+KRAMP peak at ff_hot (V)            2.079           2.016
+Energy per event at ff_hot (pJ)     1.9807          1.9954
+Dead time at ss_cold (ns)           8.354           8.364
+Model error at ff_cold (%)          4.898           4.896
+code_change_two_one_next (ns)       60.602          33.708
+==================================  ==============  ===============
+
+The figures before are from ``signoff sim signoff/pixel.toml stress``,
+``event`` and ``model`` on 1e43b05, the stress bench with the fine
+windows. The photon train at code 3 now counts every photon
+at ff_cold, and its row leaves the open items.
+
 Simulation cost
 ===============
 
@@ -2741,7 +2919,7 @@ Bench           Runs in a sign-off   Budget a run (s)  Budget a run (points)
 selftest_long   6                    1,200             115,000
 selftest        5                    800               90,000
 event           70                   100               16,000
-stress          5                    250               50,000
+stress          6                    700               260,000
 model           5                    180               20,000
 jitter          5                    100               10,000
 holdoff         10                   70                12,000

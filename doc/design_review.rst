@@ -615,6 +615,13 @@ README.
        at the long codes").
      - ``train_long`` at every corner (row function_long); open in
        ``signoff/pending``.
+   * - H3
+     - At a 10 ps step, KRAMP, nfa and slow-corner stack nodes exceed the
+       1.98 V rating.
+     - high
+     - Dummy on KRAMP; nfa, the code drains and slow high-supply kicks stay
+       open after recorded attempts.
+     - Stress rows, stress_window_step, the slow high-supply rows.
 
 Crossed corners
 ---------------
