@@ -182,7 +182,7 @@ set nodes = ( anode out photon firesrc vddsrc hvsrc ibset hv xspad.state
 + xcore.xrecharge.f xcore.xrecharge.fb xcore.xrecharge.nfa xcore.xrecharge.nkd xcore.xrecharge.ne
 + xcore.xrecharge.n22 xcore.xrecharge.nramp
 + xcore.xrecharge.held xcore.xrecharge.heldn
-+ xcore.xrecharge.n10 xcore.xrecharge.n12
++ xcore.xrecharge.n10 xcore.xrecharge.n12 xcore.xrecharge.detb
 + xcore.xrecharge.busyn
 + xcore.xrecharge.hold xcore.xrecharge.nstarve
 + xcore.xrecharge.hx

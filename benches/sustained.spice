@@ -11,6 +11,15 @@
 * reach no run before the calibration has moved them.
 .param spacing=10n t0=50n u1=270n pair=40n
 .param d1=10n d2=10n d3=10n d4=10n d5=10n d6=10n
+
+* Place the sweep across DET's fall in RCH
+* 26 pairs from w0, 25 ns apart, whose second photon comes s0 plus 20 ps per
+* pair after the first. The calibration sets s0 to 0.45 ns before DET's fall
+* in RCH of an event on an idle pixel, so the sweep ends 0.05 ns after it.
+* A second source in series adds the sweep to the photon line, and a load
+* gives its node a place in the circuit. The sweep starts after the train
+* run ends, and the sweep run moves the train out of its way.
+.param w0=10u sweep_pair=25n s0=6n
 .csparam supply={vdd}
 .csparam excess={vex}
 .csparam spacing={spacing}
@@ -23,7 +32,7 @@ Vib ibset 0 1
 Vfire firesrc 0 0
 Vho1 ho1src 0 0
 Vho0 ho0src 0 0
-Vphoton photon 0 pwl(0 0
+Vphoton photon psweep pwl(0 0
 + 10n 0 10.02n 1 10.22n 1 10.24n 0
 + {t0} 0 {t0 + 20p} 1 {t0 + 220p} 1 {t0 + 240p} 0
 + {t0 + 1 * spacing} 0 {t0 + 1 * spacing + 20p} 1 {t0 + 1 * spacing + 220p} 1 {t0 + 1 * spacing + 240p} 0
@@ -57,6 +66,60 @@ Vphoton photon 0 pwl(0 0
 + {u1 + 4 * pair + d5} 0 {u1 + 4 * pair + d5 + 20p} 1 {u1 + 4 * pair + d5 + 220p} 1 {u1 + 4 * pair + d5 + 240p} 0
 + {u1 + 5 * pair} 0 {u1 + 5 * pair + 20p} 1 {u1 + 5 * pair + 220p} 1 {u1 + 5 * pair + 240p} 0
 + {u1 + 5 * pair + d6} 0 {u1 + 5 * pair + d6 + 20p} 1 {u1 + 5 * pair + d6 + 220p} 1 {u1 + 5 * pair + d6 + 240p} 0)
+Vsweep psweep 0 pwl(0 0
++ {w0} 0 {w0 + 20p} 1 {w0 + 220p} 1 {w0 + 240p} 0
++ {w0 + s0} 0 {w0 + s0 + 20p} 1 {w0 + s0 + 220p} 1 {w0 + s0 + 240p} 0
++ {w0 + 1 * sweep_pair} 0 {w0 + 1 * sweep_pair + 20p} 1 {w0 + 1 * sweep_pair + 220p} 1 {w0 + 1 * sweep_pair + 240p} 0
++ {w0 + 1 * sweep_pair + s0 + 20p} 0 {w0 + 1 * sweep_pair + s0 + 20p + 20p} 1 {w0 + 1 * sweep_pair + s0 + 20p + 220p} 1 {w0 + 1 * sweep_pair + s0 + 20p + 240p} 0
++ {w0 + 2 * sweep_pair} 0 {w0 + 2 * sweep_pair + 20p} 1 {w0 + 2 * sweep_pair + 220p} 1 {w0 + 2 * sweep_pair + 240p} 0
++ {w0 + 2 * sweep_pair + s0 + 40p} 0 {w0 + 2 * sweep_pair + s0 + 40p + 20p} 1 {w0 + 2 * sweep_pair + s0 + 40p + 220p} 1 {w0 + 2 * sweep_pair + s0 + 40p + 240p} 0
++ {w0 + 3 * sweep_pair} 0 {w0 + 3 * sweep_pair + 20p} 1 {w0 + 3 * sweep_pair + 220p} 1 {w0 + 3 * sweep_pair + 240p} 0
++ {w0 + 3 * sweep_pair + s0 + 60p} 0 {w0 + 3 * sweep_pair + s0 + 60p + 20p} 1 {w0 + 3 * sweep_pair + s0 + 60p + 220p} 1 {w0 + 3 * sweep_pair + s0 + 60p + 240p} 0
++ {w0 + 4 * sweep_pair} 0 {w0 + 4 * sweep_pair + 20p} 1 {w0 + 4 * sweep_pair + 220p} 1 {w0 + 4 * sweep_pair + 240p} 0
++ {w0 + 4 * sweep_pair + s0 + 80p} 0 {w0 + 4 * sweep_pair + s0 + 80p + 20p} 1 {w0 + 4 * sweep_pair + s0 + 80p + 220p} 1 {w0 + 4 * sweep_pair + s0 + 80p + 240p} 0
++ {w0 + 5 * sweep_pair} 0 {w0 + 5 * sweep_pair + 20p} 1 {w0 + 5 * sweep_pair + 220p} 1 {w0 + 5 * sweep_pair + 240p} 0
++ {w0 + 5 * sweep_pair + s0 + 100p} 0 {w0 + 5 * sweep_pair + s0 + 100p + 20p} 1 {w0 + 5 * sweep_pair + s0 + 100p + 220p} 1 {w0 + 5 * sweep_pair + s0 + 100p + 240p} 0
++ {w0 + 6 * sweep_pair} 0 {w0 + 6 * sweep_pair + 20p} 1 {w0 + 6 * sweep_pair + 220p} 1 {w0 + 6 * sweep_pair + 240p} 0
++ {w0 + 6 * sweep_pair + s0 + 120p} 0 {w0 + 6 * sweep_pair + s0 + 120p + 20p} 1 {w0 + 6 * sweep_pair + s0 + 120p + 220p} 1 {w0 + 6 * sweep_pair + s0 + 120p + 240p} 0
++ {w0 + 7 * sweep_pair} 0 {w0 + 7 * sweep_pair + 20p} 1 {w0 + 7 * sweep_pair + 220p} 1 {w0 + 7 * sweep_pair + 240p} 0
++ {w0 + 7 * sweep_pair + s0 + 140p} 0 {w0 + 7 * sweep_pair + s0 + 140p + 20p} 1 {w0 + 7 * sweep_pair + s0 + 140p + 220p} 1 {w0 + 7 * sweep_pair + s0 + 140p + 240p} 0
++ {w0 + 8 * sweep_pair} 0 {w0 + 8 * sweep_pair + 20p} 1 {w0 + 8 * sweep_pair + 220p} 1 {w0 + 8 * sweep_pair + 240p} 0
++ {w0 + 8 * sweep_pair + s0 + 160p} 0 {w0 + 8 * sweep_pair + s0 + 160p + 20p} 1 {w0 + 8 * sweep_pair + s0 + 160p + 220p} 1 {w0 + 8 * sweep_pair + s0 + 160p + 240p} 0
++ {w0 + 9 * sweep_pair} 0 {w0 + 9 * sweep_pair + 20p} 1 {w0 + 9 * sweep_pair + 220p} 1 {w0 + 9 * sweep_pair + 240p} 0
++ {w0 + 9 * sweep_pair + s0 + 180p} 0 {w0 + 9 * sweep_pair + s0 + 180p + 20p} 1 {w0 + 9 * sweep_pair + s0 + 180p + 220p} 1 {w0 + 9 * sweep_pair + s0 + 180p + 240p} 0
++ {w0 + 10 * sweep_pair} 0 {w0 + 10 * sweep_pair + 20p} 1 {w0 + 10 * sweep_pair + 220p} 1 {w0 + 10 * sweep_pair + 240p} 0
++ {w0 + 10 * sweep_pair + s0 + 200p} 0 {w0 + 10 * sweep_pair + s0 + 200p + 20p} 1 {w0 + 10 * sweep_pair + s0 + 200p + 220p} 1 {w0 + 10 * sweep_pair + s0 + 200p + 240p} 0
++ {w0 + 11 * sweep_pair} 0 {w0 + 11 * sweep_pair + 20p} 1 {w0 + 11 * sweep_pair + 220p} 1 {w0 + 11 * sweep_pair + 240p} 0
++ {w0 + 11 * sweep_pair + s0 + 220p} 0 {w0 + 11 * sweep_pair + s0 + 220p + 20p} 1 {w0 + 11 * sweep_pair + s0 + 220p + 220p} 1 {w0 + 11 * sweep_pair + s0 + 220p + 240p} 0
++ {w0 + 12 * sweep_pair} 0 {w0 + 12 * sweep_pair + 20p} 1 {w0 + 12 * sweep_pair + 220p} 1 {w0 + 12 * sweep_pair + 240p} 0
++ {w0 + 12 * sweep_pair + s0 + 240p} 0 {w0 + 12 * sweep_pair + s0 + 240p + 20p} 1 {w0 + 12 * sweep_pair + s0 + 240p + 220p} 1 {w0 + 12 * sweep_pair + s0 + 240p + 240p} 0
++ {w0 + 13 * sweep_pair} 0 {w0 + 13 * sweep_pair + 20p} 1 {w0 + 13 * sweep_pair + 220p} 1 {w0 + 13 * sweep_pair + 240p} 0
++ {w0 + 13 * sweep_pair + s0 + 260p} 0 {w0 + 13 * sweep_pair + s0 + 260p + 20p} 1 {w0 + 13 * sweep_pair + s0 + 260p + 220p} 1 {w0 + 13 * sweep_pair + s0 + 260p + 240p} 0
++ {w0 + 14 * sweep_pair} 0 {w0 + 14 * sweep_pair + 20p} 1 {w0 + 14 * sweep_pair + 220p} 1 {w0 + 14 * sweep_pair + 240p} 0
++ {w0 + 14 * sweep_pair + s0 + 280p} 0 {w0 + 14 * sweep_pair + s0 + 280p + 20p} 1 {w0 + 14 * sweep_pair + s0 + 280p + 220p} 1 {w0 + 14 * sweep_pair + s0 + 280p + 240p} 0
++ {w0 + 15 * sweep_pair} 0 {w0 + 15 * sweep_pair + 20p} 1 {w0 + 15 * sweep_pair + 220p} 1 {w0 + 15 * sweep_pair + 240p} 0
++ {w0 + 15 * sweep_pair + s0 + 300p} 0 {w0 + 15 * sweep_pair + s0 + 300p + 20p} 1 {w0 + 15 * sweep_pair + s0 + 300p + 220p} 1 {w0 + 15 * sweep_pair + s0 + 300p + 240p} 0
++ {w0 + 16 * sweep_pair} 0 {w0 + 16 * sweep_pair + 20p} 1 {w0 + 16 * sweep_pair + 220p} 1 {w0 + 16 * sweep_pair + 240p} 0
++ {w0 + 16 * sweep_pair + s0 + 320p} 0 {w0 + 16 * sweep_pair + s0 + 320p + 20p} 1 {w0 + 16 * sweep_pair + s0 + 320p + 220p} 1 {w0 + 16 * sweep_pair + s0 + 320p + 240p} 0
++ {w0 + 17 * sweep_pair} 0 {w0 + 17 * sweep_pair + 20p} 1 {w0 + 17 * sweep_pair + 220p} 1 {w0 + 17 * sweep_pair + 240p} 0
++ {w0 + 17 * sweep_pair + s0 + 340p} 0 {w0 + 17 * sweep_pair + s0 + 340p + 20p} 1 {w0 + 17 * sweep_pair + s0 + 340p + 220p} 1 {w0 + 17 * sweep_pair + s0 + 340p + 240p} 0
++ {w0 + 18 * sweep_pair} 0 {w0 + 18 * sweep_pair + 20p} 1 {w0 + 18 * sweep_pair + 220p} 1 {w0 + 18 * sweep_pair + 240p} 0
++ {w0 + 18 * sweep_pair + s0 + 360p} 0 {w0 + 18 * sweep_pair + s0 + 360p + 20p} 1 {w0 + 18 * sweep_pair + s0 + 360p + 220p} 1 {w0 + 18 * sweep_pair + s0 + 360p + 240p} 0
++ {w0 + 19 * sweep_pair} 0 {w0 + 19 * sweep_pair + 20p} 1 {w0 + 19 * sweep_pair + 220p} 1 {w0 + 19 * sweep_pair + 240p} 0
++ {w0 + 19 * sweep_pair + s0 + 380p} 0 {w0 + 19 * sweep_pair + s0 + 380p + 20p} 1 {w0 + 19 * sweep_pair + s0 + 380p + 220p} 1 {w0 + 19 * sweep_pair + s0 + 380p + 240p} 0
++ {w0 + 20 * sweep_pair} 0 {w0 + 20 * sweep_pair + 20p} 1 {w0 + 20 * sweep_pair + 220p} 1 {w0 + 20 * sweep_pair + 240p} 0
++ {w0 + 20 * sweep_pair + s0 + 400p} 0 {w0 + 20 * sweep_pair + s0 + 400p + 20p} 1 {w0 + 20 * sweep_pair + s0 + 400p + 220p} 1 {w0 + 20 * sweep_pair + s0 + 400p + 240p} 0
++ {w0 + 21 * sweep_pair} 0 {w0 + 21 * sweep_pair + 20p} 1 {w0 + 21 * sweep_pair + 220p} 1 {w0 + 21 * sweep_pair + 240p} 0
++ {w0 + 21 * sweep_pair + s0 + 420p} 0 {w0 + 21 * sweep_pair + s0 + 420p + 20p} 1 {w0 + 21 * sweep_pair + s0 + 420p + 220p} 1 {w0 + 21 * sweep_pair + s0 + 420p + 240p} 0
++ {w0 + 22 * sweep_pair} 0 {w0 + 22 * sweep_pair + 20p} 1 {w0 + 22 * sweep_pair + 220p} 1 {w0 + 22 * sweep_pair + 240p} 0
++ {w0 + 22 * sweep_pair + s0 + 440p} 0 {w0 + 22 * sweep_pair + s0 + 440p + 20p} 1 {w0 + 22 * sweep_pair + s0 + 440p + 220p} 1 {w0 + 22 * sweep_pair + s0 + 440p + 240p} 0
++ {w0 + 23 * sweep_pair} 0 {w0 + 23 * sweep_pair + 20p} 1 {w0 + 23 * sweep_pair + 220p} 1 {w0 + 23 * sweep_pair + 240p} 0
++ {w0 + 23 * sweep_pair + s0 + 460p} 0 {w0 + 23 * sweep_pair + s0 + 460p + 20p} 1 {w0 + 23 * sweep_pair + s0 + 460p + 220p} 1 {w0 + 23 * sweep_pair + s0 + 460p + 240p} 0
++ {w0 + 24 * sweep_pair} 0 {w0 + 24 * sweep_pair + 20p} 1 {w0 + 24 * sweep_pair + 220p} 1 {w0 + 24 * sweep_pair + 240p} 0
++ {w0 + 24 * sweep_pair + s0 + 480p} 0 {w0 + 24 * sweep_pair + s0 + 480p + 20p} 1 {w0 + 24 * sweep_pair + s0 + 480p + 220p} 1 {w0 + 24 * sweep_pair + s0 + 480p + 240p} 0
++ {w0 + 25 * sweep_pair} 0 {w0 + 25 * sweep_pair + 20p} 1 {w0 + 25 * sweep_pair + 220p} 1 {w0 + 25 * sweep_pair + 240p} 0
++ {w0 + 25 * sweep_pair + s0 + 500p} 0 {w0 + 25 * sweep_pair + s0 + 500p + 20p} 1 {w0 + 25 * sweep_pair + s0 + 500p + 220p} 1 {w0 + 25 * sweep_pair + s0 + 500p + 240p} 0)
+Rsweep psweep 0 1meg
 
 .control
 set num_threads=1
@@ -64,7 +127,7 @@ let half = supply / 2
 
 * Calibrate on the first photon
 save v(anode) v(busy) v(xspad.state) v(xcore.xrecharge.rch) v(out)
-+ v(xcore.xrecharge.hold) v(xcore.xrecharge.kramp)
++ v(xcore.xrecharge.hold) v(xcore.xrecharge.kramp) v(xcore.det)
 tran 50p 40n
 let points = length(time)
 set points = "$&points"
@@ -74,6 +137,7 @@ let busyfall = -1
 let rchfall = -1
 let outfall = -1
 let tout = -1
+let detfall = -1
 meas tran onset when v(xspad.state)=0.5 rise=1
 let armed = v(anode)[0]
 let level = armed + 0.1 * excess
@@ -82,15 +146,18 @@ meas tran busyfall when v(busy)=$&half fall=1 from=$&onset
 meas tran rchfall when v(xcore.xrecharge.rch)=$&half fall=1 from=$&onset
 meas tran outfall when v(out)=$&half fall=1 from=$&onset
 meas tran tout when v(out)=$&half rise=1 from=$&onset
-let calibrated = (onset gt 0) and (restored gt onset) and (busyfall gt onset) and (rchfall gt onset) and (outfall gt onset) and (tout gt onset)
+meas tran detfall when v(xcore.det)=$&half fall=1 from=$&onset
+let calibrated = (onset gt 0) and (restored gt onset) and (busyfall gt onset) and (rchfall gt onset) and (outfall gt onset) and (tout gt onset) and (detfall gt onset) and (detfall lt rchfall)
 set level = "$&level"
+set armed = "$&armed"
 
 if calibrated
   let first = (max(restored, busyfall) - onset) * 1e9
   let from = (restored - onset) * 1e9
   let rchend = (rchfall - onset) * 1e9
   let to = (busyfall - onset) * 1e9
-  echo "sustained: first event dead time $&first ns, anode restored $&from ns, RCH ends $&rchend ns, BUSY falls $&to ns after onset"
+  let detend = (detfall - onset) * 1e9
+  echo "sustained: first event dead time $&first ns, anode restored $&from ns, DET falls $&detend ns, RCH ends $&rchend ns, BUSY falls $&to ns after onset"
 
   * Time the timing nodes' return to 95% of their rest level after RCH
   let holdrest = v(xcore.xrecharge.hold)[0]
@@ -142,6 +209,8 @@ if calibrated
   set q6 = "$&q6"
   set lead = "$&lead"
   set early = "3"
+  let sweep_start = detfall - onset - 0.45e-9
+  set sweep_start = "$&sweep_start"
   reset
 
   * Run the train and the pairs
@@ -225,12 +294,86 @@ if calibrated
   set filetype=ascii
   write sustained.raw v(out) v(vdd)
 
+  * Keep the train's figures, since the next run starts a new plot
+  set complete = "$&measured"
   if measured
     let longest = vecmax(dead)
     let spread = vecmax(abs(dead - dead[0])) / dead[0] * 100
-    let armed_longest = vecmax(armed_dead)
-    echo "dead_time_max_ns = $&longest"
-    echo "dead_time_spread_pct = $&spread"
+    let pairs_longest = vecmax(armed_dead)
+    set longest = "$&longest"
+    set spread = "$&spread"
+    set pairs_longest = "$&pairs_longest"
+  end
+
+  * Run the sweep across DET's fall in RCH
+  * The sweep is not counted against a schedule, because photons that
+  * come while OUT is still high merge into the first pulse, and those near
+  * OUT's fall may merge or not.
+  alterparam t0 = 10u
+  alterparam u1 = 20u
+  alterparam w0 = 50n
+  alterparam s0 = $sweep_start
+  reset
+  let tstop = 50e-9 + 26 * 25e-9
+  save v(anode) v(busy) v(xspad.state)
+  tran 100p $&tstop
+  let points = $points + length(time)
+  set points = "$&points"
+  echo "sustained: sweep done"
+
+  * Time every second photon of the sweep that finds the anode within 10%
+  * of the excess bias, from its own onset to BUSY's last fall
+  let w0 = 50e-9
+  let sweep_pair = 25e-9
+  let s0 = $sweep_start
+  let sweep_dead = vector(26) * 0
+  let held = 0
+  let index = 0
+  while index < 26
+    let start = w0 + index * sweep_pair
+    let when = start + s0 + index * 20e-12
+    let until = start + sweep_pair
+    let onset1 = -1
+    let onsetk = -1
+    let busyk = -1
+    let restoredk = -1
+    let found = -1
+    meas tran onset1 when v(xspad.state)=0.5 rise=1 from=$&start
+    meas tran onsetk when v(xspad.state)=0.5 rise=1 from=$&when
+    meas tran found find v(anode) at=$&when
+    let armedk = (found gt -0.5) and (found lt $level)
+    let over = (found - $armed) * 1e3
+    meas tran busyk when v(busy)=$&half fall=last from=$&onsetk to=$&until
+    meas tran restoredk when v(anode)=$level fall=last from=$&onsetk to=$&until
+    let after = (onsetk - onset1) * 1e9
+    let ok = (onset1 gt start) and (onsetk gt when) and (busyk gt onsetk) and (restoredk gt onsetk) and (max(busyk, restoredk) lt until)
+    if found lt -0.5
+      echo "sustained: sweep photon $&index has no anode level"
+      set complete = "0"
+    end
+    if armedk
+      if ok
+        let sweep_dead[index] = (max(busyk, restoredk) - onsetk) * 1e9
+        let value = sweep_dead[index]
+        echo "sustained: sweep photon $&after ns after the first onset, anode $&over mV over its armed level, dead time $&value ns"
+        let held = held + 1
+      else
+        echo "sustained: sweep photon $&index finds the SPAD armed and gives no complete event"
+        set complete = "0"
+      end
+    else
+      echo "sustained: sweep photon $&after ns after the first onset finds the anode $&over mV over its armed level, outside 10% of the excess bias, not held"
+    end
+    let index = index + 1
+  end
+  echo "sustained: $&held of 26 sweep photons find the SPAD armed"
+
+  if $complete
+    let sweep_longest = vecmax(sweep_dead)
+    let armed_longest = max($pairs_longest, sweep_longest)
+    echo "dead_time_max_ns = $longest"
+    echo "dead_time_spread_pct = $spread"
+    echo "sweep_dead_time_max_ns = $&sweep_longest"
     echo "armed_dead_time_max_ns = $&armed_longest"
   end
 else
@@ -238,7 +381,7 @@ else
 end
 
 * Report the cost of the runs
-echo "sustained: $points time points (budget 12000), run time on the next line (budget 80 s)"
+echo "sustained: $points time points (budget 24000), run time on the next line (budget 160 s)"
 rusage totalcputime
 .endc
 .end

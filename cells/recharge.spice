@@ -7,17 +7,18 @@
 * right because the VBN diode in bias_mirror sits on VQ as well.
 
 * busy latch, set by DET level, reset by the end of RCH
-* DET still high when the reset lifts sets the latch again, which restarts
-* the hold-off for a photon that arrived during RCH. The reset needs KX and
-* F, so Mp14 holds HELD while KX is high and F is low; floating there, HELD
-* took Mp10's channel charge as KX rose and stood 0.14 V over VDD at ff.
+* The reset needs KX high and DET low, so the set wins whenever DET is high:
+* a photon whose DET rises while the reset runs lifts HELD again at once,
+* and its hold-off starts from its own DET, without waiting for the restart
+* flag F to fall. Mp14 holds HELD while KX and DET are high; floating there,
+* HELD took Mp10's channel charge as KX rose and stood 0.14 V over VDD at ff.
 XMn10 HELD KX n11 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn14 n11 F VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt14 n11 F HELD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn14 n11 DETB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt14 n11 DETB HELD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn11 HELD HELDN VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp10 n10 KX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Mp14 is 1 um: at 0.42 um HELD still rose 0.06 V over VDD at ff_cold.
-XMp14 n10 F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp14 n10 DETB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp11 HELD HELDN n10 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn12 HELDN DET VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn13 HELDN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -29,6 +30,10 @@ XMp13 HELDN HELD n12 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 * It is 0.5 um long, because it fights Mn12 through Mp13 until HELD rises;
 * at 0.15 um that fight cost 12 fJ an event at ff_hot.
 XMp15 n12 HELDN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DETB is DET inverted beside the reset, at minimum size, because DET falls
+* in RCH well before KX rises.
+XMnd DETB DET VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd DETB DET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffered latch
 XMn50 BUSYN HELD VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,11 +78,11 @@ XMp24 HXC HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 
 
 * restart on a DET edge inside RCH
-* The set pfets are 2 um, because the latch's reset waits for F when the
-* anode is restored late in RCH: at 1 um F rose 0.75 ns after DET fell at
-* ss_cold, against 0.38 ns, and BUSY fell 0.36 ns later.
-XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The set pfets are 1 um. The latch's reset does not wait for F, so F's
+* rise only arms the restart and opens Mrs, and at 2 um an event drew about
+* 18 fJ more at ff_hot.
+XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr F HXB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * FB's inverter is 0.5 um, a light load on F: at 1 um an event drew 12 fJ
 * more at ff_hot. FB has a hold-off to rise again before the next RCH.
@@ -121,6 +126,12 @@ XMtw nw STARTB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XCrch KRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 XMn30 KX KRAMP VQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp30 KX KRAMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* EXTEND holds KX low through the long hold-off. When the code's decode
+* comes as late as the code-0 hold-off (code 1 at ss_cold), the timer stops
+* with KRAMP near its trip, and KX at mid level would reset the latch
+* during the long hold-off. The nfet outdrives Mp30 there and fights it only
+* while KRAMP is stranded; its gate is static at code 0.
+XMn31 KX EXTEND VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RCH gate, high from the end of hold-off to the end of the timer
 * EXTEND holds it low through the long hold-off. Its pfet is wide and at the

@@ -31,19 +31,21 @@ nfet Mr on, and Mr pulls the anode back to VQ through Mc. While RCH is high
 the hold-off capacitor is precharged again. Once the anode is restored, VS
 falls under the trip and DET falls; a flag then opens Mr, and a weak switch
 holds VS at VQ for the rest of RCH. RCH lasts for a time set by an nfet at
-full gate drive. When it ends the latch is reset, the recharge timer is
-precharged again at once, BUSY falls and the pixel can fire again, with
-every timing node back at its starting level.
+full gate drive. When it ends and DET is low, the latch is reset, the
+recharge timer is precharged again at once, BUSY falls and the pixel can
+fire again, with every timing node back at its starting level.
 
 A photon that finds the SPAD armed while the pixel is still busy is handled
-so that its own dead time stays within the row. After DET has fallen in
-RCH, the photon lifts VS to its plateau, DET rises again and a full hold-off
+so that its own dead time stays within the row. After DET has fallen in RCH,
+the photon lifts VS to its plateau, DET rises again and a full hold-off
 starts at once from the precharged capacitor. If DET has not yet fallen, the
 photon is held in Mr until RCH ends, the latch stays set and the new
-hold-off starts then. A photon that arrives while OUT is still high is not
-counted, and a photon during the hold-off is lost without a restart. The
-hold-off moves by less than 1% with the history of earlier events, also in a
-sustained train of photons 10 ns apart.
+hold-off starts as DET rises. The latch's reset needs DET low, so this holds
+also for a photon whose DET rises as RCH ends, while the reset runs. A
+photon that arrives while OUT is still high is not counted, and a photon
+during the hold-off is lost without a restart. The hold-off moves by less
+than 1% with the history of earlier events, also in a sustained train of
+photons 10 ns apart.
 
 The dead time runs from the avalanche onset until the anode is back within
 10% of the excess bias of its armed level and BUSY has fallen. At tt the
@@ -79,15 +81,16 @@ Hold-off codes
 --------------
 
 HO1 and HO0 select the hold-off. Code 0 is the hold-off described above, and
-every row of the specification is judged at code 0. Codes 1, 2 and 3 keep the
-pixel blind for longer, so that carriers trapped in the avalanche are
+every row of the specification is judged at code 0. Codes 1, 2 and 3 keep
+the pixel blind for longer, so that carriers trapped in the avalanche are
 released while the SPAD is still below breakdown. A timer of their own
 starts when the code-0 hold-off ends. A copy of the VBP bias current charges
 a MIM capacitor from VQ into a receiver whose pfet is strong, so that its
-trip follows VDD - |Vtp| and the ramp shortens with the supply, as the
-slope does. Codes 1, 2 and 3 run on five, two and one unit of about 0.5 uA.
-RCH and its timer wait until the receiver trips. Nothing of the timer sits on
-HOLD or on its receiver, so code 0 times exactly as before.
+trip follows VDD - |Vtp| and the ramp shortens with the supply, as the slope
+does. Codes 1, 2 and 3 run on five, two and one unit of about 0.5 uA. RCH,
+its timer and the latch's reset wait until the receiver trips. Nothing of
+the timer sits on HOLD or on its receiver, so code 0 times exactly as
+before.
 
 While the pixel is busy at codes 1 to 3 the sink Mq is switched off at its VQ
 end and the keeper stack at its VS end, so the anode stays within a few

@@ -2783,6 +2783,87 @@ The figures before are from ``signoff sim signoff/pixel.toml stress``,
 windows. The photon train at code 3 now counts every photon
 at ff_cold, and its row leaves the open items.
 
+Photon during the latch's reset
+===============================
+
+Restart waiting for the flag
+----------------------------
+
+Cause: the busy latch's reset needed KX and the restart flag F, and F stays
+high from DET's fall in RCH until HXB rises. A photon about 0.25 ns before
+DET's fall in RCH at ss_cold avalanches while Mr still holds VS, so DET
+rises again only as RCH ends, 1.2 ns after the photon's onset. By then KX
+and F had started the reset: HELD fell, and it rose again only when F fell,
+1.35 ns after DET rose, because Mfr fights F's keeper and F carries 14 fF
+of wiring. The
+hold-off started about 2 ns late. The sustained bench's six armed-tail
+photons stood about 0.2 ns past that point, so the bench now also sweeps a
+photon across DET's fall in RCH in 20 ps steps: 26 photons from 0.45 ns
+before to 0.05 ns after it, at every corner, held to the armed-photon row
+where they find the anode within 10% of the excess bias. On the design of
+revision bc4b55a ``signoff sim signoff/pixel.toml sustained --samples 0``
+read 10.393 ns at ss_cold (photon 6.65 ns after the first onset) and
+10.246 ns at ss_hot; a copy of the ss_cold run at a 10 ps step read
+10.406 ns.
+
+Attempts, each first on a copy of the ss_cold sweep with the extracted
+netlist edited, then drawn where it held:
+
+1. F pulled low by DET and KX together, through one nfet onto the keeper's
+   stack node: 10.00 ns. F fell 0.6 ns after DET rose, after HELD had
+   fallen, because DET's rise couples 2.2 fF into F.
+2. The reset's three F gates taken from the discriminator's DETN, one
+   stage before DET, with no new device: 9.15 ns in the copy. Drawn, DETN's
+   route to the reset added 8.7 fF to the node that the starved pull-up
+   lifts: DET fell 0.8 ns later at ss_cold, the event there lasted 9.01 ns
+   and the energy at ff_hot was 2.0845 pJ.
+3. An inverter of DET beside the reset (DETB) in place of F, with the set
+   pfets Mfa and Mfb at 2 um: 9.61 ns at most and 2.0009 pJ at ff_hot.
+   Since the reset no longer waits for F, the set pfets went back to 1 um:
+   1.9822 pJ. In the sign-off run of that drawing the code-1 event at
+   ss_cold ended at 9.965 ns against the row's 14.69 ns: EXTEND's decode
+   came after the code-0 hold-off (open item holdoff_code1_rch_pulse), the
+   RCH timer stopped with KRAMP at 0.65 V and KX at 1.2 V, and KX with DETB
+   reset the latch during the long hold-off.
+
+Attempts on that last fault, in copies of the hold-off bench and then
+drawn:
+
+4. KRAMP precharged while EXTEND is high, so the timer restarts after the
+   long hold-off: code 1 at ss_cold read 31.33 ns against 30.51 ns.
+5. KX's inverter made a NOR with EXTEND (a series pfet): the code-0 event
+   at ss_cold 117 ps longer. An EXTENDB nfet in the reset stack: 170 ps.
+6. DETB made a NOR of DET and EXTEND. Its two columns, drawn in six places
+   in the reset's rows, gave 1.997 pJ to 2.045 pJ at ff_hot and code 1 at
+   ss_cold from 27.67 ns to 32.30 ns, and EXTEND's route into those rows
+   added 10 fF to it. The sign-off run of the best placing missed the array
+   model's row at ff_cold (5.05 %), the row code_change_one_two_next at
+   ss_cold (125.5 ns) and the code-3 train at ss_cold (one count).
+
+Fix: DETB, an inverter of DET, in place of F in the reset, and an nfet
+Mn31 on KX gated by EXTEND, beside the timer, which holds KX low through
+the long hold-off. Where the timer is stranded near its trip, Mn31 fights
+Mp30 for the rest of the long hold-off. Drawn in nine places, Mn31 gave
+1.985 pJ to 2.005 pJ at ff_hot and a code-0 event at ss_cold 56 ps to
+135 ps longer than with the inverter alone, 15 ps of it in the copy
+without new wiring; the drawing keeps the place after Mpl, where KX has
+1 fF more wiring. In the sign-off run of that drawing
+the sweep's longest dead time is 9.541 ns at ss_cold and 9.768 ns at
+ss_hot, the armed-photon row reads 9.9525 ns at ss_hot (an armed-tail pair
+photon held in Mr until RCH ends, 9.906 ns before), the energy at ff_hot
+1.9855 pJ, the code-0 dead time at ss_cold 8.430 ns and the array model's
+error at ff_cold 4.332 %. stress_vds (1.9739 V at ff_cold), the gate-drain
+row at slow transistors and 1.98 V (1.9732 V) and code_change_two_one_next
+(29.246 ns) are now met; the slow high-supply gate-source and drain-source
+rows read 2.0124 V and 2.013 V (n27, 2.0095 V and 2.01 V before). At
+ff_cold the jitter bench's operating points now converge only through
+ngspice's transient fallback; the row's figures did not move.
+
+A copy whose latch is set only on DET's rising edge (fault edge_set_busy)
+is no longer told apart by the train at tt, since the reset needs DET low;
+it stays listed in signoff/pending. The fault reset_on_flag, which puts F
+back in the reset, takes the armed-photon row to 10.85 ns at ss_cold.
+
 Simulation cost
 ===============
 

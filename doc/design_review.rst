@@ -622,6 +622,13 @@ README.
      - Dummy on KRAMP; nfa, the code drains and slow high-supply kicks stay
        open after recorded attempts.
      - Stress rows, stress_window_step, the slow high-supply rows.
+   * - H4
+     - A photon whose DET rises while the latch resets waited for F: 10.39 ns
+       at ss_cold.
+     - high
+     - The reset needs DET low (DETB); EXTEND holds KX low in the long
+       hold-off.
+     - Sustained bench's sweep across DET's fall; fault reset_on_flag.
 
 Crossed corners
 ---------------

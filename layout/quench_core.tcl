@@ -71,6 +71,7 @@ set pairs {
             low  Mkc   n    0.42 0.3  nk    KRAMP nk      VSS
             high Mpk   p    2    0.15 KRAMP HXC   VDD     VDD
             high Mpl   p    1    0.15 KRAMP HELD  VDD     VDD
+            low  Mn31  n    1    0.15 KX    EXTEND VQ     VSS
             low  Mnj   n    1    0.15 nk    HXC   nw      VSS
             ^    Mpj   p    0.42 0.15 nk    HXC   VDD     VDD
             high Mpw   p    1    0.15 nk    EXTENDB VDD   VDD
@@ -112,14 +113,16 @@ set pairs {
         reset {
             low  Mn10  n    1    0.15 HELD  KX    n11     VSS
             ^    Mp10  p    2    0.15 n10   KX    VDD     VDD
-            low  Mn14  n    1    0.15 n11   F     VQ      VSS
-            ^    Mp14  p    1    0.15 n10   F     VDD     VDD
-            high Mt14  p    0.42 0.15 n11   F     HELD    VDD
+            low  Mn14  n    1    0.15 n11   DETB  VQ      VSS
+            ^    Mp14  p    1    0.15 n10   DETB  VDD     VDD
+            high Mt14  p    0.42 0.15 n11   DETB  HELD    VDD
+            low  Mnd   n    0.42 0.15 DETB  DET   VQ      VSS
+            v    Mpd   p    0.42 0.15 DETB  DET   VDD     VDD
         }
         flag {
-            high Mfa   p    2    0.15 nfa   HXB   VDD     VDD
+            high Mfa   p    1    0.15 nfa   HXB   VDD     VDD
             low  Mfr   n    0.42 0.15 F     HXB   VQ      VSS
-            high Mfb   p    2    0.15 F     DET   nfa     VDD
+            high Mfb   p    1    0.15 F     DET   nfa     VDD
             low  Mkd   n    0.42 0.15 nkd   DET   VQ      VSS
             ^    Mtk   p    0.42 0.15 nkd   DET   F       VDD
             low  Mkn   n    0.42 0.15 F     FB    nkd     VSS
