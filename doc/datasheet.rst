@@ -59,15 +59,15 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    * - OUT rises
      - 0.20 ns
    * - RCH rises, end of hold-off
-     - 3.33 ns
+     - 3.32 ns
    * - Anode restored
      - 4.33 ns
    * - OUT falls
      - 4.83 ns
    * - RCH falls
-     - 5.34 ns
+     - 5.37 ns
    * - BUSY falls, end of dead time
-     - 5.77 ns
+     - 5.81 ns
 
 .. figure:: event_waveforms.png
    :width: 560
@@ -75,7 +75,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
    from the raw file of ``make plots``, which runs
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
-   design of revision 0f2e2be.
+   design of revision 16c0163.
 
 Hold-off codes
 --------------
@@ -109,7 +109,7 @@ precharged node through two sampling switches and a cascode with its gate at
 VDD. No device spans an input and VDD, and the inputs draw no static
 current. You can drive them from logic that returns to VSS.
 
-.. list-table:: Dead time of each code on the extracted core, pixel run of 0f2e2be
+.. list-table:: Dead time of each code on the extracted core, pixel run of 16c0163
    :header-rows: 1
 
    * - Code
@@ -121,44 +121,44 @@ current. You can drive them from logic that returns to VSS.
      - Idle current, tt
      - Afterpulsing, estimate
    * - 0
-     - 5.77 ns
-     - 8.36 ns
-     - 8.34 ns
-     - 4.55 ns
-     - 4.67 ns
+     - 5.81 ns
+     - 8.43 ns
+     - 8.43 ns
+     - 4.53 ns
+     - 4.69 ns
      - 1.27 uA
      - 0.05%
    * - 1
-     - 22.18 ns
-     - 21.49 ns (pulse)
-     - 28.60 ns
-     - 18.04 ns
-     - 20.43 ns
+     - 22.27 ns
+     - 29.43 ns (pulse)
+     - 28.74 ns
+     - 18.06 ns
+     - 20.54 ns
      - 1.27 uA
      - 0.003% to 0.02%
    * - 2
-     - 54.77 ns
-     - 64.66 ns
-     - 64.37 ns
-     - 48.55 ns
-     - 58.22 ns
+     - 54.87 ns
+     - 65.60 ns
+     - 64.56 ns
+     - 48.57 ns
+     - 58.35 ns
      - 1.27 uA
      - under 0.005%
    * - 3
-     - 101.58 ns
-     - 113.01 ns
-     - 114.14 ns
-     - 93.84 ns
-     - 112.84 ns
+     - 101.63 ns
+     - 113.21 ns
+     - 114.33 ns
+     - 93.82 ns
+     - 112.96 ns
      - 1.27 uA
      - under 0.001%
 
 At ss_cold a code-1 event raises RCH for about 1.5 ns at the end of the
 code-0 hold-off, because the decode of the sampled code is as slow there as
 the code-0 hold-off, so the SPAD is armed again about 5.5 ns after the
-onset; the figure marked (pulse) is measured on that event.
-The other corners and codes hold the SPAD below breakdown until the long
-timer ends. It is open in ``signoff/pending`` (holdoff_code1_rch_pulse).
+onset while the latch holds the pixel busy until the long timer ends; the
+figure marked (pulse) is measured on that event. The other corners and
+codes hold the SPAD below breakdown until the long timer ends. It is open in ``signoff/pending`` (holdoff_code1_rch_pulse).
 
 The rows of the project's own configuration hold each long code within 35%
 of its typical figure at every corner, the codes in order, and the SPAD's
@@ -406,9 +406,9 @@ Layout
 ------
 
 The quench core (cascode, sink, keeper, recharge, discriminator and the
-long hold-off timer, 161 transistors and 3 MIM capacitors) is drawn by
+long hold-off timer, 164 transistors and 3 MIM capacitors) is drawn by
 ``layout/quench_core.tcl`` from the kit's device generators and measures
-48.3 um by 78.9 um (3,806 um2). It has zero
+48.8 um by 78.9 um (3,849 um2). It has zero
 DRC errors in the kit's KLayout deck and in Magic's full rules, and it
 matches its schematic in LVS. Mc sits alone in its isolated p-well over deep
 n-well, with its body tied to VS and the deep n-well to VDD through its
@@ -451,7 +451,7 @@ the nearer of the least and the greatest value to its limit, as
      - Netlist
    * - pixel
      - ``signoff run signoff/pixel.toml`` in a working tree holding the design
-       of revision 0f2e2be
+       of revision 16c0163
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
@@ -469,39 +469,39 @@ the nearer of the least and the greatest value to its limit, as
      - Status
    * - Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed
      - at most 10
-     - 8.3637 ns
-     - ss_cold
-     - 1.636 ns (16.4%)
+     - 8.4327 ns
+     - ss_hot
+     - 1.567 ns (15.7%)
      - met on the schematic
    * - Dead time at typical, stretch goal
      - at most 8
-     - 5.7658 ns
+     - 5.8083 ns
      - tt
-     - 2.234 ns (27.9%)
+     - 2.192 ns (27.4%)
      - met on the schematic (stretch)
    * - Dead-time mismatch sigma over mean, untrimmed, fixed seeds
      - at most 0.04
-     - 0.0074528
+     - 0.0068254
      - tt, sigma/mean of 30 samples
-     - 0.03255 (81.4%)
+     - 0.03317 (82.9%)
      - met on the schematic
    * - Trigger delay, avalanche onset to discriminator output
      - at most 400
-     - 322.88 ps
+     - 324.69 ps
      - ss_cold
-     - 77.12 ps (19.3%)
+     - 75.31 ps (18.8%)
      - met on the schematic
    * - Trigger-delay mismatch sigma, untrimmed, fixed seeds
      - at most 30
-     - 1.9057 ps
+     - 1.3134 ps
      - tt, sigma of 30 samples
-     - 28.09 ps (93.6%)
+     - 28.69 ps (95.6%)
      - met on the schematic
    * - Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled
      - at most 2
-     - 1.9954 pJ
+     - 1.9855 pJ
      - ff_hot
-     - 0.0046 pJ (0.2%)
+     - 0.0145 pJ (0.7%)
      - met on the schematic
    * - Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient
      - at most 2
@@ -511,22 +511,22 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Peak gate-source voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.975 V
+     - 1.974 V
      - ff_cold
-     - 0.005 V (0.3%)
+     - 0.006 V (0.3%)
      - met on the schematic
    * - Peak gate-drain voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.9677 V
+     - 1.9681 V
      - ff_cold
-     - 0.0123 V (0.6%)
+     - 0.0119 V (0.6%)
      - met on the schematic
    * - Peak drain-source voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.981 V
+     - 1.9739 V
      - ff_cold
-     - -0.001 V (-0.1%)
-     - missed on the schematic
+     - 0.0061 V (0.3%)
+     - met on the schematic
    * - Injected pulses detected out of 100, as counted by the self-test
      - at least 100, at most 100
      - 100 pulses
@@ -541,9 +541,9 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time of an injected event against the optical case, in the same run
      - at most 5
-     - 2.4058 %
+     - 1.861 %
      - ff_cold
-     - 2.594 percentage points
+     - 3.139 percentage points
      - met on the schematic
    * - Photon train: missed or extra counts at the typical corner
      - at most 0
@@ -565,15 +565,15 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Trigger jitter, rms, estimated from .noise and the slope at the threshold
      - no limit
-     - 0.068253 ps
+     - 0.068374 ps
      - tt
      - none
      - measured on the schematic (stretch)
    * - Array model's dead time against the transistor-level pixel at the same corner
      - at most 5
-     - 4.896 %
+     - 4.332 %
      - ff_cold
-     - 0.104 percentage points
+     - 0.668 percentage points
      - met on the schematic
    * - Self-checking RTL bench around the pixel model: failures
      - at most 0
@@ -637,45 +637,45 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output
      - at most 400
-     - 340.4 ps
-     - ss_cold sample 27
-     - 59.6 ps (14.9%)
+     - 333.48 ps
+     - ss_cold sample 15
+     - 66.52 ps (16.6%)
      - met on the schematic
    * - Peak gate-source voltage of every MOS device at slow transistors, 1.98 V and -20 C
      - at most 1.98
-     - 2.0095 V
+     - 2.0124 V
      - ss_cold vdd=1.98
-     - -0.0295 V (-1.5%)
+     - -0.0324 V (-1.6%)
      - missed on the schematic
    * - Peak gate-drain voltage of every MOS device at slow transistors, 1.98 V and -20 C
      - at most 1.98
-     - 1.9867 V
+     - 1.9732 V
      - ss_cold vdd=1.98
-     - -0.0067 V (-0.3%)
-     - missed on the schematic
+     - 0.0068 V (0.3%)
+     - met on the schematic
    * - Peak drain-source voltage of every MOS device at slow transistors, 1.98 V and -20 C
      - at most 1.98
-     - 2.01 V
+     - 2.013 V
      - ss_cold vdd=1.98
-     - -0.03 V (-1.5%)
+     - -0.033 V (-1.7%)
      - missed on the schematic
    * - Largest time step of the stress run inside the windows around each event and input edge
      - at most 10
      - 9.6 ps
-     - ss_hot
+     - ss_cold
      - 0.4 ps (4.0%)
      - met on the schematic
    * - Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon
      - at most 10
-     - 8.3554 ns
+     - 8.4198 ns
      - ss_cold
-     - 1.645 ns (16.4%)
+     - 1.58 ns (15.8%)
      - met on the schematic
    * - Largest departure of a train event's dead time from the first event's
      - at most 2
-     - 0.40941 %
+     - 0.54856 %
      - ff_cold
-     - 1.591 percentage points
+     - 1.451 percentage points
      - met on the schematic
    * - Photons of the sustained train and of the armed-tail pairs not counted, or counted twice
      - at most 0
@@ -685,27 +685,27 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy
      - at most 10
-     - 9.9061 ns
+     - 9.9525 ns
      - ss_hot
-     - 0.0939 ns (0.9%)
+     - 0.0475 ns (0.5%)
      - met on the schematic
    * - Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure
      - at least 14.69, at most 30.51
-     - 28.598 ns
-     - ss_hot
-     - 1.912 ns (6.3%)
+     - 29.425 ns
+     - ss_cold
+     - 1.085 ns (3.6%)
      - met on the schematic
    * - Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure
      - at least 35.97, at most 74.71
-     - 64.661 ns
+     - 65.603 ns
      - ss_cold
-     - 10.05 ns (13.5%)
+     - 9.107 ns (12.2%)
      - met on the schematic
    * - Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure
      - at least 66.59, at most 138.3
-     - 114.14 ns
+     - 114.33 ns
      - ss_hot
-     - 24.16 ns (17.5%)
+     - 23.97 ns (17.3%)
      - met on the schematic
    * - Dead times rise with the code, 1 when code 0 < code 1 < code 2 < code 3
      - at least 1
@@ -715,21 +715,21 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 1, in % of the excess bias
      - at most 10
-     - 5.4246 %
-     - ss_hot
-     - 4.575 percentage points
+     - 5.405 %
+     - ff_hot
+     - 4.595 percentage points
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 2, in % of the excess bias
      - at most 10
-     - 5.6716 %
+     - 5.5982 %
      - ff_hot
-     - 4.328 percentage points
+     - 4.402 percentage points
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 3, in % of the excess bias
      - at most 10
-     - 5.6921 %
+     - 5.7358 %
      - ff_hot
-     - 4.308 percentage points
+     - 4.264 percentage points
      - met on the schematic
    * - Quiescent current at hold-off code 1, bias mirror included, taken from a transient
      - at most 2
@@ -751,28 +751,28 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row
      - at least 14.69, at most 30.51
-     - 29.85 ns
+     - 29.671 ns
      - ss_cold
-     - 0.66 ns (2.2%)
+     - 0.839 ns (2.7%)
      - met on the schematic
    * - Dead time of the next event after the code changed from 1 to 2, held to the code-2 row
      - at least 35.97, at most 74.71
-     - 47.299 ns
-     - ff_cold
-     - 11.33 ns (31.5%)
+     - 63.528 ns
+     - ss_cold
+     - 11.18 ns (15.0%)
      - met on the schematic
    * - Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row
      - at least 35.97, at most 74.71
-     - 47.288 ns
+     - 47.334 ns
      - ff_cold
-     - 11.32 ns (31.5%)
+     - 11.36 ns (31.6%)
      - met on the schematic
    * - Dead time of the next event after the code changed from 2 to 1, held to the code-1 row
      - at least 14.69, at most 30.51
-     - 33.708 ns
+     - 29.757 ns
      - ss_cold
-     - -3.198 ns (-10.5%)
-     - missed on the schematic
+     - 0.753 ns (2.5%)
+     - met on the schematic
    * - Photon train at hold-off code 3: missed or extra counts, photons late in the hold-off, in RCH and at re-arm
      - at most 0
      - 0
@@ -780,9 +780,10 @@ the nearer of the least and the greatest value to its limit, as
      - 0
      - met on the schematic
 
-The pixel configuration reads SIGNOFF FAIL in that run with five rows
-missed, each of which ``signoff/pending`` lists with its reason, so a run of
-this revision reads SIGNOFF OPEN; the core reads SIGNOFF PASS.
+The pixel configuration reads SIGNOFF FAIL in that run with two rows missed
+and one planted fault not caught, each of which ``signoff/pending`` lists
+with its reason, so a run of this revision reads SIGNOFF OPEN; the core
+reads SIGNOFF PASS.
 
 .. figure:: corner_timing.png
    :width: 560
@@ -793,24 +794,22 @@ this revision reads SIGNOFF OPEN; the core reads SIGNOFF PASS.
 
 The stress bench takes every time point with a step of at most 10 ps
 around each photon, injection and input edge. At the five corners on the
-extracted core every device stays within its 1.98 V rating except the
-flag's set pfet Mfb at ff_cold, whose stack node nfa floats 0.1 V over VDD
-through the hold-off of a restart (1.981 V drain-source). The next closest
-are the code-3 select nfet on START at ff_cold (1.975 V gate-source), the
-quench keeper's device with its gate at VDD at ff_hot (1.9675 V
-gate-source) and the injector's ramp device (1.9677 V gate-drain). KRAMP,
-which the RCH timer's channel lifted 0.1 V over VDD at the end of the
-hold-off, has a dummy that takes that charge back, and peaks at 2.016 V at
-ff_hot. At slow transistors with VDD at 1.98 V and -20 C, outside the five
-corners, the code-3 select's stack node n27 takes its nfet to 2.0095 V
-gate-source and 2.01 V drain-source, and the flag F, lifted by DET's rise in
-a restart, takes 1.9867 V gate-drain. The code inputs' drains float while
+extracted core every device stays within its 1.98 V rating. The closest
+are the code-3 select nfet on START and the nfet under its stack node n27
+at ff_cold (1.974 V gate-source, 1.9739 V drain-source), the quench
+keeper's device with its gate at VDD at ff_hot (1.9718 V gate-source) and
+the injector's ramp device at ff_cold (1.9681 V gate-drain). KRAMP, which
+the RCH timer's channel lifted 0.1 V over VDD at the end of the hold-off,
+has a dummy that takes that charge back, and peaks at 2.035 V at ff_hot. At
+slow transistors with VDD at 1.98 V and -20 C, outside the five corners,
+n27 takes the select nfet to 2.0124 V gate-source and the nfet under it to
+2.013 V drain-source. The code inputs' drains float while
 their inputs are low, and from a power-up that leaves them near VSS the
 window's gate at VDD would span 1.98 V plus its kick. These are open in
 ``signoff/pending`` (design notes, "Stress at a fine time step").
 
 The project's own row on the trigger delay holds each of 30 fixed-seed
-samples at ss_cold, where the delay is longest, to 400 ps (340.4 ps at
+samples at ss_cold, where the delay is longest, to 400 ps (333.48 ps at
 worst in the pixel run).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast

@@ -2762,8 +2762,8 @@ about sixty placements by that sum of wiring, extracted in seconds each,
 and then simulated. The dummy stands after the column of Mn30 and Mp30, and
 the drawing has 262.0 fF of such wiring.
 
-The kept design (revision 0f2e2be), in the sign-off run that the README
-names, against the design before at the fine step where it was run:
+The kept design (revision 0f2e2be), in its own sign-off run, against the
+design before at the fine step where it was run:
 
 ==================================  ==============  ===============
 Figure                              Before          Kept
