@@ -127,7 +127,7 @@ current. You can drive them from logic that returns to VSS.
      - 4.53 ns
      - 4.69 ns
      - 1.27 uA
-     - 0.05%
+     - 0.05% to 0.07%
    * - 1
      - 22.27 ns
      - 29.43 ns (pulse)
@@ -164,7 +164,7 @@ The rows of the project's own configuration hold each long code within 35%
 of its typical figure at every corner, the codes in order, and the SPAD's
 excess bias when RCH starts under 10% of vex (5.7% at worst). The
 afterpulsing column is an estimate of the array model, taken in the pixel
-run of 33cd085 (see "Afterpulsing" below), from a trap-release model
+run of 16c0163 (see "Afterpulsing" below), from a trap-release model
 anchored at a published pixel, for trap lifetimes from 5 ns to 20 ns. It is
 not measured.
 
@@ -186,7 +186,8 @@ Ports and supplies
        recharged
    * - FIRE
      - input
-     - test strobe, one injected event per rising edge
+     - test strobe, one injected event per rising edge, edges at least 80 ns
+       apart
    * - HO1, HO0
      - input
      - hold-off code, static, from logic referenced to VSS
@@ -301,7 +302,9 @@ Power-up and power-down
 
 You must bring up VDD and IBIAS before VHV leaves 0 V, and ramp VHV no
 faster than 5 V/us, so that the sink holds the anode at VQ while the SPAD
-capacitance couples the ramp. Power down in the reverse order. OUT may pulse
+capacitance couples the ramp. Ramp VDD from 0 V to its level in 200 ns or
+more, the fastest ramp that the project's runs cover; a ramp of 10 ns lifts
+internal stack nodes and takes devices over their 1.98 V rating. Power down in the reverse order. OUT may pulse
 once while VDD itself ramps, because VS rises with the cascode's gate before
 the bias exists. Ignore OUT until VDD has settled. The keeper stack holds VS
 at VQ if IBIAS is missing.
@@ -322,7 +325,10 @@ while FIRE is high. BUSY, which comes from the core's own inverter, drives
 the injector's gates directly, and it is masked while FIRE and the plate
 pulse are low, so an optical event switches no node of the injector. An
 edge is accepted when this mask opens, 0.3 ns to 0.85 ns after FIRE rises,
-so BUSY that falls within that time lets the edge through.
+so BUSY that falls within that time lets the edge through. Space the rising
+edges of FIRE at least 80 ns apart, as the self-test does at code 0 (its
+windows at the longer codes are longer); closer edges can be lost at the
+slow corners.
 
 You must lower VHV below breakdown before you use FIRE, for example by 3 V at
 5 V/us. An injection accepted just after a dark count started, before BUSY
@@ -856,10 +862,10 @@ event of the whole pixel as the reference.
 
 Each ramp is run at two slopes (0.5 V/ns and 0.05 V/ns), so that the
 forcing current separates into the node's DC current and its capacitance.
-At tt the copy current is 10.9 uA into 21.4 fF, and the timer current
-32.8 uA into 64.4 fF.
+In the pixel run of 16c0163 at tt the copy current is 20.0 uA into 24.4 fF,
+and the timer current 21.5 uA into 33.9 fF.
 
-.. list-table:: Model against the optical event, pixel run
+.. list-table:: Model against the optical event, pixel run of 16c0163
    :header-rows: 1
 
    * - Corner
@@ -871,45 +877,45 @@ At tt the copy current is 10.9 uA into 21.4 fF, and the timer current
      - Recharge, model (event)
      - Re-arm, model (event)
    * - tt
-     - 6.44
-     - 6.48
-     - 0.60%
-     - 198 ps (208 ps)
-     - 3.67 ns (3.69 ns)
-     - 2.38 ns (2.38 ns)
-     - 196 ps (195 ps)
+     - 5.63
+     - 5.81
+     - 3.14%
+     - 191 ps (197 ps)
+     - 2.96 ns (3.13 ns)
+     - 2.03 ns (2.05 ns)
+     - 438 ps (437 ps)
    * - ss_cold
-     - 8.97
-     - 9.03
-     - 0.66%
-     - 384 ps (381 ps)
-     - 4.26 ns (4.32 ns)
-     - 3.99 ns (3.99 ns)
-     - 340 ps (343 ps)
+     - 8.13
+     - 8.43
+     - 3.51%
+     - 322 ps (325 ps)
+     - 3.79 ns (4.05 ns)
+     - 3.34 ns (3.37 ns)
+     - 682 ps (686 ps)
    * - ss_hot
-     - 8.84
-     - 8.90
-     - 0.67%
-     - 285 ps (280 ps)
-     - 3.84 ns (3.89 ns)
-     - 4.42 ns (4.43 ns)
-     - 298 ps (301 ps)
+     - 8.20
+     - 8.43
+     - 2.77%
+     - 260 ps (264 ps)
+     - 3.43 ns (3.65 ns)
+     - 3.83 ns (3.84 ns)
+     - 680 ps (681 ps)
    * - ff_cold
-     - 5.27
-     - 5.29
-     - 0.34%
-     - 164 ps (170 ps)
-     - 3.63 ns (3.65 ns)
-     - 1.34 ns (1.34 ns)
-     - 136 ps (131 ps)
+     - 4.33
+     - 4.53
+     - 4.33%
+     - 162 ps (164 ps)
+     - 2.74 ns (2.88 ns)
+     - 1.13 ns (1.13 ns)
+     - 300 ps (351 ps)
    * - ff_hot
-     - 5.29
-     - 5.29
-     - 0.13%
-     - 157 ps (164 ps)
-     - 3.32 ns (3.33 ns)
-     - 1.68 ns (1.67 ns)
-     - 132 ps (131 ps)
+     - 4.54
+     - 4.69
+     - 3.03%
+     - 154 ps (161 ps)
+     - 2.62 ns (2.75 ns)
+     - 1.45 ns (1.46 ns)
+     - 325 ps (323 ps)
 
 Count loss
 ~~~~~~~~~~
@@ -928,27 +934,27 @@ relations of clock-driven and event-driven readout are in
 Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
 2.8).
 
-.. list-table:: Count loss at tt, model only, from the pixel run's model bench
+.. list-table:: Count loss at tt, model only, from the model bench of the pixel run of 16c0163
    :header-rows: 1
 
    * - Photon rate
      - Count rate
      - Count loss
    * - 1 MHz
-     - 0.994 MHz
-     - 0.58%
+     - 0.995 MHz
+     - 0.45%
    * - 10 MHz
-     - 9.44 MHz
-     - 5.6%
+     - 9.56 MHz
+     - 4.4%
    * - 30 MHz
-     - 25.3 MHz
-     - 15.7%
+     - 26.3 MHz
+     - 12.4%
    * - 50 MHz
-     - 37.7 MHz
-     - 24.6%
+     - 40.3 MHz
+     - 19.5%
    * - 100 MHz
-     - 57.7 MHz
-     - 42.3%
+     - 66.1 MHz
+     - 33.9%
 
 ``make count-loss`` checks the equation against the whole pixel on
 transistors at tt, with 300 photons at seeded random arrival times at each
@@ -977,15 +983,17 @@ The distance is in units of the Poisson bound, the square root of the counts
 over the train's span, which is wider than the real spread of a counter with
 dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
 and the window (5.80 ns) gives 67.8 MHz, 1.2 sigma above the transistors,
-which lean towards the model's restart, but 300 photons cannot settle it. The restarts in RCH make the
-model's count rate peak at 71 MHz for 218 MHz of photons and fall beyond
-it, where a non-paralyzable pixel would level off.
+which lean towards the model's restart, but 300 photons cannot settle it.
+With the parameters of the pixel run of 16c0163, the restarts in RCH make
+the model's count rate peak at about 102 MHz for about 320 MHz of photons
+(``python3 -m model curve`` on that run's model log) and fall beyond it,
+where a non-paralyzable pixel would level off.
 
 .. figure:: count_rate.png
    :width: 560
 
-   Count rate against photon rate at tt, from the model with the pixel run's
-   parameters and from ``make count-loss`` on transistors, with the Poisson
+   Count rate against photon rate at tt, from the model with the parameters
+   of the pixel run of 16c0163 and from ``make count-loss`` on transistors, with the Poisson
    bound of each point. Drawn by ``doc/plots.py`` through ``make plots``.
 
 Pile-up
@@ -1025,14 +1033,14 @@ describe the measurement rather than this circuit.
 Trigger skew
 ~~~~~~~~~~~~
 
-Within one die the trigger delay spreads with the mismatch sigma, 2.23 ps at
-tt in the pixel run, so the expected range over 64, 1,024 and 16,384 pixels
-is 10.5 ps, 14.5 ps and 17.7 ps. At ss_cold the sigma is 15.4 ps (30 samples
-of ``signoff sim signoff/pixel.toml event --corner ss_cold --samples 30``),
-and the range over 16,384 pixels grows to about 122 ps in proportion.
-Between dies and conditions the delay moves by 217 ps, from 164.3 ps at
-ff_hot to 381.2 ps at ss_cold, which is an offset common to the array that
-the system's calibration removes.
+Within one die the trigger delay spreads with the mismatch sigma, 1.31 ps at
+tt in the pixel run of 16c0163, so the expected range over 64, 1,024 and
+16,384 pixels is 6.2 ps, 8.5 ps and 10.4 ps. At ss_cold the same run's 30
+fixed-seed samples (row trigger_delay_ss_cold_samples) spread from 310.2 ps
+to 333.5 ps, with a sigma of 6.8 ps, and the range over 16,384 pixels grows
+to about 54 ps in proportion. Between dies and conditions the delay moves by
+163.5 ps, from 161.2 ps at ff_hot to 324.7 ps at ss_cold in that run, which
+is an offset common to the array that the system's calibration removes.
 
 Hold-off codes and afterpulsing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1042,44 +1050,44 @@ code's dead time and code 0's at the same corner, from the hold-off bench,
 and adds it to the pixel's blind interval and to its restarted hold-off. The
 count loss of each code at tt follows.
 
-.. list-table:: Count loss of each code at tt, percent of photons (model)
+.. list-table:: Count loss of each code at tt, percent of photons (model), pixel run of 16c0163
    :header-rows: 1
 
    * - Code
-     - Dead time
+     - Dead time, model (ns)
      - 1 MHz
      - 10 MHz
      - 30 MHz
      - 50 MHz
      - 100 MHz
    * - 0
-     - 6.64
-     - 0.59
-     - 5.69
-     - 15.99
-     - 25.01
-     - 43.01
+     - 5.63
+     - 0.45
+     - 4.41
+     - 12.41
+     - 19.47
+     - 33.91
    * - 1
-     - 22.56
-     - 2.14
-     - 18.21
-     - 41.08
-     - 54.81
-     - 72.95
+     - 22.09
+     - 2.06
+     - 17.56
+     - 39.64
+     - 52.94
+     - 70.65
    * - 2
-     - 55.29
-     - 5.18
-     - 35.76
-     - 63.50
-     - 75.13
-     - 87.00
+     - 54.68
+     - 5.10
+     - 35.22
+     - 62.64
+     - 74.18
+     - 86.03
    * - 3
-     - 102.40
-     - 9.24
-     - 50.91
-     - 76.42
-     - 84.90
-     - 92.56
+     - 101.45
+     - 9.13
+     - 50.44
+     - 75.85
+     - 84.33
+     - 92.03
 
 Afterpulsing is estimated from one trap level. Carriers trapped in the
 avalanche are released with a lifetime tau, a carrier released while the
@@ -1096,7 +1104,7 @@ trap lifetime of the SPAD that you connect is not known here, so the table
 gives the estimate for 5, 10 and 20 ns. Each afterpulse adds P / (1 - P)
 counts per count.
 
-.. list-table:: Afterpulsing at tt, percent of counts (model estimate)
+.. list-table:: Afterpulsing at tt, percent of counts (model estimate), pixel run of 16c0163
    :header-rows: 1
 
    * - Code
@@ -1105,25 +1113,25 @@ counts per count.
      - Lifetime 10 ns
      - Lifetime 20 ns
    * - 0
-     - 6.68
-     - 0.0592
-     - 0.0519
-     - 0.0485
+     - 5.81
+     - 0.0705
+     - 0.0566
+     - 0.0507
    * - 1
-     - 22.60
-     - 0.00245
-     - 0.0106
-     - 0.0219
+     - 22.27
+     - 0.00262
+     - 0.0109
+     - 0.0223
    * - 2
-     - 55.34
-     - 3.51e-06
-     - 0.0004
-     - 0.00426
+     - 54.87
+     - 3.86e-06
+     - 0.000419
+     - 0.00436
    * - 3
-     - 102.45
-     - 2.84e-10
-     - 3.6e-06
-     - 0.000404
+     - 101.63
+     - 3.35e-10
+     - 3.9e-06
+     - 0.000421
 
 You can print these tables from any sign-off run:
 
