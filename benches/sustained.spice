@@ -13,19 +13,23 @@
 .param d1=10n d2=10n d3=10n d4=10n d5=10n d6=10n
 
 * Place the sweep across DET's fall in RCH
-* 26 pairs from w0, 25 ns apart, whose second photon comes s0 plus 20 ps per
-* pair after the first. The calibration sets s0 to 0.45 ns before DET's fall
-* in RCH of an event on an idle pixel, so the sweep ends 0.05 ns after it.
+* 26 pairs from w0, sweep_pair apart, whose second photon comes s0 plus
+* sweep_step per pair after the first. The calibration sets s0 to 0.45 ns
+* before DET's fall in RCH of an event on an idle pixel, so the sweep ends
+* 0.05 ns after it. The sweep run starts the pairs at sweep_w0.
 * A second source in series adds the sweep to the photon line, and a load
 * gives its node a place in the circuit. The sweep starts after the train
 * run ends, and the sweep run moves the train out of its way.
-.param w0=10u sweep_pair=25n s0=6n
+.param w0=10u sweep_w0=50n sweep_pair=25n sweep_step=20p s0=6n
 .csparam supply={vdd}
 .csparam excess={vex}
 .csparam spacing={spacing}
 .csparam t0={t0}
 .csparam u1={u1}
 .csparam pair={pair}
+.csparam sweep_w0={sweep_w0}
+.csparam sweep_pair={sweep_pair}
+.csparam sweep_step={sweep_step}
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
@@ -70,55 +74,55 @@ Vsweep psweep 0 pwl(0 0
 + {w0} 0 {w0 + 20p} 1 {w0 + 220p} 1 {w0 + 240p} 0
 + {w0 + s0} 0 {w0 + s0 + 20p} 1 {w0 + s0 + 220p} 1 {w0 + s0 + 240p} 0
 + {w0 + 1 * sweep_pair} 0 {w0 + 1 * sweep_pair + 20p} 1 {w0 + 1 * sweep_pair + 220p} 1 {w0 + 1 * sweep_pair + 240p} 0
-+ {w0 + 1 * sweep_pair + s0 + 20p} 0 {w0 + 1 * sweep_pair + s0 + 20p + 20p} 1 {w0 + 1 * sweep_pair + s0 + 20p + 220p} 1 {w0 + 1 * sweep_pair + s0 + 20p + 240p} 0
++ {w0 + 1 * sweep_pair + s0 + 1 * sweep_step} 0 {w0 + 1 * sweep_pair + s0 + 1 * sweep_step + 20p} 1 {w0 + 1 * sweep_pair + s0 + 1 * sweep_step + 220p} 1 {w0 + 1 * sweep_pair + s0 + 1 * sweep_step + 240p} 0
 + {w0 + 2 * sweep_pair} 0 {w0 + 2 * sweep_pair + 20p} 1 {w0 + 2 * sweep_pair + 220p} 1 {w0 + 2 * sweep_pair + 240p} 0
-+ {w0 + 2 * sweep_pair + s0 + 40p} 0 {w0 + 2 * sweep_pair + s0 + 40p + 20p} 1 {w0 + 2 * sweep_pair + s0 + 40p + 220p} 1 {w0 + 2 * sweep_pair + s0 + 40p + 240p} 0
++ {w0 + 2 * sweep_pair + s0 + 2 * sweep_step} 0 {w0 + 2 * sweep_pair + s0 + 2 * sweep_step + 20p} 1 {w0 + 2 * sweep_pair + s0 + 2 * sweep_step + 220p} 1 {w0 + 2 * sweep_pair + s0 + 2 * sweep_step + 240p} 0
 + {w0 + 3 * sweep_pair} 0 {w0 + 3 * sweep_pair + 20p} 1 {w0 + 3 * sweep_pair + 220p} 1 {w0 + 3 * sweep_pair + 240p} 0
-+ {w0 + 3 * sweep_pair + s0 + 60p} 0 {w0 + 3 * sweep_pair + s0 + 60p + 20p} 1 {w0 + 3 * sweep_pair + s0 + 60p + 220p} 1 {w0 + 3 * sweep_pair + s0 + 60p + 240p} 0
++ {w0 + 3 * sweep_pair + s0 + 3 * sweep_step} 0 {w0 + 3 * sweep_pair + s0 + 3 * sweep_step + 20p} 1 {w0 + 3 * sweep_pair + s0 + 3 * sweep_step + 220p} 1 {w0 + 3 * sweep_pair + s0 + 3 * sweep_step + 240p} 0
 + {w0 + 4 * sweep_pair} 0 {w0 + 4 * sweep_pair + 20p} 1 {w0 + 4 * sweep_pair + 220p} 1 {w0 + 4 * sweep_pair + 240p} 0
-+ {w0 + 4 * sweep_pair + s0 + 80p} 0 {w0 + 4 * sweep_pair + s0 + 80p + 20p} 1 {w0 + 4 * sweep_pair + s0 + 80p + 220p} 1 {w0 + 4 * sweep_pair + s0 + 80p + 240p} 0
++ {w0 + 4 * sweep_pair + s0 + 4 * sweep_step} 0 {w0 + 4 * sweep_pair + s0 + 4 * sweep_step + 20p} 1 {w0 + 4 * sweep_pair + s0 + 4 * sweep_step + 220p} 1 {w0 + 4 * sweep_pair + s0 + 4 * sweep_step + 240p} 0
 + {w0 + 5 * sweep_pair} 0 {w0 + 5 * sweep_pair + 20p} 1 {w0 + 5 * sweep_pair + 220p} 1 {w0 + 5 * sweep_pair + 240p} 0
-+ {w0 + 5 * sweep_pair + s0 + 100p} 0 {w0 + 5 * sweep_pair + s0 + 100p + 20p} 1 {w0 + 5 * sweep_pair + s0 + 100p + 220p} 1 {w0 + 5 * sweep_pair + s0 + 100p + 240p} 0
++ {w0 + 5 * sweep_pair + s0 + 5 * sweep_step} 0 {w0 + 5 * sweep_pair + s0 + 5 * sweep_step + 20p} 1 {w0 + 5 * sweep_pair + s0 + 5 * sweep_step + 220p} 1 {w0 + 5 * sweep_pair + s0 + 5 * sweep_step + 240p} 0
 + {w0 + 6 * sweep_pair} 0 {w0 + 6 * sweep_pair + 20p} 1 {w0 + 6 * sweep_pair + 220p} 1 {w0 + 6 * sweep_pair + 240p} 0
-+ {w0 + 6 * sweep_pair + s0 + 120p} 0 {w0 + 6 * sweep_pair + s0 + 120p + 20p} 1 {w0 + 6 * sweep_pair + s0 + 120p + 220p} 1 {w0 + 6 * sweep_pair + s0 + 120p + 240p} 0
++ {w0 + 6 * sweep_pair + s0 + 6 * sweep_step} 0 {w0 + 6 * sweep_pair + s0 + 6 * sweep_step + 20p} 1 {w0 + 6 * sweep_pair + s0 + 6 * sweep_step + 220p} 1 {w0 + 6 * sweep_pair + s0 + 6 * sweep_step + 240p} 0
 + {w0 + 7 * sweep_pair} 0 {w0 + 7 * sweep_pair + 20p} 1 {w0 + 7 * sweep_pair + 220p} 1 {w0 + 7 * sweep_pair + 240p} 0
-+ {w0 + 7 * sweep_pair + s0 + 140p} 0 {w0 + 7 * sweep_pair + s0 + 140p + 20p} 1 {w0 + 7 * sweep_pair + s0 + 140p + 220p} 1 {w0 + 7 * sweep_pair + s0 + 140p + 240p} 0
++ {w0 + 7 * sweep_pair + s0 + 7 * sweep_step} 0 {w0 + 7 * sweep_pair + s0 + 7 * sweep_step + 20p} 1 {w0 + 7 * sweep_pair + s0 + 7 * sweep_step + 220p} 1 {w0 + 7 * sweep_pair + s0 + 7 * sweep_step + 240p} 0
 + {w0 + 8 * sweep_pair} 0 {w0 + 8 * sweep_pair + 20p} 1 {w0 + 8 * sweep_pair + 220p} 1 {w0 + 8 * sweep_pair + 240p} 0
-+ {w0 + 8 * sweep_pair + s0 + 160p} 0 {w0 + 8 * sweep_pair + s0 + 160p + 20p} 1 {w0 + 8 * sweep_pair + s0 + 160p + 220p} 1 {w0 + 8 * sweep_pair + s0 + 160p + 240p} 0
++ {w0 + 8 * sweep_pair + s0 + 8 * sweep_step} 0 {w0 + 8 * sweep_pair + s0 + 8 * sweep_step + 20p} 1 {w0 + 8 * sweep_pair + s0 + 8 * sweep_step + 220p} 1 {w0 + 8 * sweep_pair + s0 + 8 * sweep_step + 240p} 0
 + {w0 + 9 * sweep_pair} 0 {w0 + 9 * sweep_pair + 20p} 1 {w0 + 9 * sweep_pair + 220p} 1 {w0 + 9 * sweep_pair + 240p} 0
-+ {w0 + 9 * sweep_pair + s0 + 180p} 0 {w0 + 9 * sweep_pair + s0 + 180p + 20p} 1 {w0 + 9 * sweep_pair + s0 + 180p + 220p} 1 {w0 + 9 * sweep_pair + s0 + 180p + 240p} 0
++ {w0 + 9 * sweep_pair + s0 + 9 * sweep_step} 0 {w0 + 9 * sweep_pair + s0 + 9 * sweep_step + 20p} 1 {w0 + 9 * sweep_pair + s0 + 9 * sweep_step + 220p} 1 {w0 + 9 * sweep_pair + s0 + 9 * sweep_step + 240p} 0
 + {w0 + 10 * sweep_pair} 0 {w0 + 10 * sweep_pair + 20p} 1 {w0 + 10 * sweep_pair + 220p} 1 {w0 + 10 * sweep_pair + 240p} 0
-+ {w0 + 10 * sweep_pair + s0 + 200p} 0 {w0 + 10 * sweep_pair + s0 + 200p + 20p} 1 {w0 + 10 * sweep_pair + s0 + 200p + 220p} 1 {w0 + 10 * sweep_pair + s0 + 200p + 240p} 0
++ {w0 + 10 * sweep_pair + s0 + 10 * sweep_step} 0 {w0 + 10 * sweep_pair + s0 + 10 * sweep_step + 20p} 1 {w0 + 10 * sweep_pair + s0 + 10 * sweep_step + 220p} 1 {w0 + 10 * sweep_pair + s0 + 10 * sweep_step + 240p} 0
 + {w0 + 11 * sweep_pair} 0 {w0 + 11 * sweep_pair + 20p} 1 {w0 + 11 * sweep_pair + 220p} 1 {w0 + 11 * sweep_pair + 240p} 0
-+ {w0 + 11 * sweep_pair + s0 + 220p} 0 {w0 + 11 * sweep_pair + s0 + 220p + 20p} 1 {w0 + 11 * sweep_pair + s0 + 220p + 220p} 1 {w0 + 11 * sweep_pair + s0 + 220p + 240p} 0
++ {w0 + 11 * sweep_pair + s0 + 11 * sweep_step} 0 {w0 + 11 * sweep_pair + s0 + 11 * sweep_step + 20p} 1 {w0 + 11 * sweep_pair + s0 + 11 * sweep_step + 220p} 1 {w0 + 11 * sweep_pair + s0 + 11 * sweep_step + 240p} 0
 + {w0 + 12 * sweep_pair} 0 {w0 + 12 * sweep_pair + 20p} 1 {w0 + 12 * sweep_pair + 220p} 1 {w0 + 12 * sweep_pair + 240p} 0
-+ {w0 + 12 * sweep_pair + s0 + 240p} 0 {w0 + 12 * sweep_pair + s0 + 240p + 20p} 1 {w0 + 12 * sweep_pair + s0 + 240p + 220p} 1 {w0 + 12 * sweep_pair + s0 + 240p + 240p} 0
++ {w0 + 12 * sweep_pair + s0 + 12 * sweep_step} 0 {w0 + 12 * sweep_pair + s0 + 12 * sweep_step + 20p} 1 {w0 + 12 * sweep_pair + s0 + 12 * sweep_step + 220p} 1 {w0 + 12 * sweep_pair + s0 + 12 * sweep_step + 240p} 0
 + {w0 + 13 * sweep_pair} 0 {w0 + 13 * sweep_pair + 20p} 1 {w0 + 13 * sweep_pair + 220p} 1 {w0 + 13 * sweep_pair + 240p} 0
-+ {w0 + 13 * sweep_pair + s0 + 260p} 0 {w0 + 13 * sweep_pair + s0 + 260p + 20p} 1 {w0 + 13 * sweep_pair + s0 + 260p + 220p} 1 {w0 + 13 * sweep_pair + s0 + 260p + 240p} 0
++ {w0 + 13 * sweep_pair + s0 + 13 * sweep_step} 0 {w0 + 13 * sweep_pair + s0 + 13 * sweep_step + 20p} 1 {w0 + 13 * sweep_pair + s0 + 13 * sweep_step + 220p} 1 {w0 + 13 * sweep_pair + s0 + 13 * sweep_step + 240p} 0
 + {w0 + 14 * sweep_pair} 0 {w0 + 14 * sweep_pair + 20p} 1 {w0 + 14 * sweep_pair + 220p} 1 {w0 + 14 * sweep_pair + 240p} 0
-+ {w0 + 14 * sweep_pair + s0 + 280p} 0 {w0 + 14 * sweep_pair + s0 + 280p + 20p} 1 {w0 + 14 * sweep_pair + s0 + 280p + 220p} 1 {w0 + 14 * sweep_pair + s0 + 280p + 240p} 0
++ {w0 + 14 * sweep_pair + s0 + 14 * sweep_step} 0 {w0 + 14 * sweep_pair + s0 + 14 * sweep_step + 20p} 1 {w0 + 14 * sweep_pair + s0 + 14 * sweep_step + 220p} 1 {w0 + 14 * sweep_pair + s0 + 14 * sweep_step + 240p} 0
 + {w0 + 15 * sweep_pair} 0 {w0 + 15 * sweep_pair + 20p} 1 {w0 + 15 * sweep_pair + 220p} 1 {w0 + 15 * sweep_pair + 240p} 0
-+ {w0 + 15 * sweep_pair + s0 + 300p} 0 {w0 + 15 * sweep_pair + s0 + 300p + 20p} 1 {w0 + 15 * sweep_pair + s0 + 300p + 220p} 1 {w0 + 15 * sweep_pair + s0 + 300p + 240p} 0
++ {w0 + 15 * sweep_pair + s0 + 15 * sweep_step} 0 {w0 + 15 * sweep_pair + s0 + 15 * sweep_step + 20p} 1 {w0 + 15 * sweep_pair + s0 + 15 * sweep_step + 220p} 1 {w0 + 15 * sweep_pair + s0 + 15 * sweep_step + 240p} 0
 + {w0 + 16 * sweep_pair} 0 {w0 + 16 * sweep_pair + 20p} 1 {w0 + 16 * sweep_pair + 220p} 1 {w0 + 16 * sweep_pair + 240p} 0
-+ {w0 + 16 * sweep_pair + s0 + 320p} 0 {w0 + 16 * sweep_pair + s0 + 320p + 20p} 1 {w0 + 16 * sweep_pair + s0 + 320p + 220p} 1 {w0 + 16 * sweep_pair + s0 + 320p + 240p} 0
++ {w0 + 16 * sweep_pair + s0 + 16 * sweep_step} 0 {w0 + 16 * sweep_pair + s0 + 16 * sweep_step + 20p} 1 {w0 + 16 * sweep_pair + s0 + 16 * sweep_step + 220p} 1 {w0 + 16 * sweep_pair + s0 + 16 * sweep_step + 240p} 0
 + {w0 + 17 * sweep_pair} 0 {w0 + 17 * sweep_pair + 20p} 1 {w0 + 17 * sweep_pair + 220p} 1 {w0 + 17 * sweep_pair + 240p} 0
-+ {w0 + 17 * sweep_pair + s0 + 340p} 0 {w0 + 17 * sweep_pair + s0 + 340p + 20p} 1 {w0 + 17 * sweep_pair + s0 + 340p + 220p} 1 {w0 + 17 * sweep_pair + s0 + 340p + 240p} 0
++ {w0 + 17 * sweep_pair + s0 + 17 * sweep_step} 0 {w0 + 17 * sweep_pair + s0 + 17 * sweep_step + 20p} 1 {w0 + 17 * sweep_pair + s0 + 17 * sweep_step + 220p} 1 {w0 + 17 * sweep_pair + s0 + 17 * sweep_step + 240p} 0
 + {w0 + 18 * sweep_pair} 0 {w0 + 18 * sweep_pair + 20p} 1 {w0 + 18 * sweep_pair + 220p} 1 {w0 + 18 * sweep_pair + 240p} 0
-+ {w0 + 18 * sweep_pair + s0 + 360p} 0 {w0 + 18 * sweep_pair + s0 + 360p + 20p} 1 {w0 + 18 * sweep_pair + s0 + 360p + 220p} 1 {w0 + 18 * sweep_pair + s0 + 360p + 240p} 0
++ {w0 + 18 * sweep_pair + s0 + 18 * sweep_step} 0 {w0 + 18 * sweep_pair + s0 + 18 * sweep_step + 20p} 1 {w0 + 18 * sweep_pair + s0 + 18 * sweep_step + 220p} 1 {w0 + 18 * sweep_pair + s0 + 18 * sweep_step + 240p} 0
 + {w0 + 19 * sweep_pair} 0 {w0 + 19 * sweep_pair + 20p} 1 {w0 + 19 * sweep_pair + 220p} 1 {w0 + 19 * sweep_pair + 240p} 0
-+ {w0 + 19 * sweep_pair + s0 + 380p} 0 {w0 + 19 * sweep_pair + s0 + 380p + 20p} 1 {w0 + 19 * sweep_pair + s0 + 380p + 220p} 1 {w0 + 19 * sweep_pair + s0 + 380p + 240p} 0
++ {w0 + 19 * sweep_pair + s0 + 19 * sweep_step} 0 {w0 + 19 * sweep_pair + s0 + 19 * sweep_step + 20p} 1 {w0 + 19 * sweep_pair + s0 + 19 * sweep_step + 220p} 1 {w0 + 19 * sweep_pair + s0 + 19 * sweep_step + 240p} 0
 + {w0 + 20 * sweep_pair} 0 {w0 + 20 * sweep_pair + 20p} 1 {w0 + 20 * sweep_pair + 220p} 1 {w0 + 20 * sweep_pair + 240p} 0
-+ {w0 + 20 * sweep_pair + s0 + 400p} 0 {w0 + 20 * sweep_pair + s0 + 400p + 20p} 1 {w0 + 20 * sweep_pair + s0 + 400p + 220p} 1 {w0 + 20 * sweep_pair + s0 + 400p + 240p} 0
++ {w0 + 20 * sweep_pair + s0 + 20 * sweep_step} 0 {w0 + 20 * sweep_pair + s0 + 20 * sweep_step + 20p} 1 {w0 + 20 * sweep_pair + s0 + 20 * sweep_step + 220p} 1 {w0 + 20 * sweep_pair + s0 + 20 * sweep_step + 240p} 0
 + {w0 + 21 * sweep_pair} 0 {w0 + 21 * sweep_pair + 20p} 1 {w0 + 21 * sweep_pair + 220p} 1 {w0 + 21 * sweep_pair + 240p} 0
-+ {w0 + 21 * sweep_pair + s0 + 420p} 0 {w0 + 21 * sweep_pair + s0 + 420p + 20p} 1 {w0 + 21 * sweep_pair + s0 + 420p + 220p} 1 {w0 + 21 * sweep_pair + s0 + 420p + 240p} 0
++ {w0 + 21 * sweep_pair + s0 + 21 * sweep_step} 0 {w0 + 21 * sweep_pair + s0 + 21 * sweep_step + 20p} 1 {w0 + 21 * sweep_pair + s0 + 21 * sweep_step + 220p} 1 {w0 + 21 * sweep_pair + s0 + 21 * sweep_step + 240p} 0
 + {w0 + 22 * sweep_pair} 0 {w0 + 22 * sweep_pair + 20p} 1 {w0 + 22 * sweep_pair + 220p} 1 {w0 + 22 * sweep_pair + 240p} 0
-+ {w0 + 22 * sweep_pair + s0 + 440p} 0 {w0 + 22 * sweep_pair + s0 + 440p + 20p} 1 {w0 + 22 * sweep_pair + s0 + 440p + 220p} 1 {w0 + 22 * sweep_pair + s0 + 440p + 240p} 0
++ {w0 + 22 * sweep_pair + s0 + 22 * sweep_step} 0 {w0 + 22 * sweep_pair + s0 + 22 * sweep_step + 20p} 1 {w0 + 22 * sweep_pair + s0 + 22 * sweep_step + 220p} 1 {w0 + 22 * sweep_pair + s0 + 22 * sweep_step + 240p} 0
 + {w0 + 23 * sweep_pair} 0 {w0 + 23 * sweep_pair + 20p} 1 {w0 + 23 * sweep_pair + 220p} 1 {w0 + 23 * sweep_pair + 240p} 0
-+ {w0 + 23 * sweep_pair + s0 + 460p} 0 {w0 + 23 * sweep_pair + s0 + 460p + 20p} 1 {w0 + 23 * sweep_pair + s0 + 460p + 220p} 1 {w0 + 23 * sweep_pair + s0 + 460p + 240p} 0
++ {w0 + 23 * sweep_pair + s0 + 23 * sweep_step} 0 {w0 + 23 * sweep_pair + s0 + 23 * sweep_step + 20p} 1 {w0 + 23 * sweep_pair + s0 + 23 * sweep_step + 220p} 1 {w0 + 23 * sweep_pair + s0 + 23 * sweep_step + 240p} 0
 + {w0 + 24 * sweep_pair} 0 {w0 + 24 * sweep_pair + 20p} 1 {w0 + 24 * sweep_pair + 220p} 1 {w0 + 24 * sweep_pair + 240p} 0
-+ {w0 + 24 * sweep_pair + s0 + 480p} 0 {w0 + 24 * sweep_pair + s0 + 480p + 20p} 1 {w0 + 24 * sweep_pair + s0 + 480p + 220p} 1 {w0 + 24 * sweep_pair + s0 + 480p + 240p} 0
++ {w0 + 24 * sweep_pair + s0 + 24 * sweep_step} 0 {w0 + 24 * sweep_pair + s0 + 24 * sweep_step + 20p} 1 {w0 + 24 * sweep_pair + s0 + 24 * sweep_step + 220p} 1 {w0 + 24 * sweep_pair + s0 + 24 * sweep_step + 240p} 0
 + {w0 + 25 * sweep_pair} 0 {w0 + 25 * sweep_pair + 20p} 1 {w0 + 25 * sweep_pair + 220p} 1 {w0 + 25 * sweep_pair + 240p} 0
-+ {w0 + 25 * sweep_pair + s0 + 500p} 0 {w0 + 25 * sweep_pair + s0 + 500p + 20p} 1 {w0 + 25 * sweep_pair + s0 + 500p + 220p} 1 {w0 + 25 * sweep_pair + s0 + 500p + 240p} 0)
++ {w0 + 25 * sweep_pair + s0 + 25 * sweep_step} 0 {w0 + 25 * sweep_pair + s0 + 25 * sweep_step + 20p} 1 {w0 + 25 * sweep_pair + s0 + 25 * sweep_step + 220p} 1 {w0 + 25 * sweep_pair + s0 + 25 * sweep_step + 240p} 0)
 Rsweep psweep 0 1meg
 
 .control
@@ -311,10 +315,10 @@ if calibrated
   * OUT's fall may merge or not.
   alterparam t0 = 10u
   alterparam u1 = 20u
-  alterparam w0 = 50n
+  alterparam w0 = $&sweep_w0
   alterparam s0 = $sweep_start
   reset
-  let tstop = 50e-9 + 26 * 25e-9
+  let tstop = sweep_w0 + 26 * sweep_pair
   save v(anode) v(busy) v(xspad.state)
   tran 100p $&tstop
   let points = $points + length(time)
@@ -323,15 +327,13 @@ if calibrated
 
   * Time every second photon of the sweep that finds the anode within 10%
   * of the excess bias, from its own onset to BUSY's last fall
-  let w0 = 50e-9
-  let sweep_pair = 25e-9
   let s0 = $sweep_start
   let sweep_dead = vector(26) * 0
   let held = 0
   let index = 0
   while index < 26
-    let start = w0 + index * sweep_pair
-    let when = start + s0 + index * 20e-12
+    let start = sweep_w0 + index * sweep_pair
+    let when = start + s0 + index * sweep_step
     let until = start + sweep_pair
     let onset1 = -1
     let onsetk = -1
