@@ -12,14 +12,17 @@
 .param spacing=10n t0=50n u1=270n pair=40n
 .param d1=10n d2=10n d3=10n d4=10n d5=10n d6=10n
 
-* Place the sweep across DET's fall in RCH
-* 26 pairs from w0, sweep_pair apart, whose second photon comes s0 plus
-* sweep_step per pair after the first. The calibration sets s0 to 0.45 ns
-* before DET's fall in RCH of an event on an idle pixel, so the sweep ends
-* 0.05 ns after it. The sweep run starts the pairs at sweep_w0.
-* A second source in series adds the sweep to the photon line, and a load
-* gives its node a place in the circuit. The sweep starts after the train
-* run ends, and the sweep run moves the train out of its way.
+* Place the sweeps of second photons
+* Pairs from w0, sweep_pair apart, whose second photon comes s0 plus
+* sweep_step per pair after the first. The first sweep runs 26 pairs in 20 ps
+* steps from 0.45 ns before to 0.05 ns after DET's fall in RCH of an event on
+* an idle pixel. The second runs the first 13 pairs in 10 ps steps from
+* 20 ps before to 100 ps after the anode's restore, where a photon held in Mr
+* until RCH ends is held longest; those before the restore are not held.
+* The calibration sets s0 and sweep_step for each, and each starts its pairs
+* at sweep_w0. A second source in series adds the sweeps to the photon line,
+* and a load gives its node a place in the circuit. The sweeps start after
+* the train run ends, and their runs move the train out of their way.
 .param w0=10u sweep_w0=50n sweep_pair=25n sweep_step=20p s0=6n
 .csparam supply={vdd}
 .csparam excess={vex}
@@ -29,7 +32,6 @@
 .csparam pair={pair}
 .csparam sweep_w0={sweep_w0}
 .csparam sweep_pair={sweep_pair}
-.csparam sweep_step={sweep_step}
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
@@ -130,9 +132,11 @@ set num_threads=1
 let half = supply / 2
 
 * Calibrate on the first photon
+* The calibration runs at a 10 ps maximum time step, as the sweep from the
+* restore that it places does.
 save v(anode) v(busy) v(xspad.state) v(xcore.xrecharge.rch) v(out)
 + v(xcore.xrecharge.hold) v(xcore.xrecharge.kramp) v(xcore.det)
-tran 50p 40n
+tran 10p 40n
 let points = length(time)
 set points = "$&points"
 let onset = -1
@@ -214,7 +218,9 @@ if calibrated
   set lead = "$&lead"
   set early = "3"
   let sweep_start = detfall - onset - 0.45e-9
+  let restore_start = restored - onset - 20e-12
   set sweep_start = "$&sweep_start"
+  set restore_start = "$&restore_start"
   reset
 
   * Run the train and the pairs
@@ -309,73 +315,94 @@ if calibrated
     set pairs_longest = "$&pairs_longest"
   end
 
-  * Run the sweep across DET's fall in RCH
-  * The sweep is not counted against a schedule, because photons that
-  * come while OUT is still high merge into the first pulse, and those near
-  * OUT's fall may merge or not.
+  * Run the two sweeps
+  * Neither sweep is counted against a schedule, because photons that come
+  * while OUT is still high merge into the first pulse, and those near OUT's
+  * fall may merge or not. The sweep from the restore runs at a 10 ps maximum
+  * time step, since its dead times differ by a few ps from one photon to
+  * the next.
   alterparam t0 = 10u
   alterparam u1 = 20u
   alterparam w0 = $&sweep_w0
-  alterparam s0 = $sweep_start
-  reset
-  let tstop = sweep_w0 + 26 * sweep_pair
-  save v(anode) v(busy) v(xspad.state)
-  tran 100p $&tstop
-  let points = $points + length(time)
-  set points = "$&points"
-  echo "sustained: sweep done"
-
-  * Time every second photon of the sweep that finds the anode within 10%
-  * of the excess bias, from its own onset to BUSY's last fall
-  let s0 = $sweep_start
-  let sweep_dead = vector(26) * 0
-  let held = 0
-  let index = 0
-  while index < 26
-    let start = sweep_w0 + index * sweep_pair
-    let when = start + s0 + index * sweep_step
-    let until = start + sweep_pair
-    let onset1 = -1
-    let onsetk = -1
-    let busyk = -1
-    let restoredk = -1
-    let found = -1
-    meas tran onset1 when v(xspad.state)=0.5 rise=1 from=$&start
-    meas tran onsetk when v(xspad.state)=0.5 rise=1 from=$&when
-    meas tran found find v(anode) at=$&when
-    let armedk = (found gt -0.5) and (found lt $level)
-    let over = (found - $armed) * 1e3
-    meas tran busyk when v(busy)=$&half fall=last from=$&onsetk to=$&until
-    meas tran restoredk when v(anode)=$level fall=last from=$&onsetk to=$&until
-    let after = (onsetk - onset1) * 1e9
-    let ok = (onset1 gt start) and (onsetk gt when) and (busyk gt onsetk) and (restoredk gt onsetk) and (max(busyk, restoredk) lt until)
-    if found lt -0.5
-      echo "sustained: sweep photon $&index has no anode level"
-      set complete = "0"
+  foreach run 0 1
+    if $run = 0
+      set what = "sweep"
+      set start = $sweep_start
+      set step = "20e-12"
+      set count = "26"
+      set tmax = "100e-12"
+    else
+      set what = "restore sweep"
+      set start = $restore_start
+      set step = "10e-12"
+      set count = "13"
+      set tmax = "10e-12"
     end
-    if armedk
-      if ok
-        let sweep_dead[index] = (max(busyk, restoredk) - onsetk) * 1e9
-        let value = sweep_dead[index]
-        echo "sustained: sweep photon $&after ns after the first onset, anode $&over mV over its armed level, dead time $&value ns"
-        let held = held + 1
-      else
-        echo "sustained: sweep photon $&index finds the SPAD armed and gives no complete event"
+    alterparam s0 = $start
+    alterparam sweep_step = $step
+    reset
+    let tstop = sweep_w0 + $count * sweep_pair
+    save v(anode) v(busy) v(xspad.state)
+    tran 100p $&tstop 0 $tmax
+    let points = $points + length(time)
+    set points = "$&points"
+    echo "sustained: $what done"
+
+    * Time every second photon that finds the anode within 10% of the
+    * excess bias, from its own onset to BUSY's last fall
+    let s0 = $start
+    let step = $step
+    let swept_dead = vector($count) * 0
+    let held = 0
+    let index = 0
+    while index < $count
+      let begin = sweep_w0 + index * sweep_pair
+      let when = begin + s0 + index * step
+      let until = begin + sweep_pair
+      let onset1 = -1
+      let onsetk = -1
+      let busyk = -1
+      let restoredk = -1
+      let found = -1
+      meas tran onset1 when v(xspad.state)=0.5 rise=1 from=$&begin
+      meas tran onsetk when v(xspad.state)=0.5 rise=1 from=$&when
+      meas tran found find v(anode) at=$&when
+      let armedk = (found gt -0.5) and (found lt $level)
+      let over = (found - $armed) * 1e3
+      meas tran busyk when v(busy)=$&half fall=last from=$&onsetk to=$&until
+      meas tran restoredk when v(anode)=$level fall=last from=$&onsetk to=$&until
+      let after = (onsetk - onset1) * 1e9
+      let ok = (onset1 gt begin) and (onsetk gt when) and (busyk gt onsetk) and (restoredk gt onsetk) and (max(busyk, restoredk) lt until)
+      if found lt -0.5
+        echo "sustained: $what photon $&index has no anode level"
         set complete = "0"
       end
-    else
-      echo "sustained: sweep photon $&after ns after the first onset finds the anode $&over mV over its armed level, outside 10% of the excess bias, not held"
+      if armedk
+        if ok
+          let swept_dead[index] = (max(busyk, restoredk) - onsetk) * 1e9
+          let value = swept_dead[index]
+          echo "sustained: $what photon $&after ns after the first onset, anode $&over mV over its armed level, dead time $&value ns"
+          let held = held + 1
+        else
+          echo "sustained: $what photon $&index finds the SPAD armed and gives no complete event"
+          set complete = "0"
+        end
+      else
+        echo "sustained: $what photon $&after ns after the first onset finds the anode $&over mV over its armed level, outside 10% of the excess bias, not held"
+      end
+      let index = index + 1
     end
-    let index = index + 1
+    echo "sustained: $&held of $count $what photons find the SPAD armed"
+    let swept_longest = vecmax(swept_dead)
+    set longest_$run = "$&swept_longest"
   end
-  echo "sustained: $&held of 26 sweep photons find the SPAD armed"
 
   if $complete
-    let sweep_longest = vecmax(sweep_dead)
-    let armed_longest = max($pairs_longest, sweep_longest)
+    let armed_longest = max($pairs_longest, max($longest_0, $longest_1))
     echo "dead_time_max_ns = $longest"
     echo "dead_time_spread_pct = $spread"
-    echo "sweep_dead_time_max_ns = $&sweep_longest"
+    echo "sweep_dead_time_max_ns = $longest_0"
+    echo "restore_dead_time_max_ns = $longest_1"
     echo "armed_dead_time_max_ns = $&armed_longest"
   end
 else
@@ -383,7 +410,7 @@ else
 end
 
 * Report the cost of the runs
-echo "sustained: $points time points (budget 24000), run time on the next line (budget 160 s)"
+echo "sustained: $points time points (budget 60000), run time on the next line (budget 420 s)"
 rusage totalcputime
 .endc
 .end

@@ -40,7 +40,7 @@ so that its own dead time stays within the row. After DET has fallen in RCH,
 the photon lifts VS to its plateau, DET rises again and a full hold-off
 starts at once from the precharged capacitor. If DET has not yet fallen, the
 photon is held in Mr until RCH ends, the latch stays set and the new
-hold-off starts as DET rises. The latch's reset needs DET low, so this holds
+hold-off starts as RCH ends. The latch's reset needs DET low, so this holds
 also for a photon whose DET rises as RCH ends, while the reset runs. A
 photon that arrives while OUT is still high is not counted, and a photon
 during the hold-off is lost without a restart. The hold-off moves by less

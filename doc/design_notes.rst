@@ -2864,6 +2864,54 @@ is no longer told apart by the train at tt, since the reset needs DET low;
 it stays listed in signoff/pending. The fault reset_on_flag, which puts F
 back in the reset, takes the armed-photon row to 10.85 ns at ss_cold.
 
+Photon held in Mr from the anode's restore
+------------------------------------------
+
+Cause: a photon that comes after the anode is restored but before DET falls
+in RCH avalanches into Mr, which still holds VS, and is held there until RCH
+ends. The latch stays set, KX resets HX through Mex and Me2, and a full
+hold-off, RCH and the reset follow. Its dead time from its own onset falls
+by 1 ns for each ns that it comes later, so the photon at the restore is the
+longest. The sustained bench's pairs and sweep had no photon in the first
+tens of picoseconds after the restore, and ran at a 100 ps maximum step. The
+bench now also sweeps 13 photons in 10 ps steps from 20 ps before to 100 ps
+after the restore, at a 10 ps maximum step, and its calibration runs at a
+10 ps step too. On the design of revision 0c99f17 ``signoff sim
+signoff/pixel.toml sustained --corner ss_hot --samples 0`` read 10.0011 ns
+for the first photon of that sweep that finds the anode within 10% of the
+excess bias (9.9525 ns before the sweep). In a copy at ss_hot with a photon
+16 ps after the restore, the 10.014 ns split into 2.037 ns held in Mr,
+3.460 ns from RCH's end to the next RCH, 3.840 ns of RCH and 0.677 ns of
+reset. Of the 3.460 ns, HXB took 0.59 ns to rise after RCH fell: HX fell
+0.5 ns after KX crossed half the supply, and HXB rose 0.5 ns after HX,
+because HXB carries about 40 fF, 23 fF of it wiring, from a 1 um pfet.
+
+Attempts, in copies of the extraction of 0c99f17 with the widths edited,
+the held photon at ss_hot and the idle event at ss_hot and ff_hot:
+
+================================  ===========  ===========  ============
+HXB's inverter                    held (ns)    idle (ns)    ff_hot (pJ)
+================================  ===========  ===========  ============
+Mn21 1 um, Mp23 1 um (0c99f17)    10.014       8.428        1.9855
+Mn21 2 um                         9.783        8.303        1.9984
+Mp23 2 um (kept)                  9.788        8.467        1.9747
+Mn21 2 um, Mp23 2 um              9.550        8.339        1.9807
+================================  ===========  ===========  ============
+
+The held photon stood at the same time after the first onset in each copy,
+so a variant that starts RCH sooner also shortens its time held in Mr: the
+wider Mn21 starts every hold-off 0.12 ns sooner and gains about 0.1 ns on the
+photon at the restore, and it costs 13 fJ at ff_hot. The wider Mp23 acts on
+the restart alone and draws less energy, because HXB's loads spend less
+time half on.
+
+Fix: Mp23 is 2 um. Drawn, the sustained bench at ss_hot read 9.749 ns for
+the photon at the restore and 9.519 ns at most over the sweep across DET's
+fall, and at ss_cold 9.380 ns and 9.532 ns; the idle event read 8.481 ns at
+ss_hot, 8.479 ns at ss_cold and 1.9737 pJ at ff_hot (``signoff sim`` of
+``sustained`` and ``event`` at those corners). The sustained bench now takes
+about 56,000 time points and 320 s at ss_hot.
+
 Simulation cost
 ===============
 

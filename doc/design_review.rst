@@ -629,6 +629,12 @@ README.
      - The reset needs DET low (DETB); EXTEND holds KX low in the long
        hold-off.
      - Sustained bench's sweep across DET's fall; fault reset_on_flag.
+   * - H6
+     - A photon just after the anode's restore, held in Mr until RCH ended,
+       got 10.001 ns at ss_hot.
+     - high
+     - Mp23 is 2 um: HXB starts the hold-off 0.18 ns sooner.
+     - Sustained bench's sweep from the restore at a 10 ps step.
 
 Crossed corners
 ---------------

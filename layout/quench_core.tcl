@@ -104,7 +104,7 @@ set pairs {
             high Mp22  p    1    0.15 n22   HXB   VDD     VDD
             high Mpc   p    1    0.15 HX    BUSYN n22     VDD
             low  Mn21  n    1    0.15 HXB   HX    VQ      VSS
-            v    Mp23  p    1    0.15 HXB   HX    VDD     VDD
+            v    Mp23  p    2    0.15 HXB   HX    VDD     VDD
             low  Mn24  n    1    0.15 HX    BUSYN VQ      VSS
             low  Me2   n    1    0.15 HX    DET   ne      VSS
             low  Me1   n    1    0.15 ne    F     VQ      VSS
