@@ -16,11 +16,12 @@
 * Pairs from w0, sweep_pair apart, whose second photon comes s0 plus
 * sweep_step per pair after the first. The first sweep runs 26 pairs in 20 ps
 * steps from 0.45 ns before to 0.05 ns after DET's fall in RCH of an event on
-* an idle pixel. The second runs the first 13 pairs in 10 ps steps from
-* 20 ps before to 100 ps after the anode's restore, where a photon held in Mr
-* until RCH ends is held longest; those before the restore are not held.
-* The calibration sets s0 and sweep_step for each, and each starts its pairs
-* at sweep_w0. A second source in series adds the sweeps to the photon line,
+* an idle pixel. The second runs the first 15 pairs, 20 ns apart, in 10 ps
+* steps from 40 ps before to 100 ps after the anode's restore in the
+* calibration, where a photon held in Mr until RCH ends is held longest; those
+* before the restore are not held. The restore of the sweep's own events
+* comes up to 20 ps earlier than the calibration's. Each sweep's run sets s0, sweep_step and sweep_pair from the
+* calibration, and starts its pairs at sweep_w0. A second source in series adds the sweeps to the photon line,
 * and a load gives its node a place in the circuit. The sweeps start after
 * the train run ends, and their runs move the train out of their way.
 .param w0=10u sweep_w0=50n sweep_pair=25n sweep_step=20p s0=6n
@@ -31,7 +32,6 @@
 .csparam u1={u1}
 .csparam pair={pair}
 .csparam sweep_w0={sweep_w0}
-.csparam sweep_pair={sweep_pair}
 Vvdd vddsrc 0 {vdd}
 Vhv hvsrc 0 {vbd + vex + vq}
 Vib ibset 0 1
@@ -132,11 +132,9 @@ set num_threads=1
 let half = supply / 2
 
 * Calibrate on the first photon
-* The calibration runs at a 10 ps maximum time step, as the sweep from the
-* restore that it places does.
 save v(anode) v(busy) v(xspad.state) v(xcore.xrecharge.rch) v(out)
 + v(xcore.xrecharge.hold) v(xcore.xrecharge.kramp) v(xcore.det)
-tran 10p 40n
+tran 50p 40n
 let points = length(time)
 set points = "$&points"
 let onset = -1
@@ -218,7 +216,7 @@ if calibrated
   set lead = "$&lead"
   set early = "3"
   let sweep_start = detfall - onset - 0.45e-9
-  let restore_start = restored - onset - 20e-12
+  let restore_start = restored - onset - 40e-12
   set sweep_start = "$&sweep_start"
   set restore_start = "$&restore_start"
   reset
@@ -330,18 +328,21 @@ if calibrated
       set start = $sweep_start
       set step = "20e-12"
       set count = "26"
+      set gap = "25e-9"
       set tmax = "100e-12"
     else
       set what = "restore sweep"
       set start = $restore_start
       set step = "10e-12"
-      set count = "13"
+      set count = "15"
+      set gap = "20e-9"
       set tmax = "10e-12"
     end
     alterparam s0 = $start
     alterparam sweep_step = $step
+    alterparam sweep_pair = $gap
     reset
-    let tstop = sweep_w0 + $count * sweep_pair
+    let tstop = sweep_w0 + $count * $gap
     save v(anode) v(busy) v(xspad.state)
     tran 100p $&tstop 0 $tmax
     let points = $points + length(time)
@@ -352,13 +353,14 @@ if calibrated
     * excess bias, from its own onset to BUSY's last fall
     let s0 = $start
     let step = $step
+    let gap = $gap
     let swept_dead = vector($count) * 0
     let held = 0
     let index = 0
     while index < $count
-      let begin = sweep_w0 + index * sweep_pair
+      let begin = sweep_w0 + index * gap
       let when = begin + s0 + index * step
-      let until = begin + sweep_pair
+      let until = begin + gap
       let onset1 = -1
       let onsetk = -1
       let busyk = -1
@@ -393,6 +395,11 @@ if calibrated
       let index = index + 1
     end
     echo "sustained: $&held of $count $what photons find the SPAD armed"
+    * The sweep from the restore must start before it
+    if ($run = 1) and (swept_dead[0] gt 0)
+      echo "sustained: the restore sweep's first photon finds the SPAD armed, so the sweep starts after the restore"
+      set complete = "0"
+    end
     let swept_longest = vecmax(swept_dead)
     set longest_$run = "$&swept_longest"
   end

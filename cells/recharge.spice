@@ -69,8 +69,11 @@ XMp20 HX HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 
 XMn20 HX HOLD n20 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs20 n20 HXB VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn24 HX BUSYN VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp22 n22 HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpc HX BUSYN n22 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mpc sits at VDD and Mp22 at HX, so the stack node follows HX down when
+* HXB rises at the end of an event. The other way round it floated at VDD
+* there, and HXB's rise lifted it 0.1 V over VDD at ff_cold.
+XMpc n22 BUSYN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp22 HX HXB n22 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn21 HXB HX VQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Mp23 is 2 um because HXB carries about 40 fF, most of it wiring. HXB's
 * rise starts the hold-off of a photon held in Mr until RCH ends, and at
@@ -81,10 +84,12 @@ XMp24 HXC HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 
 
 * restart on a DET edge inside RCH
-* The set pfets are 1 um. The latch's reset does not wait for F, so F's
+* The set pfets are small. The latch's reset does not wait for F, so F's
 * rise only arms the restart and opens Mrs, and at 2 um an event drew about
-* 18 fJ more at ff_hot.
-XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 18 fJ more at ff_hot. Mfa is 0.42 um because nfa floats when HXB rises
+* while DET is high, in a restart, and HXB's rise through Mfa's overlap
+* lifted it 0.12 V over VDD at ff_cold at 1 um.
+XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr F HXB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * FB's inverter is 0.5 um, a light load on F: at 1 um an event drew 12 fJ

@@ -2909,8 +2909,50 @@ Fix: Mp23 is 2 um. Drawn, the sustained bench at ss_hot read 9.749 ns for
 the photon at the restore and 9.519 ns at most over the sweep across DET's
 fall, and at ss_cold 9.380 ns and 9.532 ns; the idle event read 8.481 ns at
 ss_hot, 8.479 ns at ss_cold and 1.9737 pJ at ff_hot (``signoff sim`` of
-``sustained`` and ``event`` at those corners). The sustained bench now takes
-about 56,000 time points and 320 s at ss_hot.
+``sustained`` and ``event`` at those corners).
+
+Two stack nodes that float while HXB rises
+------------------------------------------
+
+Cause: the sign-off run of revision edf3c2a (Mp23 at 2 um) met the
+armed-photon row at 9.7489 ns, but missed stress_vds at ff_cold with
+2.0011 V (1.9739 V before). The faster rise of HXB lifts a pfet stack node
+that floats while HXB rises, through the overlap of the pfet whose gate HXB
+is. First nfa, between Mfa (HXB) and Mfb (DET): in a restart DET is high
+when HXB rises, and nfa stood at 2.10 V against F at VQ. With Mfa at
+0.42 um the stress bench at ff_cold read nfa 1.9646 V over F, and then
+found the same at n22, between Mp22 (HXB) and Mpc (BUSYN) in the receiver's
+keeper: BUSYN is high when HXB rises at the end of every event, and Mpc's
+drain-source read 1.9989 V. Putting Mp22 below Mfa's width would weaken
+the keeper that latches HX; in a copy of the extraction it read 1.9264 V.
+With Mpc at VDD and Mp22 at HX the stack node follows HX down at the end
+of an event, and it read 1.9227 V, which is VDD over HX, in the same copy.
+The same swap does not serve nfa, because with Mfb at VDD its node would
+float at VDD while the pixel is idle and DET's rise at every photon would
+lift it.
+
+Fix: Mfa is 0.42 um, since F's rise only arms the restart and opens Mrs
+and the latch's reset no longer waits for it, and Mpc and Mp22 are swapped.
+Drawn, ``signoff sim`` read at ff_cold a drain-source peak of 1.9746 V (on
+n27, the long timer's node, as before Mp23 was widened), at slow
+transistors, 1.98 V and -20 C 2.0078 V gate-source and 2.0142 V
+drain-source (2.0124 V and 2.013 V before, n27 in both) and 1.9739 V
+gate-drain, 1.9634 pJ at ff_hot, 8.453 ns at ss_hot and 8.462 ns at ss_cold
+for the idle event, and code 1 at ss_cold 29.42 ns. The armed-photon row
+read 9.705 ns at ss_hot (photon at the restore) and 9.506 ns at ss_cold
+(the sweep across DET's fall).
+
+The sweep from the restore cost the sign-off run of edf3c2a 4,113 s on 8
+cores, against 1,639 s before: the sustained bench took about 320 s a
+corner, its rows stood late in ``signoff/pixel.toml``, and the fault
+reset_on_flag, which runs the bench at the five corners two at a time, took
+1,094 s. The sweep now runs its pairs 20 ns apart, the calibration is back
+at its 50 ps step, and the rows of the sustained bench and the slow
+high-supply stress rows stand after the long self-tests, so that their runs
+start before the mismatch samples. The calibration at 50 ps placed the
+restore up to 20 ps later than the sweep's own events gave it, so the sweep
+starts 40 ps before the calibrated restore, and the bench fails when its
+first photon already finds the SPAD armed.
 
 Simulation cost
 ===============

@@ -101,8 +101,8 @@ set pairs {
         receiver {
             low  Mn22  n    0.5  0.15 HXC   HXB   VQ      VSS
             ^    Mp24  p    2    0.15 HXC   HXB   VDD     VDD
-            high Mp22  p    1    0.15 n22   HXB   VDD     VDD
-            high Mpc   p    1    0.15 HX    BUSYN n22     VDD
+            high Mp22  p    1    0.15 HX    HXB   n22     VDD
+            high Mpc   p    1    0.15 n22   BUSYN VDD     VDD
             low  Mn21  n    1    0.15 HXB   HX    VQ      VSS
             v    Mp23  p    2    0.15 HXB   HX    VDD     VDD
             low  Mn24  n    1    0.15 HX    BUSYN VQ      VSS
@@ -120,7 +120,7 @@ set pairs {
             v    Mpd   p    0.42 0.15 DETB  DET   VDD     VDD
         }
         flag {
-            high Mfa   p    1    0.15 nfa   HXB   VDD     VDD
+            high Mfa   p    0.42 0.15 nfa   HXB   VDD     VDD
             low  Mfr   n    0.42 0.15 F     HXB   VQ      VSS
             high Mfb   p    1    0.15 F     DET   nfa     VDD
             low  Mkd   n    0.42 0.15 nkd   DET   VQ      VSS
