@@ -20,10 +20,11 @@
 * steps from 40 ps before to 100 ps after the anode's restore in the
 * calibration, where a photon held in Mr until RCH ends is held longest; those
 * before the restore are not held. The restore of the sweep's own events
-* comes up to 20 ps earlier than the calibration's. Each sweep's run sets s0, sweep_step and sweep_pair from the
-* calibration, and starts its pairs at sweep_w0. A second source in series adds the sweeps to the photon line,
-* and a load gives its node a place in the circuit. The sweeps start after
-* the train run ends, and their runs move the train out of their way.
+* comes up to 20 ps earlier than the calibration's. Each sweep's run sets s0,
+* sweep_step and sweep_pair from the calibration, and starts its pairs at
+* sweep_w0. A second source in series adds the sweeps to the photon line, and
+* a load gives its node a place in the circuit. The sweeps start after the
+* train run ends, and their runs move the train out of their way.
 .param w0=10u sweep_w0=50n sweep_pair=25n sweep_step=20p s0=6n
 .csparam supply={vdd}
 .csparam excess={vex}

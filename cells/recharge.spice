@@ -84,11 +84,11 @@ XMp24 HXC HXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 
 
 * restart on a DET edge inside RCH
-* The set pfets are small. The latch's reset does not wait for F, so F's
-* rise only arms the restart and opens Mrs, and at 2 um an event drew about
-* 18 fJ more at ff_hot. Mfa is 0.42 um because nfa floats when HXB rises
-* while DET is high, in a restart, and HXB's rise through Mfa's overlap
-* lifted it 0.12 V over VDD at ff_cold at 1 um.
+* The latch's reset does not wait for F, so F's rise only arms the restart
+* and opens Mrs, and with the set pfets at 2 um an event drew about 18 fJ
+* more at ff_hot. Mfb is 1 um. Mfa is 0.42 um because nfa floats when HXB
+* rises while DET is high, in a restart, and HXB's rise through Mfa's
+* overlap lifted it 0.12 V over VDD at ff_cold at 1 um.
 XMfa nfa HXB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfb F DET nfa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr F HXB VQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -59,15 +59,15 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    * - OUT rises
      - 0.20 ns
    * - RCH rises, end of hold-off
-     - 3.32 ns
+     - 3.34 ns
    * - Anode restored
-     - 4.33 ns
+     - 4.34 ns
    * - OUT falls
-     - 4.83 ns
+     - 4.84 ns
    * - RCH falls
-     - 5.37 ns
+     - 5.38 ns
    * - BUSY falls, end of dead time
-     - 5.81 ns
+     - 5.82 ns
 
 .. figure:: event_waveforms.png
    :width: 560
@@ -75,7 +75,7 @@ anode is restored before RCH ends, so BUSY sets the dead time.
    Optical event at tt with the extracted core. Drawn by ``doc/plots.py``
    from the raw file of ``make plots``, which runs
    ``signoff sim signoff/pixel.toml event --corner tt --samples 0`` on the
-   design of revision 16c0163.
+   design of revision 9a41cb9.
 
 Hold-off codes
 --------------
@@ -109,7 +109,7 @@ precharged node through two sampling switches and a cascode with its gate at
 VDD. No device spans an input and VDD, and the inputs draw no static
 current. You can drive them from logic that returns to VSS.
 
-.. list-table:: Dead time of each code on the extracted core, pixel run of 16c0163
+.. list-table:: Dead time of each code on the extracted core, pixel run of 9a41cb9
    :header-rows: 1
 
    * - Code
@@ -121,33 +121,33 @@ current. You can drive them from logic that returns to VSS.
      - Idle current, tt
      - Afterpulsing, estimate
    * - 0
-     - 5.81 ns
-     - 8.43 ns
-     - 8.43 ns
-     - 4.53 ns
-     - 4.69 ns
+     - 5.82 ns
+     - 8.46 ns
+     - 8.45 ns
+     - 4.54 ns
+     - 4.70 ns
      - 1.27 uA
      - 0.05% to 0.07%
    * - 1
-     - 22.27 ns
-     - 29.43 ns (pulse)
-     - 28.74 ns
-     - 18.06 ns
-     - 20.54 ns
+     - 22.28 ns
+     - 29.42 ns (pulse)
+     - 28.76 ns
+     - 18.08 ns
+     - 20.56 ns
      - 1.27 uA
      - 0.003% to 0.02%
    * - 2
-     - 54.87 ns
+     - 54.86 ns
      - 65.60 ns
-     - 64.56 ns
-     - 48.57 ns
-     - 58.35 ns
+     - 64.57 ns
+     - 48.59 ns
+     - 58.36 ns
      - 1.27 uA
      - under 0.005%
    * - 3
-     - 101.63 ns
-     - 113.21 ns
-     - 114.33 ns
+     - 101.64 ns
+     - 113.23 ns
+     - 114.34 ns
      - 93.82 ns
      - 112.96 ns
      - 1.27 uA
@@ -164,7 +164,7 @@ The rows of the project's own configuration hold each long code within 35%
 of its typical figure at every corner, the codes in order, and the SPAD's
 excess bias when RCH starts under 10% of vex (5.7% at worst). The
 afterpulsing column is an estimate of the array model, taken in the pixel
-run of 16c0163 (see "Afterpulsing" below), from a trap-release model
+run of 9a41cb9 (see "Afterpulsing" below), from a trap-release model
 anchored at a published pixel, for trap lifetimes from 5 ns to 20 ns. It is
 not measured.
 
@@ -457,7 +457,7 @@ the nearer of the least and the greatest value to its limit, as
      - Netlist
    * - pixel
      - ``signoff run signoff/pixel.toml`` in a working tree holding the design
-       of revision 16c0163
+       of revision 9a41cb9
      - extracted core (capacitance only), bias mirror and injector as
        schematics
    * - core
@@ -475,21 +475,21 @@ the nearer of the least and the greatest value to its limit, as
      - Status
    * - Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed
      - at most 10
-     - 8.4327 ns
-     - ss_hot
-     - 1.567 ns (15.7%)
+     - 8.4621 ns
+     - ss_cold
+     - 1.538 ns (15.4%)
      - met on the schematic
    * - Dead time at typical, stretch goal
      - at most 8
-     - 5.8083 ns
+     - 5.8206 ns
      - tt
-     - 2.192 ns (27.4%)
+     - 2.179 ns (27.2%)
      - met on the schematic (stretch)
    * - Dead-time mismatch sigma over mean, untrimmed, fixed seeds
      - at most 0.04
-     - 0.0068254
+     - 0.007115
      - tt, sigma/mean of 30 samples
-     - 0.03317 (82.9%)
+     - 0.03288 (82.2%)
      - met on the schematic
    * - Trigger delay, avalanche onset to discriminator output
      - at most 400
@@ -499,39 +499,39 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Trigger-delay mismatch sigma, untrimmed, fixed seeds
      - at most 30
-     - 1.3134 ps
+     - 1.2976 ps
      - tt, sigma of 30 samples
-     - 28.69 ps (95.6%)
+     - 28.7 ps (95.7%)
      - met on the schematic
    * - Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled
      - at most 2
-     - 1.9855 pJ
+     - 1.9634 pJ
      - ff_hot
-     - 0.0145 pJ (0.7%)
+     - 0.0366 pJ (1.8%)
      - met on the schematic
    * - Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient
      - at most 2
-     - 1.271 uA
+     - 1.2709 uA
      - tt
-     - 0.729 uA (36.5%)
+     - 0.7291 uA (36.5%)
      - met on the schematic
    * - Peak gate-source voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.974 V
-     - ff_cold
-     - 0.006 V (0.3%)
+     - 1.9718 V
+     - ff_hot
+     - 0.0082 V (0.4%)
      - met on the schematic
    * - Peak gate-drain voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.9681 V
+     - 1.9697 V
      - ff_cold
-     - 0.0119 V (0.6%)
+     - 0.0103 V (0.5%)
      - met on the schematic
    * - Peak drain-source voltage magnitude of every MOS device, injector included
      - at most 1.98
-     - 1.9739 V
+     - 1.9746 V
      - ff_cold
-     - 0.0061 V (0.3%)
+     - 0.0054 V (0.3%)
      - met on the schematic
    * - Injected pulses detected out of 100, as counted by the self-test
      - at least 100, at most 100
@@ -547,9 +547,9 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time of an injected event against the optical case, in the same run
      - at most 5
-     - 1.861 %
+     - 1.656 %
      - ff_cold
-     - 3.139 percentage points
+     - 3.344 percentage points
      - met on the schematic
    * - Photon train: missed or extra counts at the typical corner
      - at most 0
@@ -577,9 +577,9 @@ the nearer of the least and the greatest value to its limit, as
      - measured on the schematic (stretch)
    * - Array model's dead time against the transistor-level pixel at the same corner
      - at most 5
-     - 4.332 %
+     - 4.372 %
      - ff_cold
-     - 0.668 percentage points
+     - 0.628 percentage points
      - met on the schematic
    * - Self-checking RTL bench around the pixel model: failures
      - at most 0
@@ -641,47 +641,35 @@ the nearer of the least and the greatest value to its limit, as
      - tt hocode=3
      - 0 (0.0%)
      - met on the schematic
-   * - Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output
-     - at most 400
-     - 333.48 ps
-     - ss_cold sample 15
-     - 66.52 ps (16.6%)
-     - met on the schematic
    * - Peak gate-source voltage of every MOS device at slow transistors, 1.98 V and -20 C
      - at most 1.98
-     - 2.0124 V
+     - 2.0078 V
      - ss_cold vdd=1.98
-     - -0.0324 V (-1.6%)
+     - -0.0278 V (-1.4%)
      - missed on the schematic
    * - Peak gate-drain voltage of every MOS device at slow transistors, 1.98 V and -20 C
      - at most 1.98
-     - 1.9732 V
+     - 1.9739 V
      - ss_cold vdd=1.98
-     - 0.0068 V (0.3%)
+     - 0.0061 V (0.3%)
      - met on the schematic
    * - Peak drain-source voltage of every MOS device at slow transistors, 1.98 V and -20 C
      - at most 1.98
-     - 2.013 V
+     - 2.0142 V
      - ss_cold vdd=1.98
-     - -0.033 V (-1.7%)
+     - -0.0342 V (-1.7%)
      - missed on the schematic
-   * - Largest time step of the stress run inside the windows around each event and input edge
-     - at most 10
-     - 9.6 ps
-     - ss_cold
-     - 0.4 ps (4.0%)
-     - met on the schematic
    * - Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon
      - at most 10
-     - 8.4198 ns
+     - 8.4534 ns
      - ss_cold
-     - 1.58 ns (15.8%)
+     - 1.547 ns (15.5%)
      - met on the schematic
    * - Largest departure of a train event's dead time from the first event's
      - at most 2
-     - 0.54856 %
+     - 0.45323 %
      - ff_cold
-     - 1.451 percentage points
+     - 1.547 percentage points
      - met on the schematic
    * - Photons of the sustained train and of the armed-tail pairs not counted, or counted twice
      - at most 0
@@ -691,27 +679,39 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy
      - at most 10
-     - 9.9525 ns
+     - 9.7053 ns
      - ss_hot
-     - 0.0475 ns (0.5%)
+     - 0.2947 ns (2.9%)
+     - met on the schematic
+   * - Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output
+     - at most 400
+     - 333.47 ps
+     - ss_cold sample 15
+     - 66.53 ps (16.6%)
+     - met on the schematic
+   * - Largest time step of the stress run inside the windows around each event and input edge
+     - at most 10
+     - 9.6 ps
+     - ss_hot
+     - 0.4 ps (4.0%)
      - met on the schematic
    * - Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure
      - at least 14.69, at most 30.51
-     - 29.425 ns
+     - 29.421 ns
      - ss_cold
-     - 1.085 ns (3.6%)
+     - 1.089 ns (3.6%)
      - met on the schematic
    * - Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure
      - at least 35.97, at most 74.71
-     - 65.603 ns
+     - 65.597 ns
      - ss_cold
-     - 9.107 ns (12.2%)
+     - 9.113 ns (12.2%)
      - met on the schematic
    * - Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure
      - at least 66.59, at most 138.3
-     - 114.33 ns
+     - 114.34 ns
      - ss_hot
-     - 23.97 ns (17.3%)
+     - 23.96 ns (17.3%)
      - met on the schematic
    * - Dead times rise with the code, 1 when code 0 < code 1 < code 2 < code 3
      - at least 1
@@ -721,63 +721,63 @@ the nearer of the least and the greatest value to its limit, as
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 1, in % of the excess bias
      - at most 10
-     - 5.405 %
+     - 5.3726 %
      - ff_hot
-     - 4.595 percentage points
+     - 4.627 percentage points
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 2, in % of the excess bias
      - at most 10
-     - 5.5982 %
+     - 5.7504 %
      - ff_hot
-     - 4.402 percentage points
+     - 4.25 percentage points
      - met on the schematic
    * - SPAD excess bias when RCH starts at code 3, in % of the excess bias
      - at most 10
-     - 5.7358 %
+     - 5.7395 %
      - ff_hot
-     - 4.264 percentage points
+     - 4.261 percentage points
      - met on the schematic
    * - Quiescent current at hold-off code 1, bias mirror included, taken from a transient
      - at most 2
-     - 1.271 uA
+     - 1.2709 uA
      - tt
-     - 0.729 uA (36.5%)
+     - 0.7291 uA (36.5%)
      - met on the schematic
    * - Quiescent current at hold-off code 2, bias mirror included, taken from a transient
      - at most 2
-     - 1.271 uA
+     - 1.2709 uA
      - tt
-     - 0.729 uA (36.5%)
+     - 0.7291 uA (36.5%)
      - met on the schematic
    * - Quiescent current at hold-off code 3, bias mirror included, taken from a transient
      - at most 2
-     - 1.271 uA
+     - 1.2709 uA
      - tt
-     - 0.729 uA (36.5%)
+     - 0.7291 uA (36.5%)
      - met on the schematic
    * - Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row
      - at least 14.69, at most 30.51
-     - 29.671 ns
+     - 29.78 ns
      - ss_cold
-     - 0.839 ns (2.7%)
+     - 0.73 ns (2.4%)
      - met on the schematic
    * - Dead time of the next event after the code changed from 1 to 2, held to the code-2 row
      - at least 35.97, at most 74.71
-     - 63.528 ns
+     - 63.581 ns
      - ss_cold
-     - 11.18 ns (15.0%)
+     - 11.13 ns (14.9%)
      - met on the schematic
    * - Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row
      - at least 35.97, at most 74.71
-     - 47.334 ns
+     - 47.346 ns
      - ff_cold
-     - 11.36 ns (31.6%)
+     - 11.38 ns (31.6%)
      - met on the schematic
    * - Dead time of the next event after the code changed from 2 to 1, held to the code-1 row
      - at least 14.69, at most 30.51
-     - 29.757 ns
+     - 29.862 ns
      - ss_cold
-     - 0.753 ns (2.5%)
+     - 0.648 ns (2.1%)
      - met on the schematic
    * - Photon train at hold-off code 3: missed or extra counts, photons late in the hold-off, in RCH and at re-arm
      - at most 0
@@ -786,10 +786,11 @@ the nearer of the least and the greatest value to its limit, as
      - 0
      - met on the schematic
 
-The pixel configuration reads SIGNOFF FAIL in that run with two rows missed
-and one planted fault not caught, each of which ``signoff/pending`` lists
-with its reason, so a run of this revision reads SIGNOFF OPEN; the core
-reads SIGNOFF PASS.
+Every row was met in that run but the two slow high-supply stress rows.
+That run was stopped during its planted faults; ``.ci/run`` on a clean clone
+of revision 36feff1, the same design, reads SIGNOFF OPEN for the pixel, with
+those rows and the planted fault edge_set_busy listed in ``signoff/pending``
+with their reasons, and SIGNOFF PASS for the core.
 
 .. figure:: corner_timing.png
    :width: 560
@@ -802,20 +803,20 @@ The stress bench takes every time point with a step of at most 10 ps
 around each photon, injection and input edge. At the five corners on the
 extracted core every device stays within its 1.98 V rating. The closest
 are the code-3 select nfet on START and the nfet under its stack node n27
-at ff_cold (1.974 V gate-source, 1.9739 V drain-source), the quench
+at ff_cold (1.9702 V gate-source, 1.9746 V drain-source), the quench
 keeper's device with its gate at VDD at ff_hot (1.9718 V gate-source) and
-the injector's ramp device at ff_cold (1.9681 V gate-drain). KRAMP, which
+the injector's ramp device at ff_cold (1.9697 V gate-drain). KRAMP, which
 the RCH timer's channel lifted 0.1 V over VDD at the end of the hold-off,
-has a dummy that takes that charge back, and peaks at 2.035 V at ff_hot. At
+has a dummy that takes that charge back, and peaks at 2.036 V at ff_hot. At
 slow transistors with VDD at 1.98 V and -20 C, outside the five corners,
-n27 takes the select nfet to 2.0124 V gate-source and the nfet under it to
-2.013 V drain-source. The code inputs' drains float while
+n27 takes the select nfet to 2.0078 V gate-source and the nfet under it to
+2.0142 V drain-source. The code inputs' drains float while
 their inputs are low, and from a power-up that leaves them near VSS the
 window's gate at VDD would span 1.98 V plus its kick. These are open in
 ``signoff/pending`` (design notes, "Stress at a fine time step").
 
 The project's own row on the trigger delay holds each of 30 fixed-seed
-samples at ss_cold, where the delay is longest, to 400 ps (333.48 ps at
+samples at ss_cold, where the delay is longest, to 400 ps (333.47 ps at
 worst in the pixel run).
 
 The crossed corners of ``make crossed`` (slow transistors at 1.98 V, fast
@@ -862,10 +863,10 @@ event of the whole pixel as the reference.
 
 Each ramp is run at two slopes (0.5 V/ns and 0.05 V/ns), so that the
 forcing current separates into the node's DC current and its capacitance.
-In the pixel run of 16c0163 at tt the copy current is 20.0 uA into 24.4 fF,
+In the pixel run of 9a41cb9 at tt the copy current is 20.0 uA into 24.4 fF,
 and the timer current 21.5 uA into 33.9 fF.
 
-.. list-table:: Model against the optical event, pixel run of 16c0163
+.. list-table:: Model against the optical event, pixel run of 9a41cb9
    :header-rows: 1
 
    * - Corner
@@ -877,43 +878,43 @@ and the timer current 21.5 uA into 33.9 fF.
      - Recharge, model (event)
      - Re-arm, model (event)
    * - tt
-     - 5.63
-     - 5.81
-     - 3.14%
+     - 5.64
+     - 5.82
+     - 3.18%
      - 191 ps (197 ps)
-     - 2.96 ns (3.13 ns)
-     - 2.03 ns (2.05 ns)
-     - 438 ps (437 ps)
+     - 2.97 ns (3.14 ns)
+     - 2.04 ns (2.05 ns)
+     - 438 ps (438 ps)
    * - ss_cold
-     - 8.13
-     - 8.43
+     - 8.16
+     - 8.46
      - 3.51%
      - 322 ps (325 ps)
-     - 3.79 ns (4.05 ns)
+     - 3.81 ns (4.08 ns)
      - 3.34 ns (3.37 ns)
-     - 682 ps (686 ps)
+     - 682 ps (683 ps)
    * - ss_hot
-     - 8.20
-     - 8.43
-     - 2.77%
+     - 8.21
+     - 8.45
+     - 2.86%
      - 260 ps (264 ps)
-     - 3.43 ns (3.65 ns)
-     - 3.83 ns (3.84 ns)
-     - 680 ps (681 ps)
+     - 3.44 ns (3.66 ns)
+     - 3.83 ns (3.85 ns)
+     - 680 ps (682 ps)
    * - ff_cold
-     - 4.33
-     - 4.53
-     - 4.33%
-     - 162 ps (164 ps)
-     - 2.74 ns (2.88 ns)
-     - 1.13 ns (1.13 ns)
-     - 300 ps (351 ps)
-   * - ff_hot
+     - 4.34
      - 4.54
-     - 4.69
-     - 3.03%
+     - 4.37%
+     - 162 ps (164 ps)
+     - 2.75 ns (2.90 ns)
+     - 1.13 ns (1.14 ns)
+     - 301 ps (347 ps)
+   * - ff_hot
+     - 4.55
+     - 4.70
+     - 3.17%
      - 154 ps (161 ps)
-     - 2.62 ns (2.75 ns)
+     - 2.62 ns (2.76 ns)
      - 1.45 ns (1.46 ns)
      - 325 ps (323 ps)
 
@@ -934,7 +935,7 @@ relations of clock-driven and event-driven readout are in
 Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
 2.8).
 
-.. list-table:: Count loss at tt, model only, from the model bench of the pixel run of 16c0163
+.. list-table:: Count loss at tt, model only, from the model bench of the pixel run of 9a41cb9
    :header-rows: 1
 
    * - Photon rate
@@ -942,7 +943,7 @@ Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
      - Count loss
    * - 1 MHz
      - 0.995 MHz
-     - 0.45%
+     - 0.46%
    * - 10 MHz
      - 9.56 MHz
      - 4.4%
@@ -950,11 +951,11 @@ Next-Generation Single-Photon Imagers", section 2.5.6 (equations 2.7 and
      - 26.3 MHz
      - 12.4%
    * - 50 MHz
-     - 40.3 MHz
+     - 40.2 MHz
      - 19.5%
    * - 100 MHz
-     - 66.1 MHz
-     - 33.9%
+     - 66.0 MHz
+     - 34.0%
 
 ``make count-loss`` checks the equation against the whole pixel on
 transistors at tt, with 300 photons at seeded random arrival times at each
@@ -984,8 +985,8 @@ over the train's span, which is wider than the real spread of a counter with
 dead time. At 111.7 MHz a plain non-paralyzable dead time of the blind part
 and the window (5.80 ns) gives 67.8 MHz, 1.2 sigma above the transistors,
 which lean towards the model's restart, but 300 photons cannot settle it.
-With the parameters of the pixel run of 16c0163, the restarts in RCH make
-the model's count rate peak at about 102 MHz for about 320 MHz of photons
+With the parameters of the pixel run of 9a41cb9, the restarts in RCH make
+the model's count rate peak at about 101 MHz for about 320 MHz of photons
 (``python3 -m model curve`` on that run's model log) and fall beyond it,
 where a non-paralyzable pixel would level off.
 
@@ -993,7 +994,7 @@ where a non-paralyzable pixel would level off.
    :width: 560
 
    Count rate against photon rate at tt, from the model with the parameters
-   of the pixel run of 16c0163 and from ``make count-loss`` on transistors, with the Poisson
+   of the pixel run of 9a41cb9 and from ``make count-loss`` on transistors, with the Poisson
    bound of each point. Drawn by ``doc/plots.py`` through ``make plots``.
 
 Pile-up
@@ -1033,13 +1034,13 @@ describe the measurement rather than this circuit.
 Trigger skew
 ~~~~~~~~~~~~
 
-Within one die the trigger delay spreads with the mismatch sigma, 1.31 ps at
-tt in the pixel run of 16c0163, so the expected range over 64, 1,024 and
-16,384 pixels is 6.2 ps, 8.5 ps and 10.4 ps. At ss_cold the same run's 30
-fixed-seed samples (row trigger_delay_ss_cold_samples) spread from 310.2 ps
-to 333.5 ps, with a sigma of 6.8 ps, and the range over 16,384 pixels grows
-to about 54 ps in proportion. Between dies and conditions the delay moves by
-163.5 ps, from 161.2 ps at ff_hot to 324.7 ps at ss_cold in that run, which
+Within one die the trigger delay spreads with the mismatch sigma, 1.30 ps at
+tt in the pixel run of 9a41cb9, so the expected range over 64, 1,024 and
+16,384 pixels is 6.1 ps, 8.4 ps and 10.3 ps. At ss_cold the same run's 30
+fixed-seed samples (row trigger_delay_ss_cold_samples) spread from 311.0 ps
+to 333.5 ps, with a sigma of 6.6 ps, and the range over 16,384 pixels grows
+to about 53 ps in proportion. Between dies and conditions the delay moves by
+163.7 ps, from 161.0 ps at ff_hot to 324.7 ps at ss_cold in that run, which
 is an offset common to the array that the system's calibration removes.
 
 Hold-off codes and afterpulsing
@@ -1050,7 +1051,7 @@ code's dead time and code 0's at the same corner, from the hold-off bench,
 and adds it to the pixel's blind interval and to its restarted hold-off. The
 count loss of each code at tt follows.
 
-.. list-table:: Count loss of each code at tt, percent of photons (model), pixel run of 16c0163
+.. list-table:: Count loss of each code at tt, percent of photons (model), pixel run of 9a41cb9
    :header-rows: 1
 
    * - Code
@@ -1061,30 +1062,30 @@ count loss of each code at tt follows.
      - 50 MHz
      - 100 MHz
    * - 0
-     - 5.63
-     - 0.45
-     - 4.41
-     - 12.41
-     - 19.47
-     - 33.91
+     - 5.64
+     - 0.46
+     - 4.42
+     - 12.43
+     - 19.50
+     - 33.97
    * - 1
-     - 22.09
+     - 22.10
      - 2.06
-     - 17.56
-     - 39.64
-     - 52.94
-     - 70.65
+     - 17.57
+     - 39.65
+     - 52.95
+     - 70.66
    * - 2
-     - 54.68
-     - 5.10
-     - 35.22
+     - 54.67
+     - 5.09
+     - 35.21
      - 62.64
      - 74.18
      - 86.03
    * - 3
-     - 101.45
+     - 101.46
      - 9.13
-     - 50.44
+     - 50.45
      - 75.85
      - 84.33
      - 92.03
@@ -1104,7 +1105,7 @@ trap lifetime of the SPAD that you connect is not known here, so the table
 gives the estimate for 5, 10 and 20 ns. Each afterpulse adds P / (1 - P)
 counts per count.
 
-.. list-table:: Afterpulsing at tt, percent of counts (model estimate), pixel run of 16c0163
+.. list-table:: Afterpulsing at tt, percent of counts (model estimate), pixel run of 9a41cb9
    :header-rows: 1
 
    * - Code
@@ -1113,23 +1114,23 @@ counts per count.
      - Lifetime 10 ns
      - Lifetime 20 ns
    * - 0
-     - 5.81
-     - 0.0705
-     - 0.0566
+     - 5.82
+     - 0.0703
+     - 0.0565
      - 0.0507
    * - 1
-     - 22.27
-     - 0.00262
+     - 22.28
+     - 0.00261
      - 0.0109
      - 0.0223
    * - 2
-     - 54.87
-     - 3.86e-06
+     - 54.86
+     - 3.87e-06
      - 0.000419
-     - 0.00436
+     - 0.00437
    * - 3
-     - 101.63
-     - 3.35e-10
+     - 101.64
+     - 3.34e-10
      - 3.9e-06
      - 0.000421
 

@@ -2954,6 +2954,15 @@ restore up to 20 ps later than the sweep's own events gave it, so the sweep
 starts 40 ps before the calibrated restore, and the bench fails when its
 first photon already finds the SPAD armed.
 
+The spec check of the sign-off run of revision 9a41cb9 took 2,671 s on 8
+cores and met every row but the two slow high-supply stress rows: the
+armed-photon row read 9.7053 ns at ss_hot (photon at the restore), the
+energy at ff_hot 1.9634 pJ, stress_vds 1.9746 V at ff_cold, the idle dead
+time 8.4621 ns at ss_cold, the array model's error 4.372% at ff_cold and
+code 1 at ss_cold 29.421 ns. That run was stopped during its planted
+faults; the faults' verdicts come from the run of ``.ci/run`` named in the
+README.
+
 Simulation cost
 ===============
 

@@ -55,29 +55,29 @@ table.
 
 | Run | Command | Netlist |
 |---|---|---|
-| pixel | `signoff run signoff/pixel.toml` in a working tree holding the design of revision 16c0163 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
+| pixel | `signoff run signoff/pixel.toml` in a working tree holding the design of revision 9a41cb9 | extracted core (capacitance only), bias mirror and injector as schematics; the array model, the logic benches and the flow in their own tools |
 | core | `signoff run signoff/core.toml` in the same tree | the same, with the core's DRC and LVS |
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed | at most 10 | 8.4327 ns | ss_hot | 1.567 ns (15.7%) | met on the schematic |
-| Dead time at typical, stretch goal | at most 8 | 5.8083 ns | tt | 2.192 ns (27.4%) | met on the schematic (stretch) |
-| Dead-time mismatch sigma over mean, untrimmed, fixed seeds | at most 0.04 | 0.0068254 | tt, sigma/mean of 30 samples | 0.03317 (82.9%) | met on the schematic |
+| Dead time at 2.5 V excess bias, avalanche onset to anode within 10% of armed level and pixel re-armed | at most 10 | 8.4621 ns | ss_cold | 1.538 ns (15.4%) | met on the schematic |
+| Dead time at typical, stretch goal | at most 8 | 5.8206 ns | tt | 2.179 ns (27.2%) | met on the schematic (stretch) |
+| Dead-time mismatch sigma over mean, untrimmed, fixed seeds | at most 0.04 | 0.007115 | tt, sigma/mean of 30 samples | 0.03288 (82.2%) | met on the schematic |
 | Trigger delay, avalanche onset to discriminator output | at most 400 | 324.69 ps | ss_cold | 75.31 ps (18.8%) | met on the schematic |
-| Trigger-delay mismatch sigma, untrimmed, fixed seeds | at most 30 | 1.3134 ps | tt, sigma of 30 samples | 28.69 ps (95.6%) | met on the schematic |
-| Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled | at most 2 | 1.9855 pJ | ff_hot | 0.0145 pJ (0.7%) | met on the schematic |
-| Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
-| Peak gate-source voltage magnitude of every MOS device, injector included | at most 1.98 | 1.974 V | ff_cold | 0.006 V (0.3%) | met on the schematic |
-| Peak gate-drain voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9681 V | ff_cold | 0.0119 V (0.6%) | met on the schematic |
-| Peak drain-source voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9739 V | ff_cold | 0.0061 V (0.3%) | met on the schematic |
+| Trigger-delay mismatch sigma, untrimmed, fixed seeds | at most 30 | 1.2976 ps | tt, sigma of 30 samples | 28.7 ps (95.7%) | met on the schematic |
+| Energy drawn from the 1.8 V supply over one whole event, onset until every node has settled | at most 2 | 1.9634 pJ | ff_hot | 0.0366 pJ (1.8%) | met on the schematic |
+| Quiescent current from the 1.8 V supply, bias mirror included, taken from a transient | at most 2 | 1.2709 uA | tt | 0.7291 uA (36.5%) | met on the schematic |
+| Peak gate-source voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9718 V | ff_hot | 0.0082 V (0.4%) | met on the schematic |
+| Peak gate-drain voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9697 V | ff_cold | 0.0103 V (0.5%) | met on the schematic |
+| Peak drain-source voltage magnitude of every MOS device, injector included | at most 1.98 | 1.9746 V | ff_cold | 0.0054 V (0.3%) | met on the schematic |
 | Injected pulses detected out of 100, as counted by the self-test | at least 100, at most 100 | 100 pulses | tt | 0 pulses (0.0%) | met on the schematic |
 | Self-test pass flag after 100 injected pulses | at least 1 | 1 | tt | 0 (0.0%) | met on the schematic |
-| Dead time of an injected event against the optical case, in the same run | at most 5 | 1.861 % | ff_cold | 3.139 percentage points | met on the schematic |
+| Dead time of an injected event against the optical case, in the same run | at most 5 | 1.656 % | ff_cold | 3.344 percentage points | met on the schematic |
 | Photon train: missed or extra counts at the typical corner | at most 0 | 0 | tt | 0 | met on the schematic |
 | Photon train: missed or extra counts at every corner | at most 0 | 0 | tt | 0 | met on the schematic |
 | Pixel arms and fires after the supply ramp in the specified power-up sequence | at least 1 | 1 | tt | 0 (0.0%) | met on the schematic |
 | Trigger jitter, rms, estimated from .noise and the slope at the threshold | no limit | 0.068374 ps | tt | none | measured on the schematic (stretch) |
-| Array model's dead time against the transistor-level pixel at the same corner | at most 5 | 4.332 % | ff_cold | 0.668 percentage points | met on the schematic |
+| Array model's dead time against the transistor-level pixel at the same corner | at most 5 | 4.372 % | ff_cold | 0.628 percentage points | met on the schematic |
 | Self-checking RTL bench around the pixel model: failures | at most 0 | 0 | tt | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 | tt | 0 | met |
 | Routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 | tt | 0 | met |
@@ -88,41 +88,44 @@ table.
 | Self-test pass flag after 100 injected pulses at hold-off code 1 | at least 1 | 1 | tt hocode=1 | 0 (0.0%) | met on the schematic |
 | Self-test pass flag after 100 injected pulses at hold-off code 2 | at least 1 | 1 | tt hocode=2 | 0 (0.0%) | met on the schematic |
 | Self-test pass flag after 100 injected pulses at hold-off code 3 | at least 1 | 1 | tt hocode=3 | 0 (0.0%) | met on the schematic |
-| Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output | at most 400 | 333.48 ps | ss_cold sample 15 | 66.52 ps (16.6%) | met on the schematic |
-| Peak gate-source voltage of every MOS device at slow transistors, 1.98 V and -20 C | at most 1.98 | 2.0124 V | ss_cold vdd=1.98 | -0.0324 V (-1.6%) | missed on the schematic |
-| Peak gate-drain voltage of every MOS device at slow transistors, 1.98 V and -20 C | at most 1.98 | 1.9732 V | ss_cold vdd=1.98 | 0.0068 V (0.3%) | met on the schematic |
-| Peak drain-source voltage of every MOS device at slow transistors, 1.98 V and -20 C | at most 1.98 | 2.013 V | ss_cold vdd=1.98 | -0.033 V (-1.7%) | missed on the schematic |
-| Largest time step of the stress run inside the windows around each event and input edge | at most 10 | 9.6 ps | ss_cold | 0.4 ps (4.0%) | met on the schematic |
-| Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon | at most 10 | 8.4198 ns | ss_cold | 1.58 ns (15.8%) | met on the schematic |
-| Largest departure of a train event's dead time from the first event's | at most 2 | 0.54856 % | ff_cold | 1.451 percentage points | met on the schematic |
+| Peak gate-source voltage of every MOS device at slow transistors, 1.98 V and -20 C | at most 1.98 | 2.0078 V | ss_cold vdd=1.98 | -0.0278 V (-1.4%) | missed on the schematic |
+| Peak gate-drain voltage of every MOS device at slow transistors, 1.98 V and -20 C | at most 1.98 | 1.9739 V | ss_cold vdd=1.98 | 0.0061 V (0.3%) | met on the schematic |
+| Peak drain-source voltage of every MOS device at slow transistors, 1.98 V and -20 C | at most 1.98 | 2.0142 V | ss_cold vdd=1.98 | -0.0342 V (-1.7%) | missed on the schematic |
+| Longest dead time of 20 photons spaced 10 ns apart, each event re-armed before the next photon | at most 10 | 8.4534 ns | ss_cold | 1.547 ns (15.5%) | met on the schematic |
+| Largest departure of a train event's dead time from the first event's | at most 2 | 0.45323 % | ff_cold | 1.547 percentage points | met on the schematic |
 | Photons of the sustained train and of the armed-tail pairs not counted, or counted twice | at most 0 | 0 | tt | 0 | met on the schematic |
-| Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy | at most 10 | 9.9525 ns | ss_hot | 0.0475 ns (0.5%) | met on the schematic |
-| Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure | at least 14.69, at most 30.51 | 29.425 ns | ss_cold | 1.085 ns (3.6%) | met on the schematic |
-| Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure | at least 35.97, at most 74.71 | 65.603 ns | ss_cold | 9.107 ns (12.2%) | met on the schematic |
-| Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure | at least 66.59, at most 138.3 | 114.33 ns | ss_hot | 23.97 ns (17.3%) | met on the schematic |
+| Dead time, from its own onset, of a photon that finds the SPAD armed while the pixel is still busy | at most 10 | 9.7053 ns | ss_hot | 0.2947 ns (2.9%) | met on the schematic |
+| Trigger delay of each of 30 mismatch samples at ss_cold, avalanche onset to discriminator output | at most 400 | 333.47 ps | ss_cold sample 15 | 66.53 ps (16.6%) | met on the schematic |
+| Largest time step of the stress run inside the windows around each event and input edge | at most 10 | 9.6 ps | ss_hot | 0.4 ps (4.0%) | met on the schematic |
+| Dead time at hold-off code 1, within 35% of 22.60 ns, the typical figure | at least 14.69, at most 30.51 | 29.421 ns | ss_cold | 1.089 ns (3.6%) | met on the schematic |
+| Dead time at hold-off code 2, within 35% of 55.34 ns, the typical figure | at least 35.97, at most 74.71 | 65.597 ns | ss_cold | 9.113 ns (12.2%) | met on the schematic |
+| Dead time at hold-off code 3, within 35% of 102.45 ns, the typical figure | at least 66.59, at most 138.3 | 114.34 ns | ss_hot | 23.96 ns (17.3%) | met on the schematic |
 | Dead times rise with the code, 1 when code 0 < code 1 < code 2 < code 3 | at least 1 | 1 | tt | 0 (0.0%) | met on the schematic |
-| SPAD excess bias when RCH starts at code 1, in % of the excess bias | at most 10 | 5.405 % | ff_hot | 4.595 percentage points | met on the schematic |
-| SPAD excess bias when RCH starts at code 2, in % of the excess bias | at most 10 | 5.5982 % | ff_hot | 4.402 percentage points | met on the schematic |
-| SPAD excess bias when RCH starts at code 3, in % of the excess bias | at most 10 | 5.7358 % | ff_hot | 4.264 percentage points | met on the schematic |
-| Quiescent current at hold-off code 1, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
-| Quiescent current at hold-off code 2, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
-| Quiescent current at hold-off code 3, bias mirror included, taken from a transient | at most 2 | 1.271 uA | tt | 0.729 uA (36.5%) | met on the schematic |
-| Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row | at least 14.69, at most 30.51 | 29.671 ns | ss_cold | 0.839 ns (2.7%) | met on the schematic |
-| Dead time of the next event after the code changed from 1 to 2, held to the code-2 row | at least 35.97, at most 74.71 | 63.528 ns | ss_cold | 11.18 ns (15.0%) | met on the schematic |
-| Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row | at least 35.97, at most 74.71 | 47.334 ns | ff_cold | 11.36 ns (31.6%) | met on the schematic |
-| Dead time of the next event after the code changed from 2 to 1, held to the code-1 row | at least 14.69, at most 30.51 | 29.757 ns | ss_cold | 0.753 ns (2.5%) | met on the schematic |
+| SPAD excess bias when RCH starts at code 1, in % of the excess bias | at most 10 | 5.3726 % | ff_hot | 4.627 percentage points | met on the schematic |
+| SPAD excess bias when RCH starts at code 2, in % of the excess bias | at most 10 | 5.7504 % | ff_hot | 4.25 percentage points | met on the schematic |
+| SPAD excess bias when RCH starts at code 3, in % of the excess bias | at most 10 | 5.7395 % | ff_hot | 4.261 percentage points | met on the schematic |
+| Quiescent current at hold-off code 1, bias mirror included, taken from a transient | at most 2 | 1.2709 uA | tt | 0.7291 uA (36.5%) | met on the schematic |
+| Quiescent current at hold-off code 2, bias mirror included, taken from a transient | at most 2 | 1.2709 uA | tt | 0.7291 uA (36.5%) | met on the schematic |
+| Quiescent current at hold-off code 3, bias mirror included, taken from a transient | at most 2 | 1.2709 uA | tt | 0.7291 uA (36.5%) | met on the schematic |
+| Dead time of an event at code 1 whose hold-off sees the code change to 2, held to the code-1 row | at least 14.69, at most 30.51 | 29.78 ns | ss_cold | 0.73 ns (2.4%) | met on the schematic |
+| Dead time of the next event after the code changed from 1 to 2, held to the code-2 row | at least 35.97, at most 74.71 | 63.581 ns | ss_cold | 11.13 ns (14.9%) | met on the schematic |
+| Dead time of an event at code 2 whose hold-off sees the code change to 1, held to the code-2 row | at least 35.97, at most 74.71 | 47.346 ns | ff_cold | 11.38 ns (31.6%) | met on the schematic |
+| Dead time of the next event after the code changed from 2 to 1, held to the code-1 row | at least 14.69, at most 30.51 | 29.862 ns | ss_cold | 0.648 ns (2.1%) | met on the schematic |
 | Photon train at hold-off code 3: missed or extra counts, photons late in the hold-off, in RCH and at re-arm | at most 0 | 0 | tt | 0 | met on the schematic |
 
-In the same run the pixel configuration reads SIGNOFF FAIL with two rows
-missed, the gate-source and drain-source stress rows at slow transistors,
-1.98 V and -20 C (the code-3 timer's stack node n27), and one planted fault
-not caught, edge_set_busy, a latch set only on DET's rising edge, which the
-train at tt does not tell apart, since the reset needs DET low. Each is
-listed in `signoff/pending` with its reason, so a run of this revision
-reads SIGNOFF OPEN. The core run reads SIGNOFF PASS. The two runs took
-1,639 s together on 8 cores. The stress bench takes time steps of at most
-10 ps around every event, which the coarse step of earlier revisions did
-not, and its figures are not comparable with theirs.
+In the same run every row was met but two, the gate-source and drain-source
+stress rows at slow transistors, 1.98 V and -20 C (the code-3 timer's stack
+node n27); that run was stopped during its planted faults. `.ci/run` on a
+clean clone of revision 36feff1, which holds the same design, reads SIGNOFF
+OPEN for the pixel, with those two rows and one planted fault not caught,
+edge_set_busy, a latch set only on DET's rising edge, which the train at tt
+does not tell apart, since the reset needs DET low. Each is listed in
+`signoff/pending` with its reason. The core reads SIGNOFF PASS. That CI run
+took 67 min 28 s on 8 cores, against an aim of 30 min: the sustained bench's
+sweep from the anode's restore runs at a 10 ps step, and the planted fault
+reset_on_flag runs that bench at five corners, two at a time (1,161 s for
+the faults). The stress bench takes time steps of at most 10 ps around
+every event.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's
 rules as the core run checks them, matches its schematic in LVS, and
